@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIG := signoff/lowba.toml
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: typ sweep test tails tails-check signoff layout extract model thd datasheet
+
+typ:
+	signoff sim $(CONFIG) follower --corner tt
+	signoff sim $(CONFIG) gm --corner tt
+
+sweep:
+	@for bench in follower gm openloop ibias offset power startup; do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tails:
+	$(PYTHON) tools/size_tails.py --write circuits/lowba_tails.inc
+
+tails-check:
+	$(PYTHON) tools/size_tails.py --check circuits/lowba_tails.inc
+
+signoff:
+	signoff run $(CONFIG)
+
+layout extract model thd datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1

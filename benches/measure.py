@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+FOLLOWER_PERIOD = 1e-3
+OFFSET_STOP = 200e-6
+POWER_WINDOW = (200e-6, 300e-6)
+STARTUP_EVENTS = (0.0, 400e-6, 500e-6, 900e-6)
+STARTUP_OFF_WINDOW = (450e-6, 500e-6)
+SETTLE_BAND = 0.030
+GM_POINTS = 25
+OPENLOOP_LEVELS = 3
+OPENLOOP_POINTS_PER_DECADE = 20
+IBIAS_POINTS = 41
+
+# a time axis may end this far short of the requested stop
+TIME_SLACK = 1e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading
+
+def read_wrdata(path, needed, min_rows=2):
+    """Vectors of a wrdata file (one header line, one scale column) by name.
+
+    Two adjacent columns of the same name are the real and imaginary parts of one vector.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields under {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+
+    vectors = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    vectors["scale"] = data[:, 0]
+
+    missing = [name for name in needed if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    return vectors
+
+
+def require_span(time, start, stop, what):
+    if time[0] > start + TIME_SLACK or time[-1] < stop - TIME_SLACK:
+        raise MeasureError(
+            f"{what}: trace covers {time[0]:.6g} to {time[-1]:.6g} s, needs {start:.6g} to {stop:.6g} s")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what}: time runs backwards")
+
+
+# time-domain figures
+
+def follower_error_mv(time, out, source, start, stop):
+    """Largest |out - source| over [start, stop], in mV."""
+    require_span(time, start, stop, "follower")
+    inside = (time >= start) & (time <= stop)
+    return 1e3 * float(np.max(np.abs(out[inside] - source[inside])))
+
+
+def offset_mv(time, out, source, stop):
+    """out - source at the end of a settled transient, in mV."""
+    require_span(time, time[0], stop, "offset")
+    return 1e3 * float(out[-1] - source[-1])
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values over [start, stop]."""
+    require_span(time, start, stop, "mean")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def settle_time(time, error, band, event, end):
+    """Time from event to the last exit of error from outside +-band, before end.
+
+    A trace still outside the band at end has not settled and gets end - event.
+    """
+    require_span(time, event, end, "settling")
+    inside = (time >= event) & (time <= end)
+    t = time[inside]
+    e = error[inside]
+    outside = np.abs(e) > band
+    if outside[-1]:
+        return end - event
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    edge = band if e[last] > 0 else -band
+    t0, t1 = t[last], t[last + 1]
+    e0, e1 = e[last], e[last + 1]
+    return float(t0 + (edge - e0) * (t1 - t0) / (e1 - e0) - event)
+
+
+# small-signal figures
+
+def gain(out, inp, inn):
+    """Open-loop gain out / (inp - inn) from complex node voltages."""
+    difference = inp - inn
+    if np.any(np.abs(difference) == 0):
+        raise MeasureError("no differential input signal")
+    return out / difference
+
+
+def dc_gain_db(frequency, loop):
+    return 20 * float(np.log10(np.abs(loop[np.argmin(frequency)])))
+
+
+def unity_crossings(frequency, loop):
+    """Every frequency where |loop| falls through 1, interpolated in log-log."""
+    magnitude = np.log10(np.abs(loop))
+    falling = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if len(falling) == 0:
+        raise MeasureError("loop gain never falls through 0 dB")
+    f0, f1 = np.log10(frequency[falling]), np.log10(frequency[falling + 1])
+    m0, m1 = magnitude[falling], magnitude[falling + 1]
+    return 10 ** (f0 - m0 * (f1 - f0) / (m1 - m0))
+
+
+def unity_gain_frequency(frequency, loop):
+    return float(unity_crossings(frequency, loop)[0])
+
+
+def phase_margin_deg(frequency, loop):
+    """180 degrees plus the phase of loop, the least over its 0 dB crossings."""
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) >= np.pi / 2:
+        raise MeasureError("loop gain is inverted at the lowest frequency")
+    at_crossings = np.interp(np.log10(unity_crossings(frequency, loop)), np.log10(frequency), phase)
+    return 180 + float(np.degrees(np.min(at_crossings)))
+
+
+def gm_deviation_pct(vcm, gm):
+    """Largest |Gm / Gm(mid) - 1| over the sweep, mid the centre of the swept range, in percent."""
+    order = np.argsort(vcm)
+    vcm = vcm[order]
+    gm = gm[order]
+    middle = 0.5 * (vcm[0] + vcm[-1])
+    reference = np.interp(middle, vcm, gm)
+    if reference <= 0:
+        raise MeasureError("no transconductance at mid-supply")
+    return 100 * float(np.max(np.abs(gm / reference - 1)))
+
+
+def forward_body_bias_mv(inp, inn, sn, sp):
+    """Largest forward body bias of the four input devices, in mV (negative if none is forward)."""
+    candidates = (inp - sn, inn - sn, sp - inp, sp - inn)
+    return 1e3 * float(max(np.max(bias) for bias in candidates))
+
+
+def bias_current_na(inp_current, inn_current):
+    return 1e9 * float(max(np.max(np.abs(inp_current)), np.max(np.abs(inn_current))))
+
+
+# benches
+
+def follower(folder):
+    trace = read_wrdata(os.path.join(folder, "follower.txt"), ["time", "v(out)", "v(vinp)"])
+    error = follower_error_mv(trace["time"], trace["v(out)"], trace["v(vinp)"],
+                              FOLLOWER_PERIOD, 2 * FOLLOWER_PERIOD)
+    return [("err_mv", error)]
+
+
+def gm(folder):
+    points = read_wrdata(os.path.join(folder, "gm_dc.txt"),
+                         ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], GM_POINTS)
+    ac = read_wrdata(os.path.join(folder, "gm_ac.txt"),
+                     ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], GM_POINTS)
+    response = gain(ac["v(out)"], ac["v(inp)"], ac["v(inn)"])
+    transconductance = np.real(ac["frequency"]) * np.abs(response)
+    return [
+        ("dev_pct", gm_deviation_pct(np.real(ac["vcm"]), transconductance)),
+        ("vbs_fwd_mv", forward_body_bias_mv(points["v(inp)"], points["v(inn)"],
+                                            points["v(xdut.sn)"], points["v(xdut.sp)"])),
+    ]
+
+
+def openloop(folder):
+    points = read_wrdata(os.path.join(folder, "openloop_dc.txt"), ["v(xdut.o1)"], OPENLOOP_LEVELS)
+    ac = read_wrdata(os.path.join(folder, "openloop_ac.txt"),
+                     ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], OPENLOOP_LEVELS * 2)
+    frequency = np.real(ac["frequency"])
+    vcm = np.real(ac["vcm"])
+    levels = np.unique(vcm)
+    if len(levels) != OPENLOOP_LEVELS or len(points["scale"]) != OPENLOOP_LEVELS:
+        raise MeasureError(f"openloop: {len(levels)} input levels, {OPENLOOP_LEVELS} needed")
+
+    figures = []
+    margins = []
+    for level in levels:
+        mine = vcm == level
+        f = frequency[mine]
+        decades = np.log10(f[-1] / f[0]) if f[0] > 0 else 0
+        if f[0] > 0.1 * 1.001 or f[-1] < 100e6 * 0.999 or len(f) < OPENLOOP_POINTS_PER_DECADE * decades:
+            raise MeasureError(f"openloop: sweep at {level:.4g} V is short ({len(f)} points)")
+        loop = gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine])
+        margins.append(phase_margin_deg(f, loop))
+        if level == levels[1]:
+            figures.append(("aol_db", dc_gain_db(f, loop)))
+            figures.append(("ugb_khz", 1e-3 * unity_gain_frequency(f, loop)))
+    figures += [("pm_deg", margin) for margin in margins]
+    order = np.argsort(points["scale"])
+    figures += [("vo1_mv", 1e3 * value) for value in points["v(xdut.o1)"][order]]
+    return figures
+
+
+def ibias(folder):
+    sweep = read_wrdata(os.path.join(folder, "ibias.txt"), ["i(vin)", "i(vfb)"], IBIAS_POINTS)
+    return [("ib_na", bias_current_na(sweep["i(vin)"], sweep["i(vfb)"]))]
+
+
+def offset(folder):
+    trace = read_wrdata(os.path.join(folder, "offset.txt"), ["time", "v(out)", "v(vinp)"])
+    return [("vos_mv", offset_mv(trace["time"], trace["v(out)"], trace["v(vinp)"], OFFSET_STOP))]
+
+
+def power(folder):
+    trace = read_wrdata(os.path.join(folder, "power.txt"), ["time", "v(vs)", "i(vsup)", "i(vsref)"])
+    start, stop = POWER_WINDOW
+    supply = window_mean(trace["time"], trace["v(vs)"], start, stop)
+    drawn = window_mean(trace["time"], -trace["i(vsup)"], start, stop)
+    reference = window_mean(trace["time"], trace["i(vsref)"], start, stop)
+    return [("p_uw", 1e6 * supply * drawn), ("iref_na", 1e9 * reference)]
+
+
+def startup(folder):
+    power_up, disable, enable, end = STARTUP_EVENTS
+    settles = []
+    leakages = []
+    for side in ("low", "high"):
+        trace = read_wrdata(os.path.join(folder, f"startup_{side}.txt"),
+                            ["time", "v(out)", "v(vinp)", "i(vsup)", "i(vsref)"])
+        time = trace["time"]
+        error = trace["v(out)"] - trace["v(vinp)"]
+        settles.append(settle_time(time, error, SETTLE_BAND, power_up, disable))
+        settles.append(settle_time(time, error, SETTLE_BAND, enable, end))
+        leakages.append(window_mean(time, -trace["i(vsup)"] - trace["i(vsref)"], *STARTUP_OFF_WINDOW))
+    return [("settle_us", 1e6 * max(settles)), ("ioff_na", 1e9 * max(leakages))]
+
+
+BENCHES = {
+    "follower": follower,
+    "gm": gm,
+    "openloop": openloop,
+    "ibias": ibias,
+    "offset": offset,
+    "power": power,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print(f"measure {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[bench](folder)
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

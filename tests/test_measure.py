@@ -1,0 +1,409 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+
+def write_wrdata(path, columns):
+    """columns: (name, values) pairs, the first the scale; complex values take two columns."""
+    names = []
+    data = []
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = [" ".join(f"{name:<17}" for name in names)]
+    for row in np.array(data).T:
+        lines.append(" ".join(f"{value: .10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_main(bench, folder, capsys):
+    code = measure.main(["measure.py", bench, str(folder)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return code, figures, captured.err
+
+
+# reader
+
+def test_reader_pairs_complex_columns():
+    vectors = measure.read_wrdata(CASES / "ac_two_points.txt", ["frequency", "vcm", "v(out)", "v(inn)"])
+    assert vectors["frequency"] == pytest.approx([10, 1e4])
+    assert vectors["v(out)"][0] == pytest.approx(-2000 + 50j)
+    assert vectors["v(out)"][1] == pytest.approx(1.5 - 18j)
+    assert vectors["vcm"] == pytest.approx([0.6, 0.6])
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("absent.txt", "cannot read"),
+    ("empty.txt", "empty"),
+    ("garbled.txt", "not a number"),
+    ("not_a_number.txt", "NaN"),
+    ("ragged.txt", "fields"),
+    ("one_row.txt", "rows"),
+    ("no_header.txt", "no vector"),
+])
+def test_reader_rejects_bad_input(name, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.read_wrdata(CASES / name, ["time", "v(out)", "v(vinp)"])
+
+
+def test_reader_rejects_missing_vector():
+    with pytest.raises(measure.MeasureError, match="v\\(inp\\)"):
+        measure.read_wrdata(CASES / "ac_two_points.txt", ["v(out)", "v(inp)"])
+
+
+# follower
+
+def follower_trace():
+    time = np.linspace(0, 2e-3, 4001)
+    source = 0.6 + 0.55 * np.sin(2 * np.pi * 1e3 * time)
+    out = source.copy()
+    out += 0.050 * np.exp(-((time - 0.3e-3) / 20e-6) ** 2)
+    out -= 0.012 * np.exp(-((time - 1.4e-3) / 20e-6) ** 2)
+    out += 0.007 * np.exp(-((time - 1.7e-3) / 20e-6) ** 2)
+    return time, out, source
+
+
+def test_follower_error_takes_second_period_only():
+    time, out, source = follower_trace()
+    assert measure.follower_error_mv(time, out, source, 1e-3, 2e-3) == pytest.approx(12.0, abs=0.01)
+
+
+def test_follower_error_of_a_short_trace_fails():
+    time, out, source = follower_trace()
+    keep = time <= 1.5e-3
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.follower_error_mv(time[keep], out[keep], source[keep], 1e-3, 2e-3)
+
+
+def test_follower_bench(tmp_path, capsys):
+    time, out, source = follower_trace()
+    write_wrdata(tmp_path / "follower.txt", [("time", time), ("v(out)", out), ("v(vinp)", source)])
+    code, figures, _ = run_main("follower", tmp_path, capsys)
+    assert code == 0
+    assert figures["err_mv"] == pytest.approx([12.0], abs=0.01)
+
+
+# settling
+
+def settle_trace(event):
+    time = np.linspace(0, 400e-6, 801) + event
+    error = 0.5 * np.exp(-(time - event) / 5e-6)
+    error[300:321] = -0.08
+    return time, error
+
+
+def test_settle_takes_last_exit():
+    time, error = settle_trace(0.0)
+    settle = measure.settle_time(time, error, 0.030, 0.0, 400e-6)
+    assert settle == pytest.approx(160.3125e-6, abs=0.01e-6)
+
+
+def test_settle_from_a_later_event():
+    time, error = settle_trace(500e-6)
+    settle = measure.settle_time(time, error, 0.030, 500e-6, 900e-6)
+    assert settle == pytest.approx(160.3125e-6, abs=0.01e-6)
+
+
+def test_settle_first_exit_interpolated():
+    time = np.linspace(0, 100e-6, 101)
+    error = 0.09 - 0.001 * time / 1e-6
+    assert measure.settle_time(time, error, 0.030, 0.0, 100e-6) == pytest.approx(60e-6, abs=1e-9)
+    assert measure.settle_time(time, -error, 0.030, 0.0, 100e-6) == pytest.approx(60e-6, abs=1e-9)
+
+
+def test_unsettled_trace_gets_the_window():
+    time = np.linspace(0, 400e-6, 801)
+    error = np.where(time > 390e-6, 0.04, 0.0)
+    assert measure.settle_time(time, error, 0.030, 0.0, 400e-6) == pytest.approx(400e-6)
+
+
+def test_startup_bench(tmp_path, capsys):
+    time = np.linspace(0, 900e-6, 9001)
+    for side, level, late in (("low", 0.25, 0), ("high", 0.95, 1)):
+        out = np.full_like(time, level)
+        out[time < 60e-6] = 0.0
+        off = (time > 400.05e-6) & (time < 500.05e-6)
+        out[off] = 0.6
+        out[(time >= 500e-6) & (time < (620e-6 if late else 530e-6))] = 0.6
+        supply = np.where(off, -2.1e-7, -5e-6)
+        reference = np.full_like(time, 1.0e-7)
+        write_wrdata(tmp_path / f"startup_{side}.txt", [
+            ("time", time), ("v(out)", out), ("v(vinp)", np.full_like(time, level)),
+            ("i(vsup)", supply), ("i(vsref)", reference)])
+    code, figures, _ = run_main("startup", tmp_path, capsys)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx([120.0], abs=0.2)
+    assert figures["ioff_na"] == pytest.approx([110.0], rel=1e-6)
+
+
+def test_startup_bench_needs_both_sides(tmp_path, capsys):
+    time = np.linspace(0, 900e-6, 901)
+    write_wrdata(tmp_path / "startup_low.txt", [
+        ("time", time), ("v(out)", time * 0), ("v(vinp)", time * 0),
+        ("i(vsup)", time * 0), ("i(vsref)", time * 0)])
+    code, figures, error = run_main("startup", tmp_path, capsys)
+    assert code != 0
+    assert figures == {}
+    assert "startup_high.txt" in error
+
+
+# loop gain
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 1j * frequency
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def two_pole_answer(gain, pole1, pole2):
+    # |A| = 1: (1 + x/p1^2)(1 + x/p2^2) = gain^2 with x = f^2
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - gain ** 2
+    crossing = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(crossing / pole1) + np.arctan(crossing / pole2))
+    return crossing, margin
+
+
+FREQUENCY = np.logspace(-1, 8, 181)
+
+
+@pytest.mark.parametrize("pole2", [250e3, 1e6])
+def test_two_pole_margin(pole2):
+    loop = two_pole(FREQUENCY, 5000.0, 40.0, pole2)
+    crossing, margin = two_pole_answer(5000.0, 40.0, pole2)
+    assert measure.unity_gain_frequency(FREQUENCY, loop) == pytest.approx(crossing, rel=0.01)
+    assert measure.phase_margin_deg(FREQUENCY, loop) == pytest.approx(margin, abs=0.3)
+    assert measure.dc_gain_db(FREQUENCY, loop) == pytest.approx(20 * np.log10(5000.0), abs=0.01)
+
+
+def test_two_pole_margin_values():
+    # by bisection on |A| = 1: 166.47 kHz and 56.35 degrees, 196.26 kHz and 78.91 degrees
+    assert two_pole_answer(5000.0, 40.0, 250e3) == pytest.approx((166.47e3, 56.35), rel=1e-4)
+    assert two_pole_answer(5000.0, 40.0, 1e6) == pytest.approx((196.26e3, 78.91), rel=1e-4)
+
+
+def test_margin_with_a_third_pole_past_180():
+    loop = two_pole(FREQUENCY, 5000.0, 40.0, 250e3) / (1 + 1j * FREQUENCY / 300e3) ** 2
+    margin = measure.phase_margin_deg(FREQUENCY, loop)
+    crossing = measure.unity_gain_frequency(FREQUENCY, loop)
+    expected = 180 - np.degrees(np.arctan(crossing / 40) + np.arctan(crossing / 250e3)
+                                + 2 * np.arctan(crossing / 300e3))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert margin < 20
+
+
+def test_margin_at_a_second_crossing():
+    # a resonance at 2 MHz lifts the gain back over 0 dB after the first crossing
+    s = 1j * FREQUENCY / 2e6
+    loop = two_pole(FREQUENCY, 5000.0, 40.0, 1e6) * (1 + s * 0.5 + s * s) / (1 + s * 0.02 + s * s)
+    first, second = measure.unity_crossings(FREQUENCY, loop)
+    assert first == pytest.approx(196.3e3, rel=0.02)
+    assert 1.5e6 < second < 3e6
+    assert measure.unity_gain_frequency(FREQUENCY, loop) == pytest.approx(first)
+    phase = np.interp(np.log10(second), np.log10(FREQUENCY), np.unwrap(np.angle(loop)))
+    assert measure.phase_margin_deg(FREQUENCY, loop) == pytest.approx(180 + np.degrees(phase))
+    assert measure.phase_margin_deg(FREQUENCY, loop) < 60
+
+
+def test_inverted_loop_fails():
+    loop = -two_pole(FREQUENCY, 5000.0, 40.0, 1e6)
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        measure.phase_margin_deg(FREQUENCY, loop)
+
+
+def test_loop_without_crossing_fails():
+    loop = two_pole(FREQUENCY, 0.5, 40.0, 1e6)
+    with pytest.raises(measure.MeasureError, match="0 dB"):
+        measure.unity_gain_frequency(FREQUENCY, loop)
+
+
+def test_gain_from_node_voltages():
+    out = np.array([-100 + 0j, 2j])
+    inp = np.array([0j, 1 + 0j])
+    inn = np.array([1 + 0j, 0j])
+    assert measure.gain(out, inp, inn) == pytest.approx([100, 2j])
+
+
+def test_openloop_bench(tmp_path, capsys):
+    poles = {0.05: 1e6, 0.6: 250e3, 1.15: 600e3}
+    columns = {"frequency": [], "vcm": [], "v(out)": [], "v(inp)": [], "v(inn)": []}
+    for level, pole2 in poles.items():
+        loop = two_pole(FREQUENCY, 5000.0 if level == 0.6 else 2000.0, 40.0, pole2)
+        columns["frequency"].append(FREQUENCY)
+        columns["vcm"].append(np.full_like(FREQUENCY, level))
+        columns["v(inp)"].append(np.zeros_like(FREQUENCY) + 0j)
+        columns["v(inn)"].append(np.ones_like(FREQUENCY) + 0j)
+        columns["v(out)"].append(-loop)
+    write_wrdata(tmp_path / "openloop_ac.txt",
+                 [(name, np.concatenate(values)) for name, values in columns.items()])
+    write_wrdata(tmp_path / "openloop_dc.txt", [
+        ("v-sweep", [0.05, 0.6, 1.15]), ("v(xdut.o1)", [0.62, 0.51, 0.44])])
+    code, figures, _ = run_main("openloop", tmp_path, capsys)
+    assert code == 0
+    crossing, margin = two_pole_answer(5000.0, 40.0, 250e3)
+    assert figures["aol_db"] == pytest.approx([20 * np.log10(5000.0)], abs=0.01)
+    assert figures["ugb_khz"] == pytest.approx([crossing / 1e3], rel=0.01)
+    expected = [two_pole_answer(2000.0, 40.0, 1e6)[1], margin, two_pole_answer(2000.0, 40.0, 600e3)[1]]
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["vo1_mv"] == pytest.approx([620, 510, 440])
+
+
+# transconductance and body bias
+
+VCM = np.linspace(0.05, 1.15, 25)
+
+
+@pytest.mark.parametrize("low, high, expected", [(-0.30, 0.20, 30.0), (0.20, -0.30, 30.0),
+                                                  (0.12, 0.18, 18.0), (0.18, 0.12, 18.0)])
+def test_gm_deviation_picks_worst_end(low, high, expected):
+    gm = np.ones_like(VCM)
+    gm[0] += low
+    gm[-1] += high
+    assert measure.gm_deviation_pct(VCM, 4e-6 * gm) == pytest.approx(expected)
+
+
+def test_gm_deviation_interpolates_mid_supply():
+    vcm = np.linspace(0.05, 1.15, 26)
+    gm = 1 + 0.4 * (vcm - 0.6) / 0.55
+    assert measure.gm_deviation_pct(vcm[::-1], gm[::-1]) == pytest.approx(40.0)
+
+
+def test_forward_bias_n_device():
+    sn = VCM - 0.35 + 0.1 * (VCM - 0.05)
+    sp = VCM + 0.30 - 0.2 * (VCM - 0.05)
+    inn = VCM + 0.002
+    assert measure.forward_body_bias_mv(VCM, inn, sn, sp) == pytest.approx(352.0)
+
+
+def test_forward_bias_p_device():
+    sn = VCM - 0.30
+    sp = VCM + 0.20 + 0.2 * (VCM - 0.05)
+    inn = VCM - 0.010
+    assert measure.forward_body_bias_mv(VCM, inn, sn, sp) == pytest.approx(430.0)
+
+
+def test_forward_bias_can_be_negative():
+    assert measure.forward_body_bias_mv(VCM, VCM, VCM + 0.1, VCM - 0.2) == pytest.approx(-100.0)
+
+
+def test_gm_bench(tmp_path, capsys):
+    frequency = np.where(np.arange(len(VCM)) % 2, 1e4, 1.25e4)
+    gm = 4e-6 * (1 - 0.22 * np.exp(-(VCM - 0.05) / 0.1))
+    out = -gm / (2j * np.pi * frequency * 3.3e-12)
+    write_wrdata(tmp_path / "gm_ac.txt", [
+        ("frequency", frequency), ("vcm", VCM), ("v(out)", out),
+        ("v(inp)", np.ones_like(VCM) + 0j), ("v(inn)", np.full_like(VCM, 1e-5) + 0j)])
+    write_wrdata(tmp_path / "gm_dc.txt", [
+        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.sn)", VCM - 0.25),
+        ("v(xdut.sp)", VCM + 0.2), ("v(out)", np.full_like(VCM, 0.6))])
+    code, figures, _ = run_main("gm", tmp_path, capsys)
+    assert code == 0
+    expected = 100 * abs(gm[0] / np.interp(0.6, VCM, gm) - 1)
+    assert figures["dev_pct"] == pytest.approx([expected], rel=1e-3)
+    assert figures["vbs_fwd_mv"] == pytest.approx([250.0])
+
+
+def test_gm_bench_with_short_sweep_fails(tmp_path, capsys):
+    write_wrdata(tmp_path / "gm_ac.txt", [
+        ("frequency", np.full(5, 1e4)), ("vcm", VCM[:5]), ("v(out)", np.ones(5) + 1j),
+        ("v(inp)", np.ones(5) + 0j), ("v(inn)", np.zeros(5) + 0j)])
+    write_wrdata(tmp_path / "gm_dc.txt", [
+        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.sn)", VCM),
+        ("v(xdut.sp)", VCM)])
+    code, figures, error = run_main("gm", tmp_path, capsys)
+    assert code != 0
+    assert figures == {}
+    assert "rows" in error
+
+
+# bias current, offset, power
+
+def test_bias_current_either_pin():
+    inp = np.array([1e-9, -30e-9, 2e-9])
+    inn = np.array([20e-9, -3e-9, 5e-9])
+    assert measure.bias_current_na(inp, inn) == pytest.approx(30.0)
+    assert measure.bias_current_na(inn, inp) == pytest.approx(30.0)
+    assert measure.bias_current_na(inp / 3, inn) == pytest.approx(20.0)
+
+
+def test_ibias_bench(tmp_path, capsys):
+    vcm = np.linspace(0.05, 1.15, 41)
+    write_wrdata(tmp_path / "ibias.txt", [
+        ("v-sweep", vcm), ("v(vinp)", vcm), ("v(out)", vcm),
+        ("i(vin)", 1e-9 * (vcm - 0.6) * 20), ("i(vfb)", -1e-9 * (vcm - 0.6) * 30)])
+    code, figures, _ = run_main("ibias", tmp_path, capsys)
+    assert code == 0
+    assert figures["ib_na"] == pytest.approx([16.5])
+
+
+def test_offset_sign():
+    time = np.linspace(0, 200e-6, 201)
+    out = 0.6 - 0.007 * (1 - np.exp(-time / 10e-6))
+    assert measure.offset_mv(time, out, np.full_like(time, 0.6), 200e-6) == pytest.approx(-7.0, abs=1e-6)
+    assert measure.offset_mv(time, 1.2 - out, np.full_like(time, 0.6), 200e-6) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_offset_of_a_short_trace_fails():
+    time = np.linspace(0, 120e-6, 121)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv(time, time * 0, time * 0, 200e-6)
+
+
+def test_window_mean_weights_time():
+    time = np.array([0, 200e-6, 250e-6, 250.001e-6, 260e-6, 300e-6])
+    values = np.array([9.0, 1.0, 1.0, 3.0, 3.0, 3.0])
+    assert measure.window_mean(time, values, 200e-6, 300e-6) == pytest.approx(2.0, abs=1e-4)
+
+
+def test_power_bench(tmp_path, capsys):
+    time = np.linspace(0, 300e-6, 3001)
+    current = np.where(time < 250e-6, 4e-6, 6e-6)
+    write_wrdata(tmp_path / "power.txt", [
+        ("time", time), ("v(vs)", np.full_like(time, 1.2)), ("i(vsup)", -current),
+        ("i(vsref)", np.full_like(time, 100.6e-9))])
+    code, figures, _ = run_main("power", tmp_path, capsys)
+    assert code == 0
+    assert figures["p_uw"] == pytest.approx([6.0], rel=2e-3)
+    assert figures["iref_na"] == pytest.approx([100.6])
+
+
+# command line
+
+def test_missing_file_prints_nothing(tmp_path, capsys):
+    code, figures, error = run_main("power", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "power.txt" in error
+
+
+def test_garbled_file_prints_nothing(tmp_path, capsys):
+    (tmp_path / "offset.txt").write_text((CASES / "garbled.txt").read_text())
+    code, figures, error = run_main("offset", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "not a number" in error
+
+
+def test_unknown_bench_and_no_folder(monkeypatch, capsys):
+    assert measure.main(["measure.py", "noise", "."]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "power"]) == 1
+    assert capsys.readouterr().out == ""
