@@ -6,11 +6,12 @@ TEMP ?=
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: typ sweep test tails tails-check signoff layout extract model thd datasheet
+.PHONY: typ sweep test tails tails-check signoff review layout extract model thd datasheet
 
 typ:
 	signoff sim $(CONFIG) follower --corner tt
 	signoff sim $(CONFIG) gm --corner tt
+	$(PYTHON) benches/measure.py gm-table build/signoff/lowba.sim.gm/spec/gm/tt
 
 sweep:
 	@for bench in follower gm openloop ibias offset power startup; do \
@@ -28,6 +29,15 @@ tails-check:
 
 signoff:
 	signoff run $(CONFIG)
+
+# design-review runs, outside the sign-off
+review:
+	signoff sim $(CONFIG) branches --corner tt --schematic
+	signoff sim $(CONFIG) offset --corner tt --samples 0
+	@for corner in tt ss ff sf fs; do \
+		signoff sim $(CONFIG) mirrors --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) bias_block --corner $$corner || exit 1; \
+	done
 
 layout extract model thd datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2

@@ -1,5 +1,5 @@
 lowba_bias block bench
-.include ../circuits/lowba_bias.spice
+.include circuits/lowba_bias.spice
 
 * supply, reference and enable fixture
 vsup sup 0 {vdd}

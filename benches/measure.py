@@ -194,15 +194,31 @@ def follower(folder):
     return [("err_mv", error)]
 
 
-def gm(folder):
-    points = read_wrdata(os.path.join(folder, "gm_dc.txt"),
-                         ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], GM_POINTS)
+def gm_curve(folder):
+    """Common mode and f*|A(f)|, which is Gm over 2*pi*Cc, at each point of the gm run."""
     ac = read_wrdata(os.path.join(folder, "gm_ac.txt"),
                      ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], GM_POINTS)
     response = gain(ac["v(out)"], ac["v(inp)"], ac["v(inn)"])
-    transconductance = np.real(ac["frequency"]) * np.abs(response)
+    return np.real(ac["vcm"]), np.real(ac["frequency"]) * np.abs(response)
+
+
+def gm_table(folder):
+    """Gm against common mode, each point relative to its value at mid-range."""
+    vcm, transconductance = gm_curve(folder)
+    order = np.argsort(vcm)
+    vcm, transconductance = vcm[order], transconductance[order]
+    reference = np.interp(0.5 * (vcm[0] + vcm[-1]), vcm, transconductance)
+    if reference <= 0:
+        raise MeasureError("no transconductance at mid-supply")
+    return [(v, g / reference) for v, g in zip(vcm, transconductance)]
+
+
+def gm(folder):
+    points = read_wrdata(os.path.join(folder, "gm_dc.txt"),
+                         ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], GM_POINTS)
+    vcm, transconductance = gm_curve(folder)
     return [
-        ("dev_pct", gm_deviation_pct(np.real(ac["vcm"]), transconductance)),
+        ("dev_pct", gm_deviation_pct(vcm, transconductance)),
         ("vbs_fwd_mv", forward_body_bias_mv(points["v(inp)"], points["v(inn)"],
                                             points["v(xdut.sn)"], points["v(xdut.sp)"])),
     ]
@@ -282,7 +298,21 @@ BENCHES = {
 }
 
 
+def print_gm_table(folder):
+    try:
+        rows = gm_table(folder)
+    except MeasureError as error:
+        print(f"measure gm-table: {error}", file=sys.stderr)
+        return 1
+    print("vcm_v   gm/gm(mid)")
+    for vcm, relative in rows:
+        print(f"{vcm:6.3f}  {relative:8.4f}")
+    return 0
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "gm-table":
+        return print_gm_table(argv[2])
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ XMS1 OUT O1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=4
 XMS2 OUT VSRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ 15 bias units, 1.5 uA
 
 * miller compensation with a series zero resistor
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.3 pF sets the unity-gain frequency with Gm near 4 uS
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, 100 kHz unity gain at fs with margin
 XRZ CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=65 $ about 60 kohm, zero moved to the left half-plane
 
 * power down

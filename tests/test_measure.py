@@ -321,6 +321,28 @@ def test_gm_bench(tmp_path, capsys):
     assert figures["vbs_fwd_mv"] == pytest.approx([250.0])
 
 
+def test_gm_table_relative_to_mid(tmp_path, capsys):
+    frequency = np.full(len(VCM), 1e4)
+    gm = 4e-6 * (1 + 0.5 * (VCM - 0.6))
+    out = -gm / (2j * np.pi * frequency * 3.3e-12)
+    order = np.arange(len(VCM))[::-1]
+    write_wrdata(tmp_path / "gm_ac.txt", [
+        ("frequency", frequency), ("vcm", VCM[order]), ("v(out)", out[order]),
+        ("v(inp)", np.ones_like(VCM) + 0j), ("v(inn)", np.zeros_like(VCM) + 0j)])
+    rows = measure.gm_table(str(tmp_path))
+    assert [v for v, _ in rows] == pytest.approx(list(VCM))
+    assert rows[0][1] == pytest.approx(1 + 0.5 * (VCM[0] - 0.6), rel=1e-6)
+    assert rows[-1][1] == pytest.approx(1 + 0.5 * (VCM[-1] - 0.6), rel=1e-6)
+    assert measure.main(["measure.py", "gm-table", str(tmp_path)]) == 0
+    assert "gm/gm(mid)" in capsys.readouterr().out
+
+
+def test_gm_table_without_data_fails(tmp_path, capsys):
+    assert measure.main(["measure.py", "gm-table", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+
+
 def test_gm_bench_with_short_sweep_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "gm_ac.txt", [
         ("frequency", np.full(5, 1e4)), ("vcm", VCM[:5]), ("v(out)", np.ones(5) + 1j),

@@ -1,0 +1,39 @@
+# Design failures
+
+## Kit well-junction diodes latched the amplifier
+With the p-well and n-well junctions of lowba_wells drawn from the kit's
+`sky130_fd_pr__model__parasitic__diode_pw2dn` and `..._ps2dn` cards, the follower read 535 mV of error
+at tt and the operating point of the bottom mirror changed from run to run: BNC above VDD in one,
+BNR at 12 mV in another, each with Kirchhoff's current law visibly broken at BNR and BNC by up to
+0.7 µA when ammeters were added. A full power-up transient did not finish in 17 minutes.
+Cause: both cards carry a series resistance of 900e-12 Ω scaled by the area, about 1e-11 Ω, so a
+femtovolt of error is microamperes of current. A lone diode swept in dc gave currents quantised in
+steps of 15 µA. Fix: the well junctions are capacitance estimates (0.38 fF/µm² and 0.37 fF/µm of edge)
+and their dc currents are left to the vertical bipolars, whose base junctions are the same wells. The
+follower then read 6.7 mV and every bench ran in 1 to 6 s.
+
+## Bottom cascode in triode with the stand-in bias
+A first stand-in for the bias block biased the bottom cascodes from a zero-body-bias replica at 1.5
+times the cascode's current density. With 0.25 µA of input the input cascode sat at 16 to 27 mV of
+drain-source voltage, in triode, and the mirror gave 0.21 µA for 0.25 µA (16 % low), which is
+systematic offset. Cause: too little forward body bias asked of the cascode. Fix: the bias block's
+VMNC replica stack runs the cascode replica at about a third of the cascode's density, so the cascode
+sits at 104 to 162 mV of forward body bias over the corners.
+
+## Unity-gain bandwidth short at fs
+With Cc = 40 × 40 µm of MIM (about 3.3 pF), openloop at fs gave 98 kHz against the specification's
+100 kHz. Cause: Gm is least at fs (n slow, hot, low supply, high capacitance). Fix: Cc = 35 × 35 µm;
+fs now gives 124 kHz, and ff, with the least Cc, keeps 61.5° of phase margin.
+
+## Bias block: half-unit current source ran high
+A 0.05 µA half unit drawn as one 1 µm-wide device ran 15 to 30 % high against the 2 µm units.
+Cause: narrow-width effect. Fix: two unit devices in series.
+
+## Bias block: VMNC spread over the corners
+A 2/10 rail replica in the VMNC stack spread the bottom cascode's forward body bias from 87 to 177 mV
+over the corners. Cause: the narrow replica did not follow the 10/10 rail. Fix: a 4/20 replica, now
+121 to 145 mV over the corners.
+
+## Bias block bench: ringing pin currents
+With the default trapezoidal integration, the disabled pin currents of the bias bench came out wrong
+by about 300 nA. Fix: the bench uses gear integration.
