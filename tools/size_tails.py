@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Choose the tail split of Lowba's two body-driven input pairs.
-
-Simulates the n pair and the p pair alone at every tail count of 0.1 uA
-units, sums their body transconductance curves for each allowed split of a
-fixed total, and picks the split whose combined Gm(VCM) stays flattest over
-the common-mode range. Writes the tails as a generated include.
-
-    python3 tools/size_tails.py --write circuits/lowba_tails.inc
-    python3 tools/size_tails.py --check circuits/lowba_tails.inc
-"""
+"""Tail split of the two body-driven input pairs that keeps their summed Gm flattest."""
 
 import argparse
 import os
@@ -30,8 +21,8 @@ VCM_MARGIN = 0.05
 VCM_POINTS = 45
 VID = 1e-3
 
-N_PAIR = "sky130_fd_pr__nfet_01v8 w=20 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58"
-P_PAIR = "sky130_fd_pr__pfet_01v8_lvt w=36 l=3 as=5.22 ad=5.22 ps=36.58 pd=36.58"
+N_PAIR = "sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58"
+P_PAIR = "sky130_fd_pr__pfet_01v8_lvt w=36 l=3 as=10.44 ad=10.44 ps=72.58 pd=72.58"
 N_DRAIN_BELOW_VDD = 0.15
 P_DRAIN = 0.1
 
