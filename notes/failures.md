@@ -2,8 +2,8 @@
 
 ## Kit well-junction diodes latched the amplifier
 With the p-well and n-well junctions of lowba_wells drawn from the kit's
-`sky130_fd_pr__model__parasitic__diode_pw2dn` and `..._ps2dn` cards, the follower read 535 mV of error
-at tt and the operating point of the bottom mirror changed from run to run: BNC above VDD in one,
+`sky130_fd_pr__model__parasitic__diode_pw2dn` and `..._ps2dn` cards, the follower read 521 mV of error
+at tt (535 mV with the pw2dn diodes alone, 6.7 mV with the ps2dn diodes alone) and the operating point of the bottom mirror changed from run to run: BNC above VDD in one,
 BNR at 12 mV in another, each with Kirchhoff's current law visibly broken at BNR and BNC by up to
 0.7 µA when ammeters were added. A full power-up transient did not finish in 17 minutes.
 Cause: both cards carry a series resistance of 900e-12 Ω scaled by the area, about 1e-11 Ω, so a
@@ -17,8 +17,10 @@ A first stand-in for the bias block biased the bottom cascodes from a zero-body-
 times the cascode's current density. With 0.25 µA of input the input cascode sat at 16 to 27 mV of
 drain-source voltage, in triode, and the mirror gave 0.21 µA for 0.25 µA (16 % low), which is
 systematic offset. Cause: too little forward body bias asked of the cascode. Fix: the bias block's
-VMNC replica stack runs the cascode replica at about a third of the cascode's density, so the cascode
-sits at 104 to 162 mV of forward body bias over the corners.
+VMNC replica stack runs the cascode replica at about a third of the cascode's density. Its own bench
+(bias_block, probe cascode at 0.3 µA) gives 121 to 145 mV of forward body bias over the five corners.
+In the amplifier, where the cascode carries about 0.25 µA, the mirrors bench gives 60 to 79 mV, and the
+offset bench without mismatch gives 2.58 mV of systematic offset at tt.
 
 ## Unity-gain bandwidth short at fs
 With Cc = 40 × 40 µm of MIM (about 3.3 pF), openloop at fs gave 98 kHz against the specification's
