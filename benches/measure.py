@@ -11,9 +11,15 @@ STARTUP_EVENTS = (0.0, 400e-6, 500e-6, 900e-6)
 STARTUP_OFF_WINDOW = (450e-6, 500e-6)
 SETTLE_BAND = 0.030
 GM_POINTS = 25
-OPENLOOP_LEVELS = 3
+OPENLOOP_LEVELS = 9
 OPENLOOP_POINTS_PER_DECADE = 20
 IBIAS_POINTS = 41
+STEP_LEVELS = 5
+STEP_AT = 10e-6
+STEP_STOP = 110e-6
+STEP_LEAD = 5e-6
+STEP_BAND = 0.01
+STEP_HOLD = 20e-6
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -125,6 +131,37 @@ def settle_time(time, error, band, event, end):
     return float(t0 + (edge - e0) * (t1 - t0) / (e1 - e0) - event)
 
 
+def step_response(time, out, source, event, end):
+    """Overshoot in percent and settling time of a follower step at event, with end the window's end.
+
+    The output's final value is its value at end, and the step is its change from event to end.
+    Settling is the last exit from +-STEP_BAND of the step around the final value, and a trace that
+    is not inside that band over the last STEP_HOLD of the window has not settled and fails.
+    """
+    require_span(time, event - STEP_LEAD, end, "step")
+    applied = np.interp(end, time, source) - np.interp(event, time, source)
+    if applied == 0:
+        raise MeasureError("no input step")
+    initial = np.interp(event, time, out)
+    final = np.interp(end, time, out)
+    step = final - initial
+    if not 0.5 < step / applied < 1.5:
+        raise MeasureError(
+            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV")
+
+    lead = (time >= event - STEP_LEAD) & (time <= event)
+    if np.ptp(out[lead]) > STEP_BAND * abs(step):
+        raise MeasureError("output still moves before the step")
+
+    after = (time >= event) & (time <= end)
+    response = (out[after] - initial) / step
+    overshoot = 100 * max(0.0, float(np.max(response)) - 1)
+    settle = settle_time(time[after], response - 1, STEP_BAND, event, end)
+    if settle > end - event - STEP_HOLD:
+        raise MeasureError(f"output does not settle within {1e6 * (end - event):.4g} us")
+    return overshoot, settle
+
+
 # small-signal figures
 
 def gain(out, inp, inn):
@@ -142,6 +179,8 @@ def dc_gain_db(frequency, loop):
 def unity_crossings(frequency, loop):
     """Every frequency where |loop| falls through 1, interpolated in log-log."""
     magnitude = np.log10(np.abs(loop))
+    if magnitude[0] < 0:
+        raise MeasureError("loop gain is under 0 dB at the lowest frequency")
     falling = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
     if len(falling) == 0:
         raise MeasureError("loop gain never falls through 0 dB")
@@ -224,31 +263,57 @@ def gm(folder):
     ]
 
 
-def openloop(folder):
-    points = read_wrdata(os.path.join(folder, "openloop_dc.txt"), ["v(xdut.o1)"], OPENLOOP_LEVELS)
+def openloop_loops(folder):
+    """Common-mode levels, ascending, with the loop gain's frequency and value at each."""
     ac = read_wrdata(os.path.join(folder, "openloop_ac.txt"),
                      ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], OPENLOOP_LEVELS * 2)
     frequency = np.real(ac["frequency"])
     vcm = np.real(ac["vcm"])
     levels = np.unique(vcm)
-    if len(levels) != OPENLOOP_LEVELS or len(points["scale"]) != OPENLOOP_LEVELS:
+    if len(levels) != OPENLOOP_LEVELS:
         raise MeasureError(f"openloop: {len(levels)} input levels, {OPENLOOP_LEVELS} needed")
+    steps = np.diff(levels)
+    if np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise MeasureError("openloop: input levels are not evenly spaced")
 
-    figures = []
-    margins = []
+    loops = []
     for level in levels:
         mine = vcm == level
         f = frequency[mine]
         decades = np.log10(f[-1] / f[0]) if f[0] > 0 else 0
         if f[0] > 0.1 * 1.001 or f[-1] < 100e6 * 0.999 or len(f) < OPENLOOP_POINTS_PER_DECADE * decades:
             raise MeasureError(f"openloop: sweep at {level:.4g} V is short ({len(f)} points)")
-        loop = gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine])
-        margins.append(phase_margin_deg(f, loop))
-        if level == levels[1]:
-            figures.append(("aol_db", dc_gain_db(f, loop)))
-            figures.append(("ugb_khz", 1e-3 * unity_gain_frequency(f, loop)))
-    figures += [("pm_deg", margin) for margin in margins]
+        if np.any(np.diff(f) <= 0):
+            raise MeasureError(f"openloop: sweep at {level:.4g} V is out of order")
+        loops.append((f, gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine])))
+    return levels, loops
+
+
+def openloop(folder):
+    points = read_wrdata(os.path.join(folder, "openloop_dc.txt"), ["v(xdut.o1)"], OPENLOOP_LEVELS)
+    levels, loops = openloop_loops(folder)
     order = np.argsort(points["scale"])
+    if len(order) != OPENLOOP_LEVELS or np.max(np.abs(points["scale"][order] - levels)) > 1e-6:
+        raise MeasureError("openloop: operating points are not at the input levels of the ac sweeps")
+
+    gains = []
+    bandwidths = []
+    margins = []
+    for level, (f, loop) in zip(levels, loops):
+        try:
+            gains.append(dc_gain_db(f, loop))
+            bandwidths.append(1e-3 * unity_gain_frequency(f, loop))
+            margins.append(phase_margin_deg(f, loop))
+        except MeasureError as error:
+            raise MeasureError(f"openloop at {level:.4g} V: {error}") from None
+
+    # the rows read gain and bandwidth at mid-supply and the margin at every level
+    middle = OPENLOOP_LEVELS // 2
+    figures = [("aol_db", gains[middle]), ("ugb_khz", bandwidths[middle])]
+    figures += [("pm_deg", margin) for margin in margins]
+    figures += [("vcm_level_mv", 1e3 * level) for level in levels]
+    figures += [("aol_level_db", value) for value in gains]
+    figures += [("ugb_level_khz", value) for value in bandwidths]
     figures += [("vo1_mv", 1e3 * value) for value in points["v(xdut.o1)"][order]]
     return figures
 
@@ -287,6 +352,31 @@ def startup(folder):
     return [("settle_us", 1e6 * max(settles)), ("ioff_na", 1e9 * max(leakages))]
 
 
+def step(folder):
+    levels = []
+    overshoots = []
+    settles = []
+    for index in range(STEP_LEVELS):
+        trace = read_wrdata(os.path.join(folder, f"step_{index}.txt"), ["time", "v(out)", "v(vinp)"])
+        time = trace["time"]
+        levels.append(float(np.interp(STEP_AT, time, trace["v(vinp)"])))
+        try:
+            overshoot, settle = step_response(time, trace["v(out)"], trace["v(vinp)"], STEP_AT, STEP_STOP)
+        except MeasureError as error:
+            raise MeasureError(f"step_{index}.txt at {levels[-1]:.4g} V: {error}") from None
+        overshoots.append(overshoot)
+        settles.append(settle)
+
+    # a deck whose level change did not take leaves every run at the first level
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("step: input levels do not rise from run to run")
+
+    figures = [("vcm_level_mv", 1e3 * level) for level in levels]
+    figures += [("overshoot_pct", value) for value in overshoots]
+    figures += [("settle_us", 1e6 * value) for value in settles]
+    return figures
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -295,6 +385,7 @@ BENCHES = {
     "offset": offset,
     "power": power,
     "startup": startup,
+    "step": step,
 }
 
 

@@ -1,4 +1,4 @@
-lowba open-loop response, follower load, three input levels
+lowba open-loop response, follower load, nine input levels
 .include circuits/lowba.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
@@ -21,7 +21,7 @@ save v(vs) v(out) v(inp) v(inn) v(xdut.o1)
 op
 let vlo = 0.05
 let vhi = v(vs) - 0.05
-let vstep = (vhi - vlo)/2
+let vstep = (vhi - vlo)/8
 set vlo = "$&vlo"
 set vhi = "$&vhi"
 set vstep = "$&vstep"
@@ -36,7 +36,7 @@ wrdata openloop_dc.txt v(inp) v(inn) v(out) v(xdut.o1)
 
 * loop gain at each level
 set k = 0
-repeat 3
+repeat 9
   let vcm = $vlo + $k*$vstep
   set vcm = "$&vcm"
   alter vin dc = $vcm

@@ -2,57 +2,57 @@
 
 * reference input
 XRIN IREF VTN VSS sky130_fd_pr__res_high_po w=0.35 l=3.5 $ short link, two ports cannot share a net
-XMIN VTN VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the n-tail unit, so a tail unit copies 0.1 uA
-XMIOFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeps the pin a sink when disabled
+XMIN VTN VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ n-tail unit, 0.1 uA
+XMIOFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeps IREF a sink when disabled
 
 * n unit sinks from VTN
-XMN1 VTP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMIN, feeds the VTP diode
-XMN2 VSRC VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMIN, feeds the VSRC diode
-XMN3 IMP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMIN, 0.1 of the 0.15 uA IMP sink
-XMN4A IMP VTN NH VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units in series make the other 0.05 uA
-XMN4B NH VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half of XMN4A, a narrow half unit runs 20% high
-XMN5 VMP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMIN, feeds the VMP diode
-XMN6 VMPC VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMIN, feeds the VMPC stack
+XMN1 VTP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the VTP diode
+XMN2 VSRC VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the VSRC diode
+XMN3 IMP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 of the 0.15 uA IMP sink
+XMN4A IMP VTN NH VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.05 uA half unit, two units in series
+XMN4B NH VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half of XMN4A, as one narrow device runs 15 to 30% high
+XMN5 VMP VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the VMP diode
+XMN6 VMPC VTN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the VMPC stack
 
 * p unit diodes
-XMP1 VTP VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the p-tail unit at 0.1 uA
-XMP2 VSRC VSRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the second-stage source unit at 0.1 uA
+XMP1 VTP VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ p-tail unit, 0.1 uA
+XMP2 VSRC VSRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stage-2 source unit, 0.1 uA
 
 * p unit sources from VTP
-XMP3 VMN VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMP1, feeds the VMN diode
-XMP4 VMNC VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of XMP1, 0.1 of the 0.15 uA VMNC stack
-XMP5A VMNC VTP PH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units in series make the other 0.05 uA
-XMP5B PH VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ upper half of XMP5A, a narrow half unit runs 20% high
+XMP3 VMN VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the VMN diode
+XMP4 VMNC VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 of the 0.15 uA VMNC stack
+XMP5A VMNC VTP PH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.05 uA half unit, two units in series
+XMP5B PH VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ upper half of XMP5A
 
 * bottom mirror lines
-XMD1 VMN VMN VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=20 as=1.25 ad=1.25 ps=9.18 pd=9.18 $ zero body bias at 0.6 of the 10/10 rail's density per square, so a rail sits near 0.1 V forward; 20 long to stay 4 wide
-XMR1 NB VMN VSS NB sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ rail replica at the 10/10 density per square for 0.15 uA; a 2/10 one is too narrow to follow the rail over the corners
-XMD3 VMNC VMNC NB NB sky130_fd_pr__nfet_01v8 w=11 l=4 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ cascode replica at zero body bias and about a third of the 8/4 density, so the cascode sits near 0.13 V forward
+XMD1 VMN VMN VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=20 as=1.25 ad=1.25 ps=9.18 pd=9.18 $ 0.6 of the rail density, rail near 0.1 V forward
+XMR1 NB VMN VSS NB sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ rail replica at the 10/10 density, wide enough to track over corners
+XMD3 VMNC VMNC NB NB sky130_fd_pr__nfet_01v8 w=11 l=4 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ cascode replica at a third of its density, near 0.13 V forward
 
 * top mirror lines
-XMD2 VMP VMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=12 as=0.93 ad=0.93 ps=6.98 pd=6.98 $ zero body bias at 0.1 uA, so 4/12 rail units sit near 0.12 V forward
-XMR2 PB VMP VDD PB sky130_fd_pr__pfet_01v8_lvt w=4 l=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ rail replica at the 4/12 density per square for 0.1 uA, same width as the unit
-XMD4 VMPC VMPC PB PB sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 as=1.42 ad=1.42 ps=10.38 pd=10.38 $ cascode replica at zero body bias and the 4/4 density over 1.8, so the cascode sits near 0.14 V forward
+XMD2 VMP VMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=12 as=0.93 ad=0.93 ps=6.98 pd=6.98 $ rail units near 0.12 V forward
+XMR2 PB VMP VDD PB sky130_fd_pr__pfet_01v8_lvt w=4 l=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ rail replica at the 4/12 density
+XMD4 VMPC VMPC PB PB sky130_fd_pr__pfet_01v8_lvt w=4.9 l=4 as=1.42 ad=1.42 ps=10.38 pd=10.38 $ cascode replica at 1/1.8 of its density, near 0.14 V forward
 
 * enable buffers
-XMI1P ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt switches at 1.1 V cold, long for leakage
-XMI1N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the stage-2 clamp too
-XMI2P ENA ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ off when disabled, small and long for leakage
-XMI2N ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ drives only the pull-up gates
-XMGNP VGN ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the n-pair gates at VDD, no current; long for leakage when off
+XMI1P ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt for 1.1 V cold, long for leakage
+XMI1N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the stage-2 clamp
+XMI2P ENA ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ small and long for leakage
+XMI2N ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ drives the pull-up gates only
+XMGNP VGN ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ n-pair gates to VDD, long for leakage
 XMGNN VGN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ n-pair gates to VSS when disabled
-XMGPP VGP ENA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ p-pair gates to VDD when disabled; long for leakage
-XMGPN VGP ENA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the p-pair gates at VSS, no current
+XMGPP VGP ENA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ p-pair gates to VDD when disabled, long for leakage
+XMGPN VGP ENA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ p-pair gates to VSS
 
-* power down, standard-vt pull-ups so their leakage stays out of the mirrors
-XMOFF1 VTP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ no load when on, minimum size
+* power down
+XMOFF1 VTP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard-vt so that its leakage stays out of the mirrors while enabled
 XMOFF2 VSRC ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMOFF1
 XMOFF3 VMP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMOFF1
 XMOFF4 VMPC ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMOFF1
-XMOFF5 VMN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the leakage of XMP3 when disabled
-XMOFF6 VMNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the leakage of XMP4 and XMP5A
+XMOFF5 VMN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks the XMP3 leakage when disabled
+XMOFF6 VMNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks the XMP4 and XMP5A leakage when disabled
 
-* wire load (estimate)
+* wire load estimate
 CW1 VTN VSS 10f
 CW2 VTP VSS 10f
 CW3 VSRC VSS 10f

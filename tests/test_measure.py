@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -242,28 +243,259 @@ def test_gain_from_node_voltages():
     assert measure.gain(out, inp, inn) == pytest.approx([100, 2j])
 
 
-def test_openloop_bench(tmp_path, capsys):
-    poles = {0.05: 1e6, 0.6: 250e3, 1.15: 600e3}
+LEVELS = np.linspace(0.05, 1.15, 9)
+
+
+def write_openloop(folder, loops, levels=LEVELS, operating=None):
+    """loops: one loop-gain array over FREQUENCY per level."""
     columns = {"frequency": [], "vcm": [], "v(out)": [], "v(inp)": [], "v(inn)": []}
-    for level, pole2 in poles.items():
-        loop = two_pole(FREQUENCY, 5000.0 if level == 0.6 else 2000.0, 40.0, pole2)
-        columns["frequency"].append(FREQUENCY)
-        columns["vcm"].append(np.full_like(FREQUENCY, level))
-        columns["v(inp)"].append(np.zeros_like(FREQUENCY) + 0j)
-        columns["v(inn)"].append(np.ones_like(FREQUENCY) + 0j)
+    for level, loop in zip(levels, loops):
+        frequency = FREQUENCY[:len(loop)]
+        columns["frequency"].append(frequency)
+        columns["vcm"].append(np.full_like(frequency, level))
+        columns["v(inp)"].append(np.zeros_like(frequency) + 0j)
+        columns["v(inn)"].append(np.ones_like(frequency) + 0j)
         columns["v(out)"].append(-loop)
-    write_wrdata(tmp_path / "openloop_ac.txt",
+    write_wrdata(folder / "openloop_ac.txt",
                  [(name, np.concatenate(values)) for name, values in columns.items()])
-    write_wrdata(tmp_path / "openloop_dc.txt", [
-        ("v-sweep", [0.05, 0.6, 1.15]), ("v(xdut.o1)", [0.62, 0.51, 0.44])])
+    if operating is None:
+        operating = levels
+    # the dc sweep is written top down to check that vo1 is put in level order
+    write_wrdata(folder / "openloop_dc.txt", [
+        ("v-sweep", operating[::-1]), ("v(xdut.o1)", (0.55 - 0.1 * np.asarray(operating))[::-1])])
+
+
+GAINS = [2000.0, 3000.0, 3500.0, 4000.0, 5000.0, 4500.0, 4200.0, 3800.0, 600.0]
+SECOND_POLES = [1.6e6, 1.2e6, 1e6, 800e3, 250e3, 400e3, 300e3, 120e3, 900e3]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_openloop_bench(tmp_path, capsys, order):
+    gains = GAINS[::order]
+    poles = SECOND_POLES[::order]
+    write_openloop(tmp_path, [two_pole(FREQUENCY, a, 40.0, p) for a, p in zip(gains, poles)])
     code, figures, _ = run_main("openloop", tmp_path, capsys)
     assert code == 0
-    crossing, margin = two_pole_answer(5000.0, 40.0, 250e3)
+
+    answers = [two_pole_answer(a, 40.0, p) for a, p in zip(gains, poles)]
     assert figures["aol_db"] == pytest.approx([20 * np.log10(5000.0)], abs=0.01)
-    assert figures["ugb_khz"] == pytest.approx([crossing / 1e3], rel=0.01)
-    expected = [two_pole_answer(2000.0, 40.0, 1e6)[1], margin, two_pole_answer(2000.0, 40.0, 600e3)[1]]
-    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
-    assert figures["vo1_mv"] == pytest.approx([620, 510, 440])
+    assert figures["ugb_khz"] == pytest.approx([answers[4][0] / 1e3], rel=0.01)
+    assert figures["pm_deg"] == pytest.approx([margin for _, margin in answers], abs=0.3)
+    assert min(figures["pm_deg"]) == pytest.approx(min(margin for _, margin in answers), abs=0.3)
+    assert figures["vcm_level_mv"] == pytest.approx(1e3 * LEVELS)
+    assert figures["aol_level_db"] == pytest.approx(20 * np.log10(gains), abs=0.01)
+    assert figures["ugb_level_khz"] == pytest.approx([crossing / 1e3 for crossing, _ in answers], rel=0.01)
+    assert figures["vo1_mv"] == pytest.approx(1e3 * (0.55 - 0.1 * LEVELS))
+
+
+def test_openloop_worst_margin_between_mid_and_top(tmp_path, capsys):
+    # 120 kHz second pole at level 7: 47.15 degrees, the least, against 56.35 at mid-supply
+    write_openloop(tmp_path, [two_pole(FREQUENCY, a, 40.0, p) for a, p in zip(GAINS, SECOND_POLES)])
+    code, figures, _ = run_main("openloop", tmp_path, capsys)
+    assert code == 0
+    assert two_pole_answer(3800.0, 40.0, 120e3)[1] == pytest.approx(47.15, abs=0.01)
+    assert np.argmin(figures["pm_deg"]) == 7
+    assert min(figures["pm_deg"]) == pytest.approx(47.15, abs=0.3)
+    assert figures["pm_deg"][4] == pytest.approx(56.35, abs=0.3)
+
+
+def openloop_failure(tmp_path, capsys):
+    code, figures, error = run_main("openloop", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    return error
+
+
+def test_openloop_missing_level_fails(tmp_path, capsys):
+    loops = [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 8
+    write_openloop(tmp_path, loops, levels=LEVELS[:8], operating=LEVELS)
+    assert "8 input levels, 9 needed" in openloop_failure(tmp_path, capsys)
+
+
+def test_openloop_uneven_levels_fail(tmp_path, capsys):
+    levels = LEVELS.copy()
+    levels[3] += 0.02
+    write_openloop(tmp_path, [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 9, levels=levels)
+    assert "evenly" in openloop_failure(tmp_path, capsys)
+
+
+def test_openloop_short_sweep_fails(tmp_path, capsys):
+    loops = [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 9
+    loops[8] = loops[8][:161]
+    write_openloop(tmp_path, loops)
+    assert "sweep at 1.15 V is short" in openloop_failure(tmp_path, capsys)
+
+
+def test_openloop_end_level_without_crossing_fails(tmp_path, capsys):
+    loops = [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 8 + [two_pole(FREQUENCY, 0.8, 40.0, 1e6)]
+    write_openloop(tmp_path, loops)
+    error = openloop_failure(tmp_path, capsys)
+    assert "1.15 V" in error and "0 dB" in error
+
+
+def test_openloop_operating_points_off_the_levels_fail(tmp_path, capsys):
+    write_openloop(tmp_path, [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 9, operating=LEVELS + 0.01)
+    assert "operating points" in openloop_failure(tmp_path, capsys)
+
+
+def test_openloop_garbled_file_fails(tmp_path, capsys):
+    write_openloop(tmp_path, [two_pole(FREQUENCY, 5000.0, 40.0, 1e6)] * 9)
+    (tmp_path / "openloop_ac.txt").write_text((CASES / "openloop_ac_garbled.txt").read_text())
+    assert "not a number" in openloop_failure(tmp_path, capsys)
+
+
+# follower step
+
+def second_order_step(time, zeta, natural):
+    """Unit step response of a second-order loop with damping zeta and natural frequency in Hz."""
+    omega = 2 * np.pi * natural
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    t = np.maximum(time, 0)
+    response = 1 - np.exp(-zeta * omega * t) / np.sqrt(1 - zeta ** 2) * np.sin(damped * t + np.arccos(zeta))
+    return np.where(time > 0, response, 0.0)
+
+
+def second_order_answer(zeta, natural, band):
+    """Overshoot in percent, and the last exit from +-band, solved on the closed form."""
+    omega = 2 * np.pi * natural
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    decay = zeta * omega
+    overshoot = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    # the error's extremes fall at k*pi/damped with size exp(-decay*k*pi/damped)
+    last = int(np.floor(np.log(1 / band) * damped / (decay * np.pi)))
+    start = last * np.pi / damped
+    zero = ((last + 1) * np.pi - np.arccos(zeta)) / damped
+
+    def error(t):
+        return np.exp(-decay * t) / np.sqrt(1 - zeta ** 2) * abs(np.sin(damped * t + np.arccos(zeta))) - band
+
+    return overshoot, scipy.optimize.brentq(error, start, zero, xtol=1e-12)
+
+
+STEP_TIME = np.linspace(0, 110e-6, 11001)
+
+
+def step_trace(level, zeta, natural, size=0.01):
+    # the output settles 2 % short of the input step, as a follower of finite gain does
+    source = level + size * np.clip((STEP_TIME - 10e-6) / 100e-9, 0, 1)
+    out = level + 0.002 + 0.98 * size * second_order_step(STEP_TIME - 10e-6, zeta, natural)
+    return source, out
+
+
+def test_second_order_answer():
+    # zeta 0.5 at 100 kHz: 16.30 % overshoot, last exit from 1 % at 13.975 us (dense sampling at 1 ps)
+    overshoot, settle = second_order_answer(0.5, 100e3, 0.01)
+    assert overshoot == pytest.approx(16.303, abs=0.001)
+    assert settle == pytest.approx(13.975e-6, abs=0.001e-6)
+    assert abs(second_order_step(np.array([settle]), 0.5, 100e3)[0] - 1) == pytest.approx(0.01, rel=1e-6)
+
+
+@pytest.mark.parametrize("size", [0.01, -0.01])
+@pytest.mark.parametrize("zeta, natural", [(0.5, 100e3), (0.3, 200e3), (0.8, 60e3)])
+def test_step_response(zeta, natural, size):
+    source, out = step_trace(0.6, zeta, natural, size)
+    overshoot, settle = measure.step_response(STEP_TIME, out, source, 10e-6, 110e-6)
+    expected_overshoot, expected_settle = second_order_answer(zeta, natural, 0.01)
+    assert overshoot == pytest.approx(expected_overshoot, abs=0.01)
+    assert settle == pytest.approx(expected_settle, abs=0.01e-6)
+
+
+def test_step_without_overshoot():
+    source = 0.6 + 0.01 * np.clip((STEP_TIME - 10e-6) / 100e-9, 0, 1)
+    out = 0.6 + 0.01 * (1 - np.exp(-np.maximum(STEP_TIME - 10e-6, 0) / 2e-6))
+    overshoot, settle = measure.step_response(STEP_TIME, out, source, 10e-6, 110e-6)
+    assert overshoot == 0
+    assert settle == pytest.approx(2e-6 * np.log(100), abs=0.01e-6)
+
+
+def test_step_that_never_settles_fails():
+    source, out = step_trace(0.6, 0.05, 100e3)
+    with pytest.raises(measure.MeasureError, match="does not settle"):
+        measure.step_response(STEP_TIME, out, source, 10e-6, 110e-6)
+
+
+def test_step_still_drifting_fails():
+    source = 0.6 + 0.01 * np.clip((STEP_TIME - 10e-6) / 100e-9, 0, 1)
+    out = 0.6 + 0.01 * (1 - np.exp(-np.maximum(STEP_TIME - 10e-6, 0) / 30e-6))
+    with pytest.raises(measure.MeasureError, match="does not settle"):
+        measure.step_response(STEP_TIME, out, source, 10e-6, 110e-6)
+
+
+def test_step_of_a_short_trace_fails():
+    source, out = step_trace(0.6, 0.5, 100e3)
+    keep = STEP_TIME <= 80e-6
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.step_response(STEP_TIME[keep], out[keep], source[keep], 10e-6, 110e-6)
+
+
+def test_step_with_a_dead_output_fails():
+    source, _ = step_trace(0.6, 0.5, 100e3)
+    with pytest.raises(measure.MeasureError, match="output moves"):
+        measure.step_response(STEP_TIME, np.full_like(STEP_TIME, 0.6), source, 10e-6, 110e-6)
+
+
+def test_step_moving_before_the_step_fails():
+    source, out = step_trace(0.6, 0.5, 100e3)
+    out += 0.002 * np.exp(-STEP_TIME / 3e-6)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        measure.step_response(STEP_TIME, out, source, 10e-6, 110e-6)
+
+
+STEP_LEVELS = [0.1, 0.35, 0.6, 0.85, 1.1]
+STEP_DAMPING = [0.8, 0.6, 0.5, 0.35, 0.45]
+
+
+def write_steps(folder, levels=STEP_LEVELS, damping=STEP_DAMPING):
+    for index, (level, zeta) in enumerate(zip(levels, damping)):
+        source, out = step_trace(level, zeta, 100e3)
+        write_wrdata(folder / f"step_{index}.txt",
+                     [("time", STEP_TIME), ("v(out)", out), ("v(vinp)", source)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_bench(tmp_path, capsys, order):
+    damping = STEP_DAMPING[::order]
+    write_steps(tmp_path, damping=damping)
+    code, figures, _ = run_main("step", tmp_path, capsys)
+    assert code == 0
+    answers = [second_order_answer(zeta, 100e3, 0.01) for zeta in damping]
+    assert figures["vcm_level_mv"] == pytest.approx([1e3 * level for level in STEP_LEVELS])
+    assert figures["overshoot_pct"] == pytest.approx([overshoot for overshoot, _ in answers], abs=0.01)
+    assert figures["settle_us"] == pytest.approx([1e6 * settle for _, settle in answers], abs=0.01)
+
+
+def test_step_bench_missing_level_fails(tmp_path, capsys):
+    write_steps(tmp_path)
+    (tmp_path / "step_4.txt").unlink()
+    code, figures, error = run_main("step", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "step_4.txt" in error
+
+
+def test_step_bench_at_one_level_fails(tmp_path, capsys):
+    write_steps(tmp_path, levels=[0.1] * 5)
+    code, figures, error = run_main("step", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "do not rise" in error
+
+
+def test_step_bench_garbled_file_fails(tmp_path, capsys):
+    write_steps(tmp_path)
+    (tmp_path / "step_2.txt").write_text((CASES / "garbled.txt").read_text())
+    code, figures, error = run_main("step", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "not a number" in error
+
+
+def test_step_bench_unsettled_level_fails(tmp_path, capsys):
+    write_steps(tmp_path, damping=[0.8, 0.6, 0.5, 0.35, 0.05])
+    code, figures, error = run_main("step", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "step_4.txt" in error and "does not settle" in error
 
 
 # transconductance and body bias

@@ -21,12 +21,12 @@ VCM_MARGIN = 0.05
 VCM_POINTS = 45
 VID = 1e-3
 
-N_PAIR = "sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58"
-P_PAIR = "sky130_fd_pr__pfet_01v8_lvt w=36 l=3 as=10.44 ad=10.44 ps=72.58 pd=72.58"
+N_PAIR = "sky130_fd_pr__nfet_01v8 w=20 l=2 as=10 ad=10 ps=42 pd=42"
+P_PAIR = "sky130_fd_pr__pfet_01v8_lvt w=36 l=3 as=18 ad=18 ps=74 pd=74"
 N_DRAIN_BELOW_VDD = 0.15
 P_DRAIN = 0.1
 
-TAIL_DIFF = "as=0.29 ad=0.29 ps=2.58 pd=2.58"
+TAIL_DIFF = "as=1 ad=1 ps=5 pd=5"
 GENERATOR = "tools/size_tails.py"
 
 MODEL_FILES = (

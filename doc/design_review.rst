@@ -1,0 +1,287 @@
+Design review findings
+======================
+
+Each finding of the design reviews is listed with its failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it, with that run's result and status. The plan
+was reviewed before any circuit was drawn (DR1 to DR11, L1 to L6), the first cut of the whole
+circuit as it landed (R1 to R8), and the plan for the drawn core and the model (D1 to D5).
+
+Unless a row says otherwise, a result comes from ``signoff run signoff/lowba.toml`` or
+``signoff sim signoff/lowba.toml BENCH --corner C`` on the circuits of the commit that carries this
+table. In those runs lowba_core is the netlist extracted from its layout (capacitance only) and
+lowba_stage2, lowba_bias and lowba_wells are schematics. Rows marked "schematic" ran every block
+from its schematic (``--schematic``).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - DR1
+     - The p pair in pfet_01v8 cannot conduct at VCM = 0.05 V with its gate at VSS; its source
+       junction clamps.
+     - serious
+     - p pair in pfet_01v8_lvt, four 18/3 halves (108 µm² a side)
+     - gm bench at sf and ss (1.1 V, 0 °C): vbs_fwd, SP and Gm at VCM = 0.05 V
+     - sf: vbs_fwd 420 mV, SP 470 mV at 0.05 V, Gm 1.108 × mid-supply. ss: 382 mV, 432 mV,
+       1.094 ×
+     - closed
+   * - DR2
+     - The kit's sf and fs sections are p-slow and n-slow, the reverse of the usual reading.
+     - serious
+     - corners as locked (sf cold, fs hot, both at 1.1 V); the crossings add the other pairings
+     - every row at the five locked corners; ``make crossings`` (record in runs/crossings.md)
+     - worst vbs_fwd at sf (420 mV), least UGB at fs (125 kHz). Crossings: see runs/crossings.md
+     - closed
+   * - DR3
+     - The reference fixture delivered 135 to 140 nA, not 100 nA.
+     - serious
+     - 100 nA from VDD with 1 GΩ and 1 pF; each bench prints the pin current
+     - power bench, iref_na at the five corners
+     - 100.52 to 100.80 nA
+     - closed
+   * - DR4
+     - The supply-current table missed branches and did not add up.
+     - serious
+     - every branch by name, replicas at 1:4 or less
+     - branches bench at tt (``make review``, schematic)
+     - 4.53 µA in all; the README's branch table
+     - closed
+   * - DR5
+     - The EKV Gm budget overstated Gm, so the UGB row failed with Cc = 5 pF.
+     - serious
+     - Cc in MIM, 35 × 35 µm
+     - openloop at fs (least UGB) and ff (least Cc)
+     - fs: 125 kHz at mid-supply. ff: 157 kHz, least PM 58.3° over nine levels
+     - closed
+   * - DR6
+     - The bottom mirror's body-driven diode node adds a pole-zero pair that eats phase margin.
+     - serious
+     - Rz (high_po 0.35 × 65 µm) in series with Cc; stage-2 source raised to 2 µA (R3)
+     - openloop pm_deg at nine levels at ff; step bench (10 mV at five levels) at tt, ff and fs
+     - ff: 58.3° worst, at VCM = 1.1 V. Step: overshoot at most 10.0 % (ff, VDD − 0.35 V), 1 %
+       settling within 4.2 to 7.3 µs
+     - closed
+   * - DR7
+     - One gate line for a mirror's rail and cascode starves the cascode.
+     - serious
+     - separate VMN/VMNC and VMP/VMPC lines, each from a replica
+     - mirrors bench at the five corners; offset bench at tt without mismatch
+     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 2.62 mV
+     - closed
+   * - DR8
+     - A pfet common-source second stage puts O1 under the first stage's window.
+     - serious
+     - nfet common-source device with an lvt pfet source
+     - openloop at ss prints vo1_mv at nine levels; mirrors bench prints O1 with its window
+     - ss: O1 516 to 588 mV; at mid-supply 565 mV against a floor of 81 mV and a ceiling of 977 mV
+     - closed
+   * - DR9
+     - The start-up row could not fail.
+     - serious
+     - inputs at 0.25 V and VDD − 0.25 V, IREF 20 µs late, settling as the last exit from ±30 mV
+     - fault entry tests/faults/bias_reference_switch_on_en.patch against spec:startup
+     - fault caught (faults check); product 29.6 to 31.6 µs over the corners
+     - closed
+   * - DR10
+     - SN and SP were inner nets, so the wells cell and the probe could not reach them.
+     - serious
+     - SN, SP and the mirror body nets are core ports, labelled on metal at the cell's edge
+     - gm bench on the extracted core; LVS of the drawn core
+     - vbs_fwd from the port voltages, 290 to 420 mV; LVS matches
+     - closed
+   * - DR11
+     - The model bench fitted a core without its real bias.
+     - serious
+     - the model bench lists all four cells and takes the transistor UGB from the whole amplifier
+     - model_ugb at every corner
+     - no model yet
+     - open, in signoff/pending
+   * - L1
+     - lowba_wells repeats the source junction, so input bias reads pessimistic.
+     - lesser
+     - stated beside the input bias figure in the README; well capacitance is no longer repeated
+       (D4)
+     - ibias at 70 °C
+     - 4.7 to 13.5 nA
+     - closed
+   * - L2
+     - With EN low the IREF pin must stay a sink.
+     - lesser
+     - an nfet switch from IREF to VSS, on when disabled
+     - bias_block bench at the five corners
+     - pin at 0.7 to 1.1 mV, 101 nA, when disabled
+     - closed
+   * - L3
+     - CI on two cores may take 30 to 40 minutes.
+     - lesser
+     - no fault aims at the 50-sample offset row; each fault reruns a short row
+     - ``bash .ci/run`` on a clean clone
+     - see the closing record of the run in the README
+     - closed
+   * - L4
+     - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
+     - lesser
+     - every MOS has as, ad, ps and pd, from the drawn diffusions on the extracted core
+     - ibias at 70 °C
+     - 4.7 to 13.5 nA
+     - closed
+   * - L5
+     - Common-centroid with a well per device needs each input device split across two wells.
+     - lesser
+     - each input device is two halves, ABBA in one row, each half in its own well
+     - LVS of the drawn core; offset row (50 samples)
+     - LVS matches; offset |mean| + 3σ 14.9 mV
+     - closed
+   * - L6
+     - At the far end of the range each pair has little drain-source voltage.
+     - lesser
+     - folding nodes within 0.15 V of their rails
+     - gm row at the five corners
+     - worst 11.6 % (fs)
+     - closed
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - R1
+     - ``make test`` on a fresh clone stops with "No module named pytest".
+     - serious
+     - the Makefile builds build/venv once (numpy, scipy, pytest, klayout, matplotlib) and every
+       Python step uses it; .ci/run calls the same rule
+     - ``make test`` and ``make typ`` in a fresh clone, and ``bash .ci/run`` there with HOME empty
+     - both ran from a fresh clone
+     - closed
+   * - R2
+     - The review table was not where the specification puts it, and had no severity.
+     - lesser
+     - this table, in doc/, the one documents folder
+     - none needed
+     - not applicable
+     - closed
+   * - R3
+     - The phase margin is least between the three levels that the bench read.
+     - serious
+     - openloop prints pm_deg at nine levels. The nine levels then showed 48.7° at ff,
+       VCM = 1.1 V, so the stage-2 source was raised from 1.5 to 2 µA (notes/failures.md)
+     - openloop at the five corners
+     - least PM 58.3° (ff), 62.9° (tt), 67.3° (ss), 66.6° (sf), 67.3° (fs)
+     - closed
+   * - R4
+     - UGB and gain fall at the ends of the range, where the class-A output has 50 mV of headroom.
+     - lesser
+     - no row changes; UGB and gain are printed at every level under names no row reads, and the
+       README states the output range for 60 dB. The class-AB release is the design fix
+     - openloop at the five corners
+     - gain ≥ 60 dB from 0.094 V to VDD − 0.15 V at every corner (nine levels, interpolated in dB); at VDD − 0.05 V the UGB falls
+       to 49 to 86 kHz and the gain to 41.5 to 50 dB
+     - closed, limitation stated
+   * - R5
+     - The follower step of DR6 had not been run.
+     - lesser
+     - step bench, 10 mV at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V
+     - ``signoff sim signoff/lowba.toml step`` at tt, ff and fs
+     - overshoot 1.7 to 7.1 % (tt), 2.5 to 10.0 % (ff), 0.3 to 3.1 % (fs); 1 % settling within
+       7.3 µs
+     - closed
+   * - R6
+     - Device comments were sentences.
+     - lesser
+     - a short phrase each; a sentence only for a hazard
+     - none (style is not checked)
+     - not applicable
+     - closed
+   * - R7
+     - The well-junction capacitors are ideal elements.
+     - lesser
+     - accepted deviation: the kit's pw2dn card has a series resistance near 1e-11 Ω that breaks
+       ngspice's current balance; the bipolars are kit devices
+     - follower bench with the diode cards (notes/failures.md)
+     - 521 mV of error with the cards, so the capacitors stand in
+     - accepted, stated in the README
+   * - R8
+     - A large differential input forward-biases the input junctions.
+     - serious
+     - the datasheet gives the pin current against differential input and the largest input with
+       its series resistance
+     - overdrive bench, 0 Ω and 10 kΩ sources, 27 °C and 70 °C
+     - not built yet
+     - open, with the datasheet
+
+Review of the drawn-core and model plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - D1
+     - Once the core is drawn, a patch to its schematic no longer reaches the simulation.
+     - serious
+     - the crossed p-pair bodies are the layout fault, a patch to layout/lowba_core.py that swaps
+       the p input row's well taps
+     - fault entries against lvs (signoff/lowba_core.toml) and spec:follower_typ
+       (signoff/lowba.toml)
+     - both caught
+     - closed
+   * - D2
+     - The agreement row cannot catch a slip that moves the transistors and the model together.
+     - serious
+     - rows of the project's own on the model's UGB and phase margin; the Cc fault aims at the
+       margin row
+     - model bench
+     - not built yet
+     - open, with the model
+   * - D3
+     - A dummy tied to a rail inside an input's well forward-biases that well.
+     - serious
+     - every dummy ties gate, source, drain and body to the net of its own well
+     - extracted netlist of the core: every shorted device's four terminals
+     - 18 dummies, each on its own well's net (VSS, VDD, INP, BNR, BNC, IMP, BPR)
+     - closed
+   * - D4
+     - After extraction the well capacitance was missed, not double-counted; n-wells had p-well
+       constants.
+     - serious
+     - lowba_wells keeps, per well, the card's area and edge capacitance less what the extracted
+       netlist carries on that net; ps2nw constants for n-wells; each isolated p-well tapped
+       within 0.4 µm of its devices
+     - ``make wells`` (areas and edges) and the extracted netlist; LVS
+     - per-well values in lowba_wells, for example BNR 280 fF by the card, 81 fF extracted,
+       200 fF added; LVS matches
+     - closed
+   * - D5
+     - ``make extract`` did not check DRC, and simulating targets failed before ``make layout``.
+     - lesser
+     - ``make layout`` ends with ``signoff run signoff/lowba_core.toml --only drc,lvs``; every
+       simulating target depends on the GDS as a file target
+     - ``make typ`` in a fresh clone
+     - builds the GDS, then runs
+     - closed

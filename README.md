@@ -1,7 +1,7 @@
 # Lowba
 
 Lowba is a rail-to-rail-input operational amplifier IP on SKY130 for the analog front end of a
-battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws about 5 µW. Its
+battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws about 5.4 µW. Its
 input stage is a pair of complementary body-driven differential pairs: the signal drives the
 transistors' bodies while their gates are held at the rails, so both pairs conduct over the whole
 input range, and the ratio of their tail currents keeps the summed transconductance flat. Body-driven
@@ -14,7 +14,7 @@ transistors in the bias block, so there is no logic bench, flow or logic fault.
  EN ───►│ lowba_bias │───────────────┬────────────────────── VSRC, ENB ──┐
         └────────────┘               ▼                                   ▼
  INP ──►┌──────────────────────────────────────────────┐  O1  ┌────────────────┐
- INN ──►│ lowba_core                                   │─────►│ lowba_stage2   │──► OUT
+ INN ──►│ lowba_core (drawn)                           │─────►│ lowba_stage2   │──► OUT
         │  n pair, nfet_01v8 in isolated p-wells       │◄─────│ nfet CS, pfet  │
         │  p pair, pfet_01v8_lvt in n-wells            │  Cc  │ source, Cc MIM │
         │  tails (lowba_tails, generated)              │      └────────────────┘
@@ -24,37 +24,55 @@ transistors in the bias block, so there is no logic bench, flow or logic fault.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run
-`signoff run signoff/lowba.toml` at the five corners of the specification's limits (tt 1.2 V 27 °C;
-ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C), each bench through its own deck in
-benches/. The verdict of that run is SIGNOFF OPEN: every binding row with a bench is met, and the
-model's row has no bench yet.
+Every figure below comes from `signoff run signoff/lowba.toml` at the five corners of the
+specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C).
+In that run lowba_core is the netlist extracted from its layout (capacitance only), and lowba_stage2,
+lowba_bias and lowba_wells are their schematics. Its verdict is SIGNOFF OPEN: every binding row is met
+and the model's row has no bench yet. `signoff run signoff/lowba_core.toml` ends SIGNOFF PASS: DRC in
+Magic and in the kit's KLayout deck is clean, LVS matches, and its own Gm row and the layout fault pass.
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
 | Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 5.8 mV | tt |
-| Follower error, every corner | ≤ 30 mV | 7.0 mV | fs |
+| Follower error, every corner | ≤ 30 mV | 7.1 mV | fs |
 | Input Gm deviation from mid-supply | ≤ 25 % | 11.6 % | fs |
-| Largest forward body bias of an input device | ≤ 450 mV | 419 mV | sf |
-| Open-loop DC gain | ≥ 60 dB | 73.4 dB | fs |
-| Unity-gain bandwidth | ≥ 100 kHz | 124 kHz | fs |
-| Phase margin, three input levels | ≥ 50° | 61.5° | ff |
-| Input bias current at 70 °C | ≤ 50 nA | 9.3 nA | fs |
-| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 18.2 mV | tt |
-| Supply power, reference included | ≤ 8 µW | 4.98 µW | tt |
-| Settling after power-up and after enable | ≤ 200 µs | 33.5 µs | fs |
+| Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 75.3 dB | fs |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 125 kHz | fs |
+| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 58.3° | ff, VCM 1.1 V |
+| Input bias current at 70 °C | ≤ 50 nA | 13.5 nA | fs |
+| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 14.9 mV | tt |
+| Supply power, reference included | ≤ 8 µW | 5.44 µW | tt |
+| Settling after power-up and after enable | ≤ 200 µs | 31.6 µs | fs |
 | Model unity-gain bandwidth against the transistors | ≤ 15 % | no model yet | |
-| Input bias current at 70 °C (stretch) | ≤ 5 nA | 9.3 nA, missed | fs |
-| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 124 kHz, missed | fs |
+| Input bias current at 70 °C (stretch) | ≤ 5 nA | 13.5 nA, missed | fs |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 125 kHz, missed | fs |
 
-The Gm rows are judged by the specification on the extracted core. Until the core is drawn they are
-shown here on the schematic, and signoff/pending says so. Everything not yet met or not yet built is
-in signoff/pending, which CI prints.
+The input bias current reads somewhat high, because the vertical bipolars of lowba_wells repeat the
+source junctions that the MOS model already has. Everything not yet met or not yet built is in
+signoff/pending, which CI prints.
+
+The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
+and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
+other extreme). Every row held; the least phase margin there is 58.8° (ff, 1.1 V, 70 °C) and the least
+bandwidth 128.5 kHz (ff transistors with high passives). The record is runs/crossings.md, written by
+`make crossings`.
+
+### Output range
+
+In the follower the output sits at the common mode, and the class-A output stage has little headroom
+at either end. The openloop bench prints gain and bandwidth at nine levels under names no row reads.
+Interpolated between those levels, the DC gain holds 60 dB for outputs from 0.094 V to VDD − 0.15 V at
+every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 49 to 86 kHz and the gain to 41.5 to
+50 dB, because the stage-2 source then has 50 mV across it.
+
+A 10 mV follower step (the step bench, at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V) overshoots
+by at most 10 % (ff, VDD − 0.35 V) and settles to 1 % within 7.3 µs at tt, ff and fs.
 
 ## Supply current by branch
 
-From `make review` (the branches bench at tt, 1.2 V, 27 °C, schematic, follower at mid-supply), beside
-the plan's figures. The n-pair tail flows through the top mirror's outputs.
+From `make review` (the branches bench at tt, 1.2 V, 27 °C, every block from its schematic, follower at
+mid-supply), beside the plan's figures. The n-pair tail flows through the top mirror's outputs.
 
 | Branch | Plan, µA | Schematic, µA |
 |---|---|---|
@@ -63,31 +81,56 @@ the plan's figures. The n-pair tail flows through the top mirror's outputs.
 | p-pair tail | 0.90 | 0.828 |
 | top mirror outputs: n-pair tail and two folding branches | 1.10 | 1.261 |
 | top mirror reference branch (IMP) | 0.14 | 0.157 |
-| second stage | 2.00 | 1.140 |
-| total | 5.04 | 4.148 |
+| second stage | 2.00 | 1.522 |
+| total | 5.04 | 4.530 |
 
 The tail split comes from tools/size_tails.py: 7 units of 0.1 µA in the n tail and 8 in the p tail
 flatten the summed Gm best at tt (5.9 % predicted by its pair-only runs).
+
+## Drawn core
+
+![lowba_core layout](doc/lowba_core_layout.png)
+
+The core is 113.2 × 116.2 µm (13,155 µm²), drawn by layout/lowba_core.py with klayout.db. From the bottom
+up, its rows are the n tails, the bottom mirror and the n input pair (both in one deep n-well at VDD),
+the p input pair, the top cascodes, two rows of top rail units, and the p tails. Each input device is
+two halves, placed ABBA with end dummies, each half in its own well (isolated p-wells for the n pair,
+n-wells for the p pair), so both pairs' centroids lie on the cell's vertical axis. The top rail units
+are interleaved about XMT0. Every dummy ties its four terminals to the net of the well it sits in.
+Metal 1 carries the horizontal tracks of each channel between rows, and metal 2 the drops from the
+devices and the trunks at the sides. Every port is a label on metal at the cell's edge. The picture
+is written by layout/picture.py (`make picture`).
+
+The extracted netlist carries each well's capacitance by area alone, at about 0.12 fF/µm². lowba_wells
+adds, per well, the kit's junction capacitance (pw2dn 0.389 fF/µm² and 0.374 fF/µm of edge, ps2nw
+0.092 fF/µm² and 0.58 fF/µm) less what the extracted netlist carries on that net, with the areas and
+edges that `make wells` prints. It also holds the vertical bipolars of the forward-biased sources,
+which the extraction does not give.
 
 ## Use
 
 ```
 make typ      # follower error and the Gm-versus-common-mode table at typical
-make test     # pytest: measurement code and the tail sizing
+make test     # pytest: measurement code, the tail sizing and the crossings record
 make sweep CORNER=ss VDD=1.1 TEMP=0   # every bench at one corner
-make signoff  # the sign-off run
-make review   # design-review runs: branch currents, mirror body biases, bias lines
+make layout   # draw the core, then DRC and LVS
+make extract  # extract the core, then follower, gm and openloop at tt on it
+make signoff  # the sign-off runs of the core and of the whole amplifier
+make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps
+make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
 ```
 
-`make tails` re-runs the tail sizing and rewrites circuits/lowba_tails.inc; `make tails-check` fails
-if the committed include is not what the script writes. `make layout`, `extract`, `model`, `thd` and
-`datasheet` are not built yet and exit with a one-line reason.
+Each of these builds what it needs on a fresh machine: a Python environment in build/venv (numpy,
+scipy, pytest, klayout, matplotlib) and the core's GDS in build/layout. `make tails` re-runs the tail
+sizing and rewrites circuits/lowba_tails.inc; `make tails-check` fails if the committed include is not
+what the script writes. `make wells` prints each well's area and edge, and `make picture` rewrites the
+layout picture. `make model`, `thd` and `datasheet` are not built yet and exit with a one-line reason.
 
-The project needs the `signoff` sign-off command on the machine, with ngspice and the sky130A kit
-under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item stands in signoff/pending. `.ci/run` installs a Python environment with numpy, scipy,
-pytest, klayout and matplotlib, runs `make test` and `make tails-check`, runs the sign-off and prints
-the pending list.
+The project needs the `signoff` sign-off command on the machine, with ngspice, Magic, netgen and the
+sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+every failing item stands in signoff/pending. `.ci/run` installs what it uses, runs `make test` and
+`make tails-check`, draws the core, runs `signoff run` on each configuration in signoff/ and prints the
+pending list.
 
 ## Design notes
 
@@ -95,18 +138,16 @@ The p pair is pfet_01v8_lvt, not the pfet_01v8 that the specification names. Wit
 and its body at 0.05 V, the source of a p-pair device may rise no more than 0.45 V above the input, so
 the device must conduct at a source-gate voltage near 0.5 V. A single-device run (W/L = 10/2, tt,
 27 °C, 0.5 V) gives 3 pA for pfet_01v8 and 0.66 µA for pfet_01v8_lvt. With the lvt pair, the largest
-forward body bias over the range is 419 mV, at the slow-p corner (sf, 1.1 V, 0 °C). Other
+forward body bias over the range is 420 mV, at the slow-p corner (sf, 1.1 V, 0 °C). Other
 current-source pfets are lvt where 1.1 V cold needs it.
 
 The input pairs' gates sit at the rails (VGN at VDD, VGP at VSS through power-down switches), which
-gives the least forward body bias at each end of the range; the worst is 419 mV at sf.
+gives the least forward body bias at each end of the range.
 
-The well junctions of lowba_wells are capacitance estimates, and their dc currents are carried by the
-vertical bipolars of the kit (npn_05v5 and pnp_05v5), whose base junctions are the same wells. The
-kit's p-well and substrate diode cards carry a series resistance of about 1e-11 Ω, which left
-ngspice's node currents uncertain by 15 µA and the amplifier latched (notes/failures.md). The
-bipolars' base-emitter junctions repeat the MOS source junctions, so the input bias current reads
-somewhat high.
+The well junctions of lowba_wells are capacitors, not the kit's diode cards, and their dc currents are
+carried by the vertical bipolars of the kit (npn_05v5 and pnp_05v5), whose base junctions are the same
+wells. The kit's p-well and substrate diode cards carry a series resistance of about 1e-11 Ω, which
+left ngspice's node currents uncertain by 15 µA and the amplifier latched (notes/failures.md).
 
-Documents: docs/review.md holds the design-review findings and the runs that close them;
+Documents: doc/design_review.rst holds the design-review findings and the runs that close them;
 notes/failures.md the design failures met and their fixes.

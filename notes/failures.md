@@ -39,3 +39,26 @@ over the corners. Cause: the narrow replica did not follow the 10/10 rail. Fix: 
 ## Bias block bench: ringing pin currents
 With the default trapezoidal integration, the disabled pin currents of the bias bench came out wrong
 by about 300 nA. Fix: the bench uses gear integration.
+
+## Phase margin under 50° near the top of the range at ff
+With the openloop bench reading nine input levels instead of three, ff (1.3 V, 70 °C, low
+capacitance) gave 48.7° at VCM = 1.1 V, with the core extracted. The margin falls steadily from
+mid-supply to that level. Cause: in the follower the output sits at the common mode, and at 1.1 V
+the 1 MΩ load to mid-supply takes 0.45 µA of the second stage's 1.5 µA, so the common-source
+device's gm, and with it the output pole, drops by a third. Fix: the stage-2 source is 20 bias units
+(2 µA) instead of 15. The same run then gives 58.3° worst at ff, and the supply power at tt rises
+from 4.98 to 5.44 µW (`signoff run signoff/lowba.toml`).
+
+## First DRC of the drawn core
+The first GDS passed LVS but failed DRC on two counts. Diffusions 0.6 µm apart put their implants
+0.35 µm apart, under the 0.38 µm nsdm and psdm spacing (KLayout deck). Rows tapped only at their
+ends left diffusion more than 15 µm from a tap (Magic's latch-up rules LU.2, LU.2.1 and LU.3) in the
+tail rows, the bottom mirror and the top rails. Fix: 0.65 µm between diffusions, and a tap row
+0.4 µm under each of those rows, which also keeps each isolated p-well's tap within 1 µm of its
+devices.
+
+## The p-pair fault stopped applying
+Once the core was split into halves and drawn, the first cut's fault patch on the core's schematic
+no longer applied, and a patch to the schematic would not reach the simulation anyway. Fix: the
+crossed p-pair bodies are now a patch to layout/lowba_core.py that swaps the p input row's well taps,
+caught by LVS and by the typical follower row.
