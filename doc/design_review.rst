@@ -125,9 +125,9 @@ Plan review
      - CI on two cores may take 30 to 40 minutes.
      - lesser
      - no fault aims at the 50-sample offset row; each fault reruns a short row
-     - ``bash .ci/run`` on a clean clone
-     - see the closing record of the run in the README
-     - closed
+     - ``bash .ci/run`` on a clean clone with HOME empty, on 8 cores
+     - 77 s in all, exit 0
+     - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
      - lesser
