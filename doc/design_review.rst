@@ -119,7 +119,7 @@ Plan review
      - lesser
      - an nfet switch from IREF to VSS, on when disabled
      - bias_block bench at the five corners
-     - pin at 0.7 to 1.1 mV, 101 nA, when disabled
+     - pin at 0.69 to 1.09 mV, 101.1 to 101.3 nA, when disabled
      - closed
    * - L3
      - CI on two cores may take 30 to 40 minutes.
@@ -216,7 +216,8 @@ Review of the first cut
      - lesser
      - accepted deviation: the kit's pw2dn card has a series resistance near 1e-11 Ω that breaks
        ngspice's current balance; the bipolars are kit devices
-     - follower bench with the diode cards (notes/failures.md)
+     - follower bench at tt with the diode cards, on the first cut with every block from its
+       schematic (notes/failures.md); not rerun on this commit
      - 521 mV of error with the cards, so the capacitors stand in
      - accepted, stated in the README
    * - R8

@@ -62,6 +62,8 @@ bandwidth 128.5 kHz (ff transistors with high passives). The record is runs/cros
 
 In the follower the output sits at the common mode, and the class-A output stage has little headroom
 at either end. The openloop bench prints gain and bandwidth at nine levels under names no row reads.
+The figures here come from `signoff sim signoff/lowba.toml openloop --corner C` at the five corners
+and from the step bench run the same way, with the core extracted as in the sign-off run.
 Interpolated between those levels, the DC gain holds 60 dB for outputs from 0.094 V to VDD − 0.15 V at
 every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 49 to 86 kHz and the gain to 41.5 to
 50 dB, because the stage-2 source then has 50 mV across it.
@@ -91,7 +93,8 @@ flatten the summed Gm best at tt (5.9 % predicted by its pair-only runs).
 
 ![lowba_core layout](doc/lowba_core_layout.png)
 
-The core is 113.2 × 116.2 µm (13,155 µm²), drawn by layout/lowba_core.py with klayout.db. From the bottom
+The core is 113.2 × 116.2 µm (13,155 µm², the area figure of `signoff run signoff/lowba_core.toml`),
+drawn by layout/lowba_core.py with klayout.db. From the bottom
 up, its rows are the n tails, the bottom mirror and the n input pair (both in one deep n-well at VDD),
 the p input pair, the top cascodes, two rows of top rail units, and the p tails. Each input device is
 two halves, placed ABBA with end dummies, each half in its own well (isolated p-wells for the n pair,
@@ -136,7 +139,7 @@ pending list.
 
 The p pair is pfet_01v8_lvt, not the pfet_01v8 that the specification names. With its gate at VSS
 and its body at 0.05 V, the source of a p-pair device may rise no more than 0.45 V above the input, so
-the device must conduct at a source-gate voltage near 0.5 V. A single-device run (W/L = 10/2, tt,
+the device must conduct at a source-gate voltage near 0.5 V. A single-device schematic run (W/L = 10/2, tt,
 27 °C, 0.5 V) gives 3 pA for pfet_01v8 and 0.66 µA for pfet_01v8_lvt. With the lvt pair, the largest
 forward body bias over the range is 420 mV, at the slow-p corner (sf, 1.1 V, 0 °C). Other
 current-source pfets are lvt where 1.1 V cold needs it.
