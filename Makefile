@@ -9,6 +9,12 @@ VDD ?=
 TEMP ?=
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+CORNERS := tt ss ff sf fs
+MODEL_RUNS := build/model
+DATASHEET_RUNS := build/datasheet
+
+# the model bench and the plots run the project's python by name
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: venv typ sweep test tails tails-check signoff review layout extract wells picture crossings \
 	model thd datasheet
@@ -80,6 +86,26 @@ tails: $(VENV)/ready
 tails-check: $(VENV)/ready
 	$(PYTHON) tools/size_tails.py --check circuits/lowba_tails.inc
 
-model thd datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# macromodel, fitted to this run's block simulations at one corner
+model: $(GDS) $(VENV)/ready
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUNS)/run-$(CORNER)
+	mkdir -p $(MODEL_RUNS)/$(CORNER)
+	cp $(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba_params.spice \
+		$(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba.osdi $(MODEL_RUNS)/$(CORNER)/
+	@echo "model at $(CORNER): $(MODEL_RUNS)/$(CORNER)/lowba_params.spice with $(MODEL_RUNS)/$(CORNER)/lowba.osdi"
+
+# distortion against common mode on the model, every corner
+thd: $(GDS) $(VENV)/ready
+	$(PYTHON) model/thd.py --out build/thd --record runs/thd.csv --check runs/thd.md
+
+# datasheet curves; signoff sim empties its --out, so each call has its own folder
+datasheet: $(GDS) $(VENV)/ready thd
+	@for bench in gm openloop follower; do \
+		for corner in $(CORNERS); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET_RUNS)/$$bench-$$corner || exit 1; \
+		done; \
+	done
+	signoff sim $(CONFIG) offset --corner tt --samples 50 --out $(DATASHEET_RUNS)/offset-tt
+	signoff sim $(CONFIG) overdrive --corner tt --at temp=27,70 --out $(DATASHEET_RUNS)/overdrive-tt
+	$(PYTHON) doc/plots.py $(DATASHEET_RUNS) doc --thd runs/thd.csv
+	$(PYTHON) layout/picture.py $(GDS) --out doc/lowba_core_layout.png

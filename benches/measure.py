@@ -20,6 +20,8 @@ STEP_STOP = 110e-6
 STEP_LEAD = 5e-6
 STEP_BAND = 0.01
 STEP_HOLD = 20e-6
+OVERDRIVE_POINTS = 101
+OVERDRIVE_LIMIT = 1e-6
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -224,6 +226,37 @@ def bias_current_na(inp_current, inn_current):
     return 1e9 * float(max(np.max(np.abs(inp_current)), np.max(np.abs(inn_current))))
 
 
+def first_crossing(scale, values, level):
+    """Scale at which values first rise through level, interpolated on log(values).
+
+    None if values stay within level over the whole scale.
+    """
+    above = np.nonzero(values > level)[0]
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        raise MeasureError(f"already over {level:.4g} at the start of the sweep")
+    v0, v1 = scale[index - 1], scale[index]
+    y0, y1 = values[index - 1], values[index]
+    if y0 > 0:
+        y0, y1, level = np.log(y0), np.log(y1), np.log(level)
+    return float(v0 + (level - y0) * (v1 - v0) / (y1 - y0))
+
+
+def overdrive_limits(vd, current, limit):
+    """Largest differential input whose pin current stays within limit, and the series resistance
+    that holds the current to limit with the full supply across the inputs.
+
+    A current that never exceeds limit gives the full supply and no resistance.
+    """
+    supply = vd[-1]
+    crossing = first_crossing(vd, current, limit)
+    if crossing is None:
+        return supply, 0.0
+    return crossing, (supply - crossing) / limit
+
+
 # benches
 
 def follower(folder):
@@ -377,6 +410,26 @@ def step(folder):
     return figures
 
 
+def overdrive(folder):
+    sweep = read_wrdata(os.path.join(folder, "overdrive.txt"), ["vd", "iin_0ohm", "iin_10k"],
+                        OVERDRIVE_POINTS)
+    vd = sweep["vd"]
+    if abs(vd[0]) > 1e-6 or np.any(np.diff(vd) <= 0):
+        raise MeasureError("overdrive: vd does not rise from 0")
+    direct = sweep["iin_0ohm"]
+    resistive = sweep["iin_10k"]
+    if np.any(direct < 0) or np.any(resistive < 0):
+        raise MeasureError("overdrive: negative current magnitude")
+
+    largest, resistance = overdrive_limits(vd, direct, OVERDRIVE_LIMIT)
+    return [
+        ("iin_max_ua_0ohm", 1e6 * float(np.max(direct))),
+        ("iin_max_ua_10k", 1e6 * float(np.max(resistive))),
+        ("vd_max_mv", 1e3 * largest),
+        ("rs_min_kohm", 1e-3 * resistance),
+    ]
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -386,6 +439,7 @@ BENCHES = {
     "power": power,
     "startup": startup,
     "step": step,
+    "overdrive": overdrive,
 }
 
 

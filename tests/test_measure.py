@@ -661,3 +661,136 @@ def test_unknown_bench_and_no_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "power"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# overdrive
+
+OVERDRIVE_VD = np.linspace(0, 1.2, 101)
+SATURATION = 1e-14
+EMISSION = 0.05
+
+
+def diode(vd):
+    return SATURATION * (np.exp(vd / EMISSION) - 1)
+
+
+def diode_through(vd, resistance):
+    """Current of the diode driven through a series resistance, by bisection on each point."""
+    low = np.zeros_like(vd)
+    high = diode(vd)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        over = middle > diode(vd - middle * resistance)
+        high = np.where(over, middle, high)
+        low = np.where(over, low, middle)
+    return 0.5 * (low + high)
+
+
+def write_overdrive(folder, direct, resistive, vd=OVERDRIVE_VD):
+    write_wrdata(folder / "overdrive.txt", [("vd", vd), ("iin_0ohm", direct), ("iin_10k", resistive)])
+
+
+def test_overdrive_diode(tmp_path, capsys):
+    # 1 uA at 50 mV * ln(1 + 1e8) = 921.03 mV, so 278.97 kohm drops the rest of 1.2 V
+    write_overdrive(tmp_path, diode(OVERDRIVE_VD), diode_through(OVERDRIVE_VD, 10e3))
+    code, figures, _ = run_main("overdrive", tmp_path, capsys)
+    assert code == 0
+    assert figures["vd_max_mv"] == pytest.approx([921.03], abs=0.05)
+    assert figures["rs_min_kohm"] == pytest.approx([278.97], abs=0.05)
+    assert figures["iin_max_ua_0ohm"] == pytest.approx([1e6 * diode(1.2)], rel=1e-5)
+    assert figures["iin_max_ua_10k"] == pytest.approx([1e6 * diode_through(np.array([1.2]), 10e3)[0]],
+                                                      rel=1e-5)
+    assert 10 < figures["iin_max_ua_10k"][0] < 20
+
+
+def test_overdrive_series_resistance_holds_the_limit():
+    _, resistance = measure.overdrive_limits(OVERDRIVE_VD, diode(OVERDRIVE_VD), 1e-6)
+    assert diode_through(np.array([1.2]), resistance)[0] == pytest.approx(1e-6, rel=1e-3)
+    assert diode_through(np.array([1.2]), resistance / 2)[0] > 1.5e-6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overdrive_columns_keep_their_names(tmp_path, capsys, order):
+    low = diode(np.maximum(OVERDRIVE_VD - 0.1, 0))
+    high = diode(OVERDRIVE_VD)
+    direct, resistive = (high, low)[::order]
+    write_overdrive(tmp_path, direct, resistive)
+    code, figures, _ = run_main("overdrive", tmp_path, capsys)
+    assert code == 0
+    assert figures["iin_max_ua_0ohm"] == pytest.approx([1e6 * np.max(direct)], rel=1e-5)
+    assert figures["iin_max_ua_10k"] == pytest.approx([1e6 * np.max(resistive)], rel=1e-5)
+    assert figures["vd_max_mv"] == pytest.approx([921.03 + (0 if order == 1 else 100)], abs=0.05)
+
+
+@pytest.mark.parametrize("peak", [10, 90])
+def test_overdrive_largest_current_anywhere(tmp_path, capsys, peak):
+    direct = np.full_like(OVERDRIVE_VD, 20e-9)
+    direct[peak] = 0.6e-6
+    resistive = np.full_like(OVERDRIVE_VD, 20e-9)
+    resistive[100 - peak] = 0.3e-6
+    write_overdrive(tmp_path, direct, resistive)
+    code, figures, _ = run_main("overdrive", tmp_path, capsys)
+    assert code == 0
+    assert figures["iin_max_ua_0ohm"] == pytest.approx([0.6])
+    assert figures["iin_max_ua_10k"] == pytest.approx([0.3])
+
+
+def test_overdrive_within_the_limit_gives_the_full_supply(tmp_path, capsys):
+    # a pin current held under the tail current never reaches the limit
+    direct = 80e-9 * OVERDRIVE_VD / 1.2
+    write_overdrive(tmp_path, direct, direct * 0.99)
+    code, figures, _ = run_main("overdrive", tmp_path, capsys)
+    assert code == 0
+    assert figures["iin_max_ua_0ohm"] == pytest.approx([0.08])
+    assert figures["vd_max_mv"] == pytest.approx([1200.0])
+    assert figures["rs_min_kohm"] == pytest.approx([0.0])
+
+
+def test_overdrive_takes_the_first_crossing():
+    current = np.where((OVERDRIVE_VD > 0.5) & (OVERDRIVE_VD < 0.7), 2e-6, 0.5e-6)
+    largest, resistance = measure.overdrive_limits(OVERDRIVE_VD, current, 1e-6)
+    crossing = 0.492 + 0.012 * np.log(2) / np.log(4)
+    assert largest == pytest.approx(crossing)
+    assert resistance == pytest.approx((1.2 - crossing) / 1e-6)
+
+
+def test_overdrive_over_the_limit_at_zero_fails():
+    with pytest.raises(measure.MeasureError, match="start of the sweep"):
+        measure.overdrive_limits(OVERDRIVE_VD, np.full_like(OVERDRIVE_VD, 2e-6), 1e-6)
+
+
+def overdrive_failure(folder, capsys):
+    code, figures, error = run_main("overdrive", folder, capsys)
+    assert code == 1
+    assert figures == {}
+    return error
+
+
+def test_overdrive_missing_file_fails(tmp_path, capsys):
+    assert "overdrive.txt" in overdrive_failure(tmp_path, capsys)
+
+
+def test_overdrive_garbled_file_fails(tmp_path, capsys):
+    (tmp_path / "overdrive.txt").write_text((CASES / "overdrive_garbled.txt").read_text())
+    assert "not a number" in overdrive_failure(tmp_path, capsys)
+
+
+def test_overdrive_missing_column_fails(tmp_path, capsys):
+    (tmp_path / "overdrive.txt").write_text((CASES / "overdrive_one_source.txt").read_text())
+    assert "iin_10k" in overdrive_failure(tmp_path, capsys)
+
+
+def test_overdrive_short_sweep_fails(tmp_path, capsys):
+    write_overdrive(tmp_path, diode(OVERDRIVE_VD[:60]), diode(OVERDRIVE_VD[:60]), vd=OVERDRIVE_VD[:60])
+    assert "rows" in overdrive_failure(tmp_path, capsys)
+
+
+def test_overdrive_falling_sweep_fails(tmp_path, capsys):
+    vd = OVERDRIVE_VD[::-1]
+    write_overdrive(tmp_path, diode(vd), diode(vd), vd=vd)
+    assert "does not rise" in overdrive_failure(tmp_path, capsys)
+
+
+def test_overdrive_signed_current_fails(tmp_path, capsys):
+    write_overdrive(tmp_path, -diode(OVERDRIVE_VD), diode(OVERDRIVE_VD))
+    assert "negative" in overdrive_failure(tmp_path, capsys)

@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+
+CELLS = ("lowba_core", "lowba_stage2", "lowba_bias", "lowba_wells")
+TOP = ".include circuits/lowba.spice"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+MILLER = ("XCC", "XRZ")
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks
+
+def cell_includes():
+    return [f".include circuits/{cell}.spice" for cell in CELLS]
+
+
+def absolute_includes(lines):
+    result = []
+    for line in lines:
+        match = re.match(r"\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.join(ROOT, match.group(1))}"
+        result.append(line)
+    return result
+
+
+def swap_includes(text, drop, insert):
+    """The deck with the lines in drop removed (each must be there once) and insert after its title."""
+    lines = text.splitlines()
+    for line in drop:
+        count = sum(1 for each in lines if each.strip() == line)
+        if count != 1:
+            raise BenchError(f"deck has {count} lines '{line}', one expected")
+    kept = [each for each in lines if each.strip() not in drop]
+    return "\n".join([kept[0]] + insert + absolute_includes(kept[1:])) + "\n"
+
+
+def transistor_deck(text, header, netlist, extra=()):
+    return swap_includes(text, cell_includes(), [f".include {header}", f".include {netlist}", *extra])
+
+
+def model_deck(text, params, vdd, temp):
+    """The deck on the model. Sparse's default pivoting garbles the openloop deck's ac solution on
+    the model (its 1 F and 1e12 H loop parts beside the model's few large entries), so the decks
+    on the model pivot for accuracy."""
+    model = os.path.join(HERE, "lowba.spice")
+    return swap_includes(text, cell_includes() + [TOP],
+                         [f".include {model}", f".include {params}", f".param vdd={vdd}", f".temp {temp}",
+                          ".options pivrel=0.1"])
+
+
+def split_amplifier(top_text, netlist_text):
+    """lowba with O1 split into the core's output and the second stage's input, and the
+    second stage's miller branch on its own, both from the netlists as simulated."""
+    top = top_text.splitlines()
+    header = [i for i, line in enumerate(top) if line.lower().startswith(".subckt lowba ")]
+    if len(header) != 1:
+        raise BenchError("circuits/lowba.spice: no single .subckt lowba")
+    fields = top[header[0]].split()
+    if "O1" in fields:
+        raise BenchError("circuits/lowba.spice: O1 is already a port")
+    top[header[0]] = " ".join([".subckt", "lowba_split"] + fields[2:4] + ["O1C", "O1S"] + fields[4:])
+    for instance, node in (("xcore", "O1C"), ("xstage2", "O1S")):
+        rows = [i for i, line in enumerate(top) if line.split()[:1] == [instance]]
+        if len(rows) != 1 or top[rows[0]].split().count("O1") != 1:
+            raise BenchError(f"circuits/lowba.spice: {instance} does not hold O1 once")
+        top[rows[0]] = " ".join(node if word == "O1" else word for word in top[rows[0]].split())
+
+    stage2 = re.search(r"^\.subckt\s+lowba_stage2\b.*?^\.ends", netlist_text,
+                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not stage2:
+        raise BenchError("netlist: no lowba_stage2")
+    branch = []
+    for name in MILLER:
+        rows = [line for line in stage2.group(0).splitlines() if line.split()[:1] == [name]]
+        if len(rows) != 1:
+            raise BenchError(f"netlist: lowba_stage2 has {len(rows)} {name}, one expected")
+        branch.append(rows[0].split("$")[0].rstrip())
+    return "\n".join(top + [".subckt lowba_miller O1 OUT VSS"] + branch + [".ends"]) + "\n"
+
+
+# runs
+
+def prepare(folder, osdi=None):
+    os.makedirs(folder, exist_ok=True)
+    lines = list(SPICEINIT)
+    if osdi:
+        lines.append(f"osdi {osdi}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, text, outputs):
+    """Run one deck in folder; fails on a non-zero exit, an error in its log or a missing output."""
+    folder = os.path.abspath(folder)
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env={**os.environ, "HOME": folder}).returncode
+    with open(log, errors="replace") as handle:
+        errors = [line for line in handle if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if status != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed (exit {status}): {''.join(errors[:3]).strip()}")
+    missing = [output for output in outputs if not os.path.exists(os.path.join(folder, output))]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)}")
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def block_runs(folder, header, netlist):
+    """The transistor runs the fit reads, all in folder."""
+    prepare(folder)
+    split = os.path.join(folder, "split.spice")
+    with open(split, "w") as handle:
+        handle.write(split_amplifier(read(os.path.join(ROOT, "circuits", "lowba.spice")), read(netlist)))
+    fixture = os.path.join(HERE, "fixture.inc")
+    common = [f".include {header}", f".include {netlist}", f".include {split}", f".include {fixture}"]
+
+    def own(name):
+        lines = read(os.path.join(HERE, name)).splitlines()
+        return "\n".join(lines[:1] + common + lines[1:]) + "\n"
+
+    ngspice(folder, "stage2", own("stage2.sp"), ["stage2_o1.txt", "stage2_pullup.txt"])
+    with open(os.path.join(folder, "vo1q.inc"), "w") as handle:
+        handle.write(f".param vo1q = {fit.stage2_balance(folder):.6f}\n")
+    ngspice(folder, "stage1", own("stage1.sp"),
+            ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
+             "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
+    for bench, outputs in (("gm", ["gm_dc.txt", "gm_ac.txt"]), ("ibias", ["ibias.txt"]),
+                           ("openloop", ["openloop_dc.txt", "openloop_ac.txt"])):
+        text = read(os.path.join(ROOT, "benches", bench + ".sp"))
+        ngspice(folder, bench, transistor_deck(text, header, netlist), outputs)
+
+
+def compile_model(osdi):
+    status = subprocess.run(["openvaf", os.path.join(HERE, "lowba.va"), "-o", osdi],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if status.returncode != 0 or not os.path.exists(osdi):
+        raise BenchError(f"openvaf failed: {status.stdout.strip()[-400:]}")
+
+
+def model_run(folder, bench, outputs, params, osdi, vdd, temp):
+    prepare(folder, osdi)
+    text = read(os.path.join(ROOT, "benches", bench + ".sp"))
+    ngspice(folder, bench, model_deck(text, params, vdd, temp), outputs)
+
+
+def figures(folder):
+    """UGB at mid-supply and the phase margin at each level, from an openloop run."""
+    printed = measure.openloop(folder)
+    bandwidth = [value for name, value in printed if name == "ugb_khz"]
+    if len(bandwidth) != 1:
+        raise BenchError(f"openloop: {len(bandwidth)} values of ugb_khz, one expected")
+    return {"ugb_khz": bandwidth[0], "pm_deg": [value for name, value in printed if name == "pm_deg"]}
+
+
+def ugb_error_pct(model_khz, transistor_khz):
+    if transistor_khz <= 0:
+        raise BenchError("transistor unity-gain bandwidth is not positive")
+    return 100 * abs(model_khz - transistor_khz) / transistor_khz
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"model bench: no signoff corner in the environment ({error})", file=sys.stderr)
+        return 2
+    if not args.folder:
+        print("model bench: no run folder", file=sys.stderr)
+        return 2
+
+    transistors = os.path.join(args.folder, "transistors")
+    model = os.path.join(args.folder, "model")
+    params = os.path.join(args.folder, "lowba_params.spice")
+    osdi = os.path.join(args.folder, "lowba.osdi")
+    try:
+        block_runs(transistors, header, netlist)
+        values = fit.fit_corner(transistors, vdd, temp)
+        fit.write_params(params, values, corner, f"the model bench's block runs in {args.folder}")
+        compile_model(osdi)
+        model_run(model, "openloop", ["openloop_dc.txt", "openloop_ac.txt"], params, osdi, vdd, temp)
+        measured = figures(transistors)
+        modelled = figures(model)
+    except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ugb_err_pct = {ugb_error_pct(modelled['ugb_khz'], measured['ugb_khz']):.4g}")
+    print(f"ugb_khz = {modelled['ugb_khz']:.6g}")
+    for margin in modelled["pm_deg"]:
+        print(f"pm_deg = {margin:.6g}")
+    print(f"transistor_ugb_khz = {measured['ugb_khz']:.6g}")
+    print(f"transistor_pm_min_deg = {min(measured['pm_deg']):.6g}")
+    print(f"gm_mid_us = {1e6 * float(fit.gm_pairs(values['vmid'], values['vmid'], values['gmn'], values['kn'], values['gmp'], values['kp'])):.5g}")
+    print(f"gm_held_us = {1e6 * values['gm_mid_held']:.5g}")
+    print(f"cc_pf = {1e12 * values['cc']:.5g}")
+    print(f"rz_kohm = {1e-3 * values['rz']:.5g}")
+    print(f"gm2_us = {1e6 * values['gm2']:.5g}")
+    print(f"rout1_mohm = {1e-6 * values['rout1']:.5g}")
+    print(f"c1_ff = {1e15 * values['c1']:.5g}")
+    print(f"ipull_ua = {1e6 * values['ipull']:.5g}")
+    print(f"supply_ua = {1e6 * (values['iq'] + values['ipull'] + values['iref0']):.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

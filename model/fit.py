@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from measure import MeasureError, gm_curve, read_wrdata  # noqa: E402
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+GM_FREQUENCY = 10e3
+VD_WINDOW = 0.02
+SLOPE_WINDOW = 0.02
+HALF = 0.5
+IREF = 100e-9
+POLE_TOP = 1e6
+
+
+class FitError(Exception):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+# generic pieces
+
+def crossing(x, y, level=0.0):
+    """The one x where y passes through level, interpolated; fails on none or several."""
+    shifted = np.asarray(y) - level
+    sign = np.sign(shifted)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    exact = np.nonzero(sign == 0)[0]
+    if len(changes) + len(exact) != 1:
+        raise FitError(f"{len(changes) + len(exact)} crossings of {level:.4g}, one needed")
+    if len(exact):
+        return float(x[exact[0]])
+    k = changes[0]
+    return float(x[k] - shifted[k] * (x[k + 1] - x[k]) / (shifted[k + 1] - shifted[k]))
+
+
+def slope_at(x, y, x0, window=SLOPE_WINDOW):
+    """dy/dx at x0 from a straight line through the points within window of it."""
+    near = np.abs(np.asarray(x) - x0) <= window
+    if np.count_nonzero(near) < 3:
+        raise FitError(f"fewer than 3 points within {window} of {x0:.4g}")
+    return float(np.polyfit(x[near], y[near], 1)[0])
+
+
+def require(condition, message):
+    if not condition:
+        raise FitError(message)
+
+
+# input stage
+
+def gm_pairs(vcm, vmid, gmn, kn, gmp, kp):
+    """The two pairs' transconductance curves, summed."""
+    return gmn * np.exp(kn * (vcm - vmid)) + gmp * np.exp(-kp * (vcm - vmid))
+
+
+def fit_gm(vcm, gm, vmid):
+    """gmn, kn, gmp, kp of the sum of the n pair's rising and the p pair's falling curve."""
+    vcm = np.asarray(vcm, float)
+    gm = np.asarray(gm, float)
+    require(len(vcm) >= 5 and np.all(gm > 0), "gm curve: too few points or a non-positive value")
+    scale = float(np.median(gm))
+
+    def residual(p):
+        return gm_pairs(vcm, vmid, scale * p[0], p[1], scale * p[2], p[3]) / gm - 1
+
+    best = None
+    for kn0, kp0 in ((2.0, 2.0), (5.0, 1.0), (1.0, 5.0), (0.5, 0.5)):
+        result = least_squares(residual, [0.5, kn0, 0.5, kp0],
+                               bounds=([0, -30, 0, -30], [10, 30, 10, 30]), xtol=1e-14, ftol=1e-14)
+        if best is None or result.cost < best.cost:
+            best = result
+    gmn, kn, gmp, kp = best.x
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    require(rms < 0.02, f"gm curve: fit misses by {100 * rms:.2g} % rms")
+    return scale * gmn, kn, scale * gmp, kp
+
+
+def first_stage(vd, gm, vlin_sink, vlin_source, vos):
+    """Current the first stage sinks from its output: a tanh of each sign, equal slope at zero."""
+    x = np.asarray(vd, float) + vos
+    vlin = np.where(x > 0, vlin_sink, vlin_source)
+    return gm * vlin * np.tanh(x / vlin)
+
+
+def fit_tanh(vd, sourced):
+    """gm, vlin_sink, vlin_source and vos from the current the first stage sources into its held output.
+
+    gm and vos come from a parabola through the points near zero input, so the curvature of an
+    unequal sink and source does not shift them; the two limits are fitted after."""
+    vd = np.asarray(vd, float)
+    sourced = np.asarray(sourced, float)
+    near = np.abs(vd) <= VD_WINDOW
+    require(np.count_nonzero(near) >= 5, "first stage: too few points near zero input")
+    curve, slope, level = np.polyfit(vd[near], sourced[near], 2)
+    roots = [r.real for r in np.roots([curve, slope, level]) if abs(r.imag) < 1e-12 and abs(r.real) <= VD_WINDOW]
+    require(len(roots) == 1, "first stage: no single balance near zero input")
+    vos = -roots[0]
+    gm = -(slope + 2 * curve * roots[0])
+    require(gm > 0, "first stage: current does not fall with a rising input")
+    span = float(np.max(np.abs(sourced)))
+    guess = [max(-float(np.min(sourced)), 1e-3 * span) / gm, max(float(np.max(sourced)), 1e-3 * span) / gm]
+
+    def residual(p):
+        return (first_stage(vd, gm, p[0], p[1], vos) + sourced) / span
+
+    result = least_squares(residual, guess, bounds=([1e-3, 1e-3], [10.0, 10.0]), xtol=1e-14, ftol=1e-14)
+    return float(gm), float(result.x[0]), float(result.x[1]), float(vos)
+
+
+def fit_pole(frequency, response, top=POLE_TOP):
+    """The pole frequency of a single-pole lag that best matches the phase of response, relative to
+    its lowest frequency, at frequencies up to top."""
+    frequency = np.asarray(frequency, float)
+    order = np.argsort(frequency)
+    frequency = frequency[order]
+    response = np.asarray(response)[order]
+    phase = np.unwrap(np.angle(response / response[0]))
+    used = frequency <= top
+    require(np.count_nonzero(used) >= 5, "first stage: too few points for its pole")
+    lag = -phase[used]
+    require(np.all(lag > -0.05) and np.max(lag) > 0.02, "first stage: no phase lag to fit")
+
+    def residual(p):
+        return np.arctan(frequency[used] / 10.0 ** p[0]) - lag
+
+    result = least_squares(residual, [np.log10(top)], bounds=([2], [10]), xtol=1e-14, ftol=1e-14)
+    return float(10.0 ** result.x[0])
+
+
+def window_edges(vo1, sourced_pos, sourced_neg, balance):
+    """The first stage's output window: where its sink under a positive input (sourced_pos) and its
+    source under a negative input (sourced_neg) fall to half their value at the balance point."""
+    vo1 = np.asarray(vo1, float)
+    sinking = -np.asarray(sourced_pos, float)
+    sourcing = np.asarray(sourced_neg, float)
+    sink_plateau = float(np.interp(balance, vo1, sinking))
+    source_plateau = float(np.interp(balance, vo1, sourcing))
+    require(sink_plateau > 0 and source_plateau > 0, "first stage: no drive under a large input")
+    low_side = vo1 <= balance
+    high_side = vo1 >= balance
+    low = crossing(vo1[low_side], sinking[low_side], HALF * sink_plateau)
+    high = crossing(vo1[high_side], sourcing[high_side], HALF * source_plateau)
+    return low, high
+
+
+# output stage
+
+def fit_output(vout, current, ipull, isink_balance, vdd):
+    """vsatp, vsatn and rout2 from the current into the held output at the balance point:
+    current = ipull tanh((vdd - vout)/vsatp) - isink_balance tanh(vout/vsatn) - (vout - vdd/2)/rout2."""
+    vout = np.asarray(vout, float)
+    current = np.asarray(current, float)
+    mid = 0.5 * vdd
+    rout0 = -1 / slope_at(vout, current, mid)
+    require(rout0 > 0, "output stage: output conductance is negative")
+
+    def model(p):
+        vsatp, vsatn, conductance = p
+        return (ipull * np.tanh((vdd - vout) / vsatp) - isink_balance * np.tanh(vout / vsatn)
+                - conductance * (vout - mid))
+
+    def residual(p):
+        return (model(p) - current) / ipull
+
+    result = least_squares(residual, [0.05, 0.05, 1 / rout0],
+                           bounds=([1e-3, 1e-3, 0], [0.5, 0.5, 1e-3]), xtol=1e-14, ftol=1e-14)
+    vsatp, vsatn, conductance = result.x
+    require(conductance > 0, "output stage: no output conductance")
+    return float(vsatp), float(vsatn), float(1 / conductance)
+
+
+# input pins
+
+def fit_line(x, y):
+    slope, intercept = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
+    return float(intercept), float(slope)
+
+
+def junction_current(vcm, sn, sp, isn, isp, nj, vt):
+    return isn * np.expm1((vcm - sn) / (nj * vt)) - isp * np.expm1((sp - vcm) / (nj * vt))
+
+
+def fit_junctions(vcm, pin_current, sn, sp, vt):
+    """isn, isp and nj from one pin's current over the range, with the sources' levels known."""
+    vcm = np.asarray(vcm, float)
+    pin_current = np.asarray(pin_current, float)
+    span = float(np.max(np.abs(pin_current)))
+    require(span > 0, "input pins: no current")
+
+    def residual(p):
+        isn, isp, nj = 10.0 ** p[0], 10.0 ** p[1], p[2]
+        return (junction_current(vcm, sn, sp, isn, isp, nj, vt) - pin_current) / span
+
+    best = None
+    for nj0 in (1.0, 1.5, 2.5):
+        result = least_squares(residual, [-16, -16, nj0], bounds=([-30, -30, 0.8], [-6, -6, 4.0]),
+                               xtol=1e-14, ftol=1e-14)
+        if best is None or result.cost < best.cost:
+            best = result
+    return 10.0 ** best.x[0], 10.0 ** best.x[1], float(best.x[2])
+
+
+# capacitances
+
+def capacitance(frequency, admittance):
+    """C of a node from its admittance at one frequency."""
+    return float(np.imag(admittance) / (2 * math.pi * frequency))
+
+
+def series_rc(frequency, admittance):
+    """R and C of a series branch from its admittance at one frequency."""
+    impedance = 1 / admittance
+    resistance = float(np.real(impedance))
+    cap = float(-1 / (2 * math.pi * frequency * np.imag(impedance)))
+    require(resistance > 0 and cap > 0, "miller branch: not a series resistor and capacitor")
+    return resistance, cap
+
+
+# the whole fit from one run folder
+
+def load(folder, name, needed, min_rows=2):
+    try:
+        return read_wrdata(os.path.join(folder, name), needed, min_rows)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def stage2_balance(folder):
+    """The second stage's input where it sinks exactly its pull-up current, with the output at mid."""
+    o1 = load(folder, "stage2_o1.txt", ["i(vout)"], 50)
+    return crossing(np.real(o1["scale"]), np.real(o1["i(vout)"]))
+
+
+def fit_corner(folder, vdd, temp):
+    """Every parameter of the model from the block runs in folder."""
+    vt = thermal_voltage(temp)
+    mid = 0.5 * vdd
+    p = {"vmid": mid}
+
+    # second stage: balance, gain and limits
+    o1 = load(folder, "stage2_o1.txt", ["i(vout)"], 50)
+    vo1s, out_current = np.real(o1["scale"]), np.real(o1["i(vout)"])
+    p["vo1q"] = crossing(vo1s, out_current)
+    p["gm2"] = -slope_at(vo1s, out_current, p["vo1q"])
+    require(p["gm2"] > 0, "second stage: pull-down does not rise with its input")
+    pullup = load(folder, "stage2_pullup.txt", ["i(vout)"], 50)
+    p["ipull"] = float(np.interp(mid, np.real(pullup["scale"]), np.real(pullup["i(vout)"])))
+    require(p["ipull"] > 0, "second stage: no pull-up current")
+
+    # first stage
+    operating = load(folder, "stage1_op.txt", ["v(iref)", "i(vsup)", "i(vo1c)"], 1)
+    vd = load(folder, "stage1_vd.txt", ["i(vo1c)"], 50)
+    gm_mid, p["vlinsink"], p["vlinsource"], p["vos"] = fit_tanh(np.real(vd["scale"]) - mid,
+                                                                 np.real(vd["i(vo1c)"]))
+    response = load(folder, "stage1_gm.txt", ["i(vo1c)"], 20)
+    p["fp1"] = fit_pole(np.real(response["scale"]), response["i(vo1c)"])
+    balanced = load(folder, "stage1_o1.txt", ["i(vo1c)"], 50)
+    vo1c = np.real(balanced["scale"])
+    p["rout1"] = -1 / slope_at(vo1c, np.real(balanced["i(vo1c)"]), p["vo1q"])
+    require(p["rout1"] > 0, "first stage: negative output resistance")
+    positive = load(folder, "stage1_o1_pos.txt", ["i(vo1c)"], 50)
+    negative = load(folder, "stage1_o1_neg.txt", ["i(vo1c)"], 50)
+    p["vo1lo"], p["vo1hi"] = window_edges(vo1c, np.real(positive["i(vo1c)"]),
+                                          np.real(negative["i(vo1c)"]), p["vo1q"])
+    p["isink"] = p["ipull"] - float(np.interp(p["vo1hi"], vo1s, out_current))
+
+    # output stage around the balance point
+    out = load(folder, "stage2_out.txt", ["i(vout)"], 50)
+    p["vsatp"], p["vsatn"], p["rout2"] = fit_output(np.real(out["scale"]), np.real(out["i(vout)"]),
+                                                    p["ipull"], p["ipull"], vdd)
+
+    # capacitances and the miller branch
+    first = load(folder, "stage1_ac.txt", ["frequency", "i(vo1c)", "i(vpz)"], 3)
+    second = load(folder, "stage2_ac.txt", ["frequency", "i(vo1s)"], 3)
+    frequency = np.real(first["frequency"])
+    low = int(np.argmin(frequency))
+    # a source's current is into its positive node, so the driven node's admittance is its negative
+    p["rz"], p["cc"] = series_rc(frequency[-1], -first["i(vpz)"][-1])
+    _, cc_low = series_rc(frequency[low], -first["i(vpz)"][low])
+    core_cap = capacitance(frequency[low], -first["i(vo1c)"][low])
+    gate_cap = capacitance(frequency[low], -second["i(vo1s)"][low]) - cc_low
+    require(gate_cap > 0, "second stage: input capacitance below the miller capacitor's")
+    p["c1"] = core_cap + gate_cap
+
+    # transconductance over the range, from the gm bench
+    vcm, unity = gm_curve(folder)
+    order = np.argsort(vcm)
+    gm_values = 2 * math.pi * unity[order] * p["cc"]
+    p["gmn"], p["kn"], p["gmp"], p["kp"] = fit_gm(vcm[order], gm_values, mid)
+    # keep the held run's current limits with the gm bench's transconductance
+    ratio = gm_mid / float(gm_pairs(mid, mid, p["gmn"], p["kn"], p["gmp"], p["kp"]))
+    p["vlinsink"] *= ratio
+    p["vlinsource"] *= ratio
+
+    # input pins, from the gm run's source levels and the ibias run's pin current
+    levels = load(folder, "gm_dc.txt", ["v(inp)", "v(xdut.sn)", "v(xdut.sp)"], 5)
+    p["sn0"], p["sn1"] = fit_line(levels["v(inp)"], levels["v(xdut.sn)"])
+    p["sp0"], p["sp1"] = fit_line(levels["v(inp)"], levels["v(xdut.sp)"])
+    bias = load(folder, "ibias.txt", ["v(vinp)", "i(vin)"], 5)
+    pins = np.real(bias["v(vinp)"])
+    p["isn"], p["isp"], p["nj"] = fit_junctions(
+        pins, -np.real(bias["i(vin)"]), p["sn0"] + p["sn1"] * pins, p["sp0"] + p["sp1"] * pins, vt)
+
+    # reference and supply
+    p["vref0"] = float(np.real(operating["v(iref)"][0]))
+    p["iref0"] = IREF
+    p["iq"] = float(-np.real(operating["i(vsup)"][0])) - p["ipull"] - IREF
+    require(p["iq"] > 0, "supply: the pull-up alone exceeds the supply current")
+    p["gm_mid_held"] = gm_mid
+    return p
+
+
+MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vmid", "vlinsink", "vlinsource", "vos", "fp1", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
+              "cc", "rz", "gm2", "ipull", "isink", "rout2", "vsatp", "vsatn",
+              "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
+
+
+def write_params(path, params, corner, source):
+    missing = [key for key in MODEL_KEYS if key not in params]
+    if missing:
+        raise FitError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"* lowba macromodel at {corner}, written by model/fit.py from {source}",
+             ".model lowba_fit lowba_va"]
+    lines += [f"+ {key}={params[key]:.6e}" for key in MODEL_KEYS]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

@@ -62,3 +62,37 @@ Once the core was split into halves and drawn, the first cut's fault patch on th
 no longer applied, and a patch to the schematic would not reach the simulation anyway. Fix: the
 crossed p-pair bodies are now a patch to layout/lowba_core.py that swaps the p input row's well taps,
 caught by LVS and by the typical follower row.
+
+## Model phase margin 15° above the transistors
+The first fit of the macromodel gave 161.5 kHz of unity-gain bandwidth at tt against 158.5 kHz on the
+transistors, but 76.9 to 84.5° of phase margin against 62.9 to 77.9°. Cause: the model had no pole in
+its first stage, while the held-output run shows the body-driven pairs and the folding mirrors lagging
+by 10° at 158 kHz. Fix: the stage current passes through a single-pole lag fitted to that run's phase
+up to 1 MHz (1.15 MHz at tt). The model then gave 60.5 to 79.6° against 62.9 to 77.9°, level by level
+within 3°.
+
+## Symmetric tanh did not fit the first stage
+A symmetric tanh fitted to the first stage's current against differential input put the offset at 8.9 mV
+against 2.6 mV from the zero crossing. Cause: the stage sources at most 0.46 µA and sinks more than
+0.85 µA, linearly, over ±0.3 V. Fix: one limit for each sign, with gm and offset from a parabola through
+the points within 20 mV of zero, and the sweep widened to the whole supply.
+
+## Window edges from the wrong plateau
+The window fit failed with no crossing of half the first stage's drive. Cause: the plateau was taken as
+the largest current over half the sweep, and with O1 held at 0 V the stage's current includes 0.35 µA
+of junction current that is not drive. Fix: the plateau is the current at the second stage's balance
+point.
+
+## Linear output stage in the model
+With the pull-down linear in V(O1), the model gave -74.3 dB of distortion at tt, VDD/2, full swing,
+against -67.0 dB on the transistors. Cause: the pull-down nfet runs at a gm/I of 23 per volt, close to
+weak inversion, so O1 moves exponentially with the load current, and that movement feeds back through
+Cc and Rout1. Fix: the pull-down is exponential in V(O1), with the fitted gm2 as its slope at the balance
+point. The model then gave -64.1 dB there.
+
+## Sparse pivoting garbled the model's ac solution
+With the exponential pull-down the openloop deck on the model failed at one or two of its nine levels
+("loop gain never falls through 0 dB"). The operating point was right, but the ac solution read
+v(out) = 1 with random imaginary parts from 300 Hz up. Cause: the sparse solver's default pivoting,
+with the deck's 1 F and 1e12 H loop parts beside the model's entries. Fix: the decks on the model set
+pivrel = 0.1; KLU gave the same result.
