@@ -2,11 +2,11 @@
 
 .subckt lowba_core INP INN O1 SN SP VGN VGP VTN VTP VMN VMNC VMP VMPC IMP BNR BNC BPR VDD VSS
 
-* n pair, halves in their own p-wells, ABBA
-XMN1A FP2 VGN SN INP sky130_fd_pr__nfet_01v8 w=10 l=2 as=5 ad=5 ps=21 pd=21 $ weak inversion at 0.15 uA
-XMN2A FP1 VGN SN INN sky130_fd_pr__nfet_01v8 w=10 l=2 as=5 ad=5 ps=21 pd=21 $ half of 40 um2 for matching
-XMN2B FP1 VGN SN INN sky130_fd_pr__nfet_01v8 w=10 l=2 as=5 ad=5 ps=21 pd=21 $ matched half
-XMN1B FP2 VGN SN INP sky130_fd_pr__nfet_01v8 w=10 l=2 as=5 ad=5 ps=21 pd=21 $ matched half
+* n pair, lvt, halves in their own p-wells, ABBA
+XMN1A FP2 VGN SN INP sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=5 ad=5 ps=21 pd=21 $ weak inversion at 0.15 uA, lvt to hold the source junction near 0.26 V forward at 70 C
+XMN2A FP1 VGN SN INN sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=5 ad=5 ps=21 pd=21 $ half of 40 um2 for matching
+XMN2B FP1 VGN SN INN sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=5 ad=5 ps=21 pd=21 $ matched half
+XMN1B FP2 VGN SN INP sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=5 ad=5 ps=21 pd=21 $ matched half
 
 * p pair, lvt to conduct with its gate at VSS and VCM at 0.05 V
 XMP1A FN2 VGP SP INP sky130_fd_pr__pfet_01v8_lvt w=18 l=3 as=9 ad=9 ps=37 pd=37 $ half of 108 um2, lvt mismatch

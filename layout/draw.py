@@ -80,14 +80,14 @@ def via(canvas, x, y):
 def mos(canvas, x, y, w, l, kind):
     """A one-finger MOS, gate vertical, lower-left diffusion corner at (x, y).
 
-    kind is n, p or plvt. Returns the x of the left and right contact columns, the gate pad's
+    kind is n, nlvt, p or plvt. Returns the x of the left and right contact columns, the gate pad's
     centre and the diffusion box.
     """
     right = x + 2 * SD + l
     canvas.box("diff", x, y, right, y + w)
-    implant = "nsdm" if kind == "n" else "psdm"
+    implant = "nsdm" if kind in ("n", "nlvt") else "psdm"
     canvas.box(implant, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + w + IMPLANT)
-    if kind == "plvt":
+    if kind in ("nlvt", "plvt"):
         canvas.box("lvtn", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
 
     left_x, right_x = x + SD / 2, right - SD / 2

@@ -58,7 +58,7 @@ P_TAIL = [device(f"XTAIL.xmp{k}", 2, 4, "plvt", "VDD", "SP", "VTP") for k in ran
 
 
 def n_half(name, drain, mirrored):
-    return device(name, 10, 2, "n", drain if mirrored else "SN", "SN" if mirrored else drain, "VGN")
+    return device(name, 10, 2, "nlvt", drain if mirrored else "SN", "SN" if mirrored else drain, "VGN")
 
 
 def p_half(name, drain, mirrored):
@@ -82,11 +82,11 @@ ROWS = [
                                  device("XMBC2", 8, 4, "n", "O1", "FN2", "VMNC"),
                                  dummy(8, 4, "n", "BNC")]}]},
     {"name": "n input", "region": "dnwell", "wells": [
-        {"net": "INP", "items": [tap_of("INP", "ptap"), dummy(10, 2, "n", "INP"),
+        {"net": "INP", "items": [tap_of("INP", "ptap"), dummy(10, 2, "nlvt", "INP"),
                                  n_half("XMN1A", "FP2", False)]},
         {"net": "INN", "items": [tap_of("INN", "ptap"), n_half("XMN2A", "FP1", False)]},
         {"net": "INN", "items": [n_half("XMN2B", "FP1", True), tap_of("INN", "ptap")]},
-        {"net": "INP", "items": [n_half("XMN1B", "FP2", True), dummy(10, 2, "n", "INP"),
+        {"net": "INP", "items": [n_half("XMN1B", "FP2", True), dummy(10, 2, "nlvt", "INP"),
                                  tap_of("INP", "ptap")]}]},
     {"name": "p input", "region": "nwell", "wells": [
         {"net": "INP", "items": [tap_of("INP", "ntap"), dummy(18, 3, "plvt", "INP"),
@@ -214,8 +214,8 @@ class Core:
             column = tap(self.canvas, x, y, row_height(row), item["kind"])
             self.pin(item["net"], column, y, index)
             return
-        drawn = mos(self.canvas, x, y, item["w"], item["l"], "plvt" if item["kind"] == "plvt" else item["kind"])
-        if item["kind"] == "plvt":
+        drawn = mos(self.canvas, x, y, item["w"], item["l"], item["kind"])
+        if item["kind"] in ("nlvt", "plvt"):
             lvt.append(drawn["box"])
         if kind == "dummy":
             self.tie_dummy(drawn, y)

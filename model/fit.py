@@ -16,6 +16,7 @@ SLOPE_WINDOW = 0.02
 HALF = 0.5
 IREF = 100e-9
 POLE_TOP = 1e6
+PULL_DOWN_SPAN = (0.05, 20)
 
 
 class FitError(Exception):
@@ -116,24 +117,39 @@ def fit_tanh(vd, sourced):
     return float(gm), float(result.x[0]), float(result.x[1]), float(vos)
 
 
-def fit_pole(frequency, response, top=POLE_TOP):
-    """The pole frequency of a single-pole lag that best matches the phase of response, relative to
-    its lowest frequency, at frequencies up to top."""
+def lags(frequency, slow_share, slow_pole, fast_pole):
+    """The first stage's current against frequency, relative to dc: a small share through a slow
+    pole, the rest through a fast one."""
+    s = 1j * np.asarray(frequency, float)
+    return slow_share / (1 + s / slow_pole) + (1 - slow_share) / (1 + s / fast_pole)
+
+
+def fit_lags(frequency, response, top=POLE_TOP):
+    """slow_share, slow_pole and fast_pole that best match response, relative to its lowest
+    frequency, at frequencies up to top."""
     frequency = np.asarray(frequency, float)
     order = np.argsort(frequency)
     frequency = frequency[order]
-    response = np.asarray(response)[order]
-    phase = np.unwrap(np.angle(response / response[0]))
+    relative = np.asarray(response)[order] / np.asarray(response)[order][0]
     used = frequency <= top
-    require(np.count_nonzero(used) >= 5, "first stage: too few points for its pole")
-    lag = -phase[used]
-    require(np.all(lag > -0.05) and np.max(lag) > 0.02, "first stage: no phase lag to fit")
+    require(np.count_nonzero(used) >= 8, "first stage: too few points for its poles")
+    require(np.min(np.angle(relative[used])) < -0.02, "first stage: no phase lag to fit")
 
     def residual(p):
-        return np.arctan(frequency[used] / 10.0 ** p[0]) - lag
+        shape = lags(frequency[used], p[0], 10.0 ** p[1], 10.0 ** p[2])
+        error = shape / shape[0] - relative[used]
+        return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, [np.log10(top)], bounds=([2], [10]), xtol=1e-14, ftol=1e-14)
-    return float(10.0 ** result.x[0])
+    best = None
+    for start in ([0.1, 5.0, 6.1], [0.3, 5.5, 6.5], [0.02, 4.5, 6.0]):
+        result = least_squares(residual, start, bounds=([0, 3, 3], [0.5, 9, 9]), xtol=1e-14, ftol=1e-14)
+        if best is None or result.cost < best.cost:
+            best = result
+    share, slow, fast = best.x[0], 10.0 ** best.x[1], 10.0 ** best.x[2]
+    if slow > fast:
+        share, slow, fast = 1 - share, fast, slow
+    require(share <= 0.5, "first stage: its slow path carries most of the current")
+    return float(share), float(slow), float(fast)
 
 
 def window_edges(vo1, sourced_pos, sourced_neg, balance):
@@ -153,6 +169,29 @@ def window_edges(vo1, sourced_pos, sourced_neg, balance):
 
 
 # output stage
+
+def pull_down(vo1, ispec, v0, n2, vt):
+    """The pull-down nfet's current against its gate, weak to strong inversion in one law."""
+    x = (np.asarray(vo1, float) - v0) / (2 * n2 * vt)
+    return ispec * np.logaddexp(0, x) ** 2
+
+
+def fit_pull_down(vo1, current, ipull, vt):
+    """ispec, v0 and n2 from the pull-down current over the decades around the pull-up current."""
+    vo1 = np.asarray(vo1, float)
+    current = np.asarray(current, float)
+    used = (current > PULL_DOWN_SPAN[0] * ipull) & (current < PULL_DOWN_SPAN[1] * ipull)
+    require(np.count_nonzero(used) >= 6, "second stage: too few points around the pull-up current")
+
+    def residual(p):
+        return np.log(pull_down(vo1[used], 10.0 ** p[0], p[1], p[2], vt)) - np.log(current[used])
+
+    start = [np.log10(ipull), float(np.interp(ipull, current[used], vo1[used])), 1.3]
+    result = least_squares(residual, start, bounds=([-12, -1, 0.8], [-2, 2, 4]), xtol=1e-14, ftol=1e-14)
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    require(rms < 0.1, f"second stage: pull-down law misses by {100 * rms:.2g} % rms")
+    return 10.0 ** result.x[0], float(result.x[1]), float(result.x[2])
+
 
 def fit_output(vout, current, ipull, isink_balance, vdd):
     """vsatp, vsatn and rout2 from the current into the held output at the balance point:
@@ -250,11 +289,12 @@ def fit_corner(folder, vdd, temp):
     o1 = load(folder, "stage2_o1.txt", ["i(vout)"], 50)
     vo1s, out_current = np.real(o1["scale"]), np.real(o1["i(vout)"])
     p["vo1q"] = crossing(vo1s, out_current)
-    p["gm2"] = -slope_at(vo1s, out_current, p["vo1q"])
-    require(p["gm2"] > 0, "second stage: pull-down does not rise with its input")
     pullup = load(folder, "stage2_pullup.txt", ["i(vout)"], 50)
     p["ipull"] = float(np.interp(mid, np.real(pullup["scale"]), np.real(pullup["i(vout)"])))
     require(p["ipull"] > 0, "second stage: no pull-up current")
+    p["ispec"], p["v0"], p["n2"] = fit_pull_down(vo1s, p["ipull"] - out_current, p["ipull"], vt)
+    p["gm2"] = -slope_at(vo1s, out_current, p["vo1q"])
+    require(p["gm2"] > 0, "second stage: pull-down does not rise with its input")
 
     # first stage
     operating = load(folder, "stage1_op.txt", ["v(iref)", "i(vsup)", "i(vo1c)"], 1)
@@ -262,7 +302,7 @@ def fit_corner(folder, vdd, temp):
     gm_mid, p["vlinsink"], p["vlinsource"], p["vos"] = fit_tanh(np.real(vd["scale"]) - mid,
                                                                  np.real(vd["i(vo1c)"]))
     response = load(folder, "stage1_gm.txt", ["i(vo1c)"], 20)
-    p["fp1"] = fit_pole(np.real(response["scale"]), response["i(vo1c)"])
+    p["wslow"], p["fslow"], p["ffast"] = fit_lags(np.real(response["scale"]), response["i(vo1c)"])
     balanced = load(folder, "stage1_o1.txt", ["i(vo1c)"], 50)
     vo1c = np.real(balanced["scale"])
     p["rout1"] = -1 / slope_at(vo1c, np.real(balanced["i(vo1c)"]), p["vo1q"])
@@ -272,6 +312,7 @@ def fit_corner(folder, vdd, temp):
     p["vo1lo"], p["vo1hi"] = window_edges(vo1c, np.real(positive["i(vo1c)"]),
                                           np.real(negative["i(vo1c)"]), p["vo1q"])
     p["isink"] = p["ipull"] - float(np.interp(p["vo1hi"], vo1s, out_current))
+    require(p["isink"] > p["ipull"], "second stage: sinks no more than its pull-up at the window's top")
 
     # output stage around the balance point
     out = load(folder, "stage2_out.txt", ["i(vout)"], 50)
@@ -280,7 +321,7 @@ def fit_corner(folder, vdd, temp):
 
     # capacitances and the miller branch
     first = load(folder, "stage1_ac.txt", ["frequency", "i(vo1c)", "i(vpz)"], 3)
-    second = load(folder, "stage2_ac.txt", ["frequency", "i(vo1s)"], 3)
+    second = load(folder, "stage2_ac.txt", ["frequency", "i(vo1s)", "i(vout)"], 3)
     frequency = np.real(first["frequency"])
     low = int(np.argmin(frequency))
     # a source's current is into its positive node, so the driven node's admittance is its negative
@@ -289,12 +330,16 @@ def fit_corner(folder, vdd, temp):
     core_cap = capacitance(frequency[low], -first["i(vo1c)"][low])
     gate_cap = capacitance(frequency[low], -second["i(vo1s)"][low]) - cc_low
     require(gate_cap > 0, "second stage: input capacitance below the miller capacitor's")
-    p["c1"] = core_cap + gate_cap
+    # the held output takes the miller branch's current and the gate-drain capacitance's
+    p["cgd"] = capacitance(frequency[low], second["i(vout)"][low]) - cc_low
+    require(0 <= p["cgd"] < gate_cap, "second stage: gate-drain capacitance out of range")
+    p["c1"] = core_cap + gate_cap - p["cgd"]
 
     # transconductance over the range, from the gm bench
     vcm, unity = gm_curve(folder)
     order = np.argsort(vcm)
-    gm_values = 2 * math.pi * unity[order] * p["cc"]
+    # at 10 kHz the gain is gm over the whole miller capacitance, the gate-drain part included
+    gm_values = 2 * math.pi * unity[order] * (p["cc"] + p["cgd"])
     p["gmn"], p["kn"], p["gmp"], p["kp"] = fit_gm(vcm[order], gm_values, mid)
     # keep the held run's current limits with the gm bench's transconductance
     ratio = gm_mid / float(gm_pairs(mid, mid, p["gmn"], p["kn"], p["gmp"], p["kp"]))
@@ -319,8 +364,8 @@ def fit_corner(folder, vdd, temp):
     return p
 
 
-MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vmid", "vlinsink", "vlinsource", "vos", "fp1", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
-              "cc", "rz", "gm2", "ipull", "isink", "rout2", "vsatp", "vsatn",
+MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
+              "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
               "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
 
 

@@ -5,9 +5,9 @@
 
 module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     inout inp, inn, out, en, iref, vdd, vss, o1;
-    electrical inp, inn, out, en, iref, vdd, vss, o1, cz, lag;
+    electrical inp, inn, out, en, iref, vdd, vss, o1, cz, lagslow, lagfast;
 
-    // scale of the lag node, volts per ampere
+    // scale of the lag nodes, volts per ampere
     localparam real rlag = 1e6;
 
     // input stage, gm(vcm) = gmn exp(kn (vcm - vmid)) + gmp exp(-kp (vcm - vmid))
@@ -19,7 +19,9 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real vlinsink = 0.1 from (0:inf);
     parameter real vlinsource = 0.1 from (0:inf);
     parameter real vos = 0.0;
-    parameter real fp1 = 1e6 from (0:inf);
+    parameter real wslow = 0.1 from [0:0.5];
+    parameter real fslow = 100e3 from (0:inf);
+    parameter real ffast = 1e6 from (0:inf);
 
     // first-stage node and its window
     parameter real rout1 = 100e6 from (0:inf);
@@ -33,9 +35,12 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     // miller capacitor and zero
     parameter real cc = 2.5e-12 from (0:inf);
     parameter real rz = 60e3 from (0:inf);
+    parameter real cgd = 20e-15 from [0:inf);
 
     // output stage
-    parameter real gm2 = 50e-6 from (0:inf);
+    parameter real ispec = 1e-6 from (0:inf);
+    parameter real v0 = 0.4;
+    parameter real n2 = 1.3 from (0:inf);
     parameter real ipull = 2e-6 from (0:inf);
     parameter real isink = 20e-6 from (0:inf);
     parameter real rout2 = 5e6 from (0:inf);
@@ -92,21 +97,23 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         else
             i1 = scale * gm * vlinsource * tanh(vd / vlinsource);
 
-        // the mirrors' pole, as a lag of the stage current
-        I(lag, vss) <+ V(lag, vss) / rlag - i1 + ddt(V(lag, vss)) / (2 * `M_PI * fp1 * rlag);
+        // the stage current through its slow and fast paths
+        I(lagslow, vss) <+ V(lagslow, vss) / rlag - wslow * i1 + ddt(V(lagslow, vss)) / (2 * `M_PI * fslow * rlag);
+        I(lagfast, vss) <+ V(lagfast, vss) / rlag - (1 - wslow) * i1 + ddt(V(lagfast, vss)) / (2 * `M_PI * ffast * rlag);
 
         // first-stage node, window by clamp
-        I(o1, vss) <+ V(lag, vss) / rlag;
+        I(o1, vss) <+ (V(lagslow, vss) + V(lagfast, vss)) / rlag;
         I(o1, vss) <+ (V(o1, vss) - vo1q) / rout1 + c1 * ddt(V(o1, vss));
         I(o1, vss) <+ gclamp * vclamp * (softplus((V(o1, vss) - vo1hi) / vclamp)
                                          - softplus((vo1lo - V(o1, vss)) / vclamp));
 
-        // miller capacitor with its zero resistor
+        // miller capacitor with its zero resistor, and the pull-down's own gate-drain capacitance
         I(o1, cz) <+ V(o1, cz) / rz;
         I(cz, out) <+ cc * ddt(V(cz, out));
+        I(o1, out) <+ cgd * ddt(V(o1, out));
 
-        // output stage, exponential pull-down held under its limit
-        inom = scale * ipull * exp(min(gm2 * (V(o1, vss) - vo1q) / ipull, 40));
+        // output stage, pull-down from weak to strong inversion, held under its limit
+        inom = scale * ispec * pow(softplus((V(o1, vss) - v0) / (2 * n2 * vt)), 2);
         in = inom * scale * isink / (inom + scale * isink + 1e-30);
         ip = scale * ipull * tanh(max(V(vdd, out), 0) / vsatp);
         I(vdd, out) <+ ip;

@@ -42,7 +42,7 @@ wrdata stage1_ac.txt i(vo1c) i(vpz)
 alter @vo1c[acmag] = 0
 alter @vo1s[acmag] = 1
 ac lin 3 1k 1meg
-wrdata stage2_ac.txt i(vo1s)
+wrdata stage2_ac.txt i(vo1s) i(vout)
 
 * first-stage transconductance against frequency
 alter @vo1s[acmag] = 0

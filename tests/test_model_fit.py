@@ -16,13 +16,16 @@ TEMP = 27.0
 
 KNOWN = {
     "gmn": 1.4e-6, "kn": 0.9, "gmp": 1.1e-6, "kp": 1.6,
-    "vlinsink": 0.45, "vlinsource": 0.18, "vos": 2.5e-3, "fp1": 1.1e6,
+    "vlinsink": 0.45, "vlinsource": 0.18, "vos": 2.5e-3, "wslow": 0.08, "fslow": 1.0e5, "ffast": 1.2e6,
     "rout1": 1.0e8, "vo1q": 0.52, "vo1lo": 0.08, "vo1hi": 1.05,
-    "cc": 2.4e-12, "rz": 65e3, "core_cap": 60e-15, "gate_cap": 110e-15,
-    "gm2": 35e-6, "ipull": 1.5e-6, "rout2": 3e6, "vsatp": 0.06, "vsatn": 0.035,
+    "cc": 2.4e-12, "rz": 65e3, "core_cap": 60e-15, "gate_cap": 110e-15, "cgd": 25e-15,
+    "ispec": 0.8e-6, "v0": 0.5, "n2": 1.4, "ipull": 1.5e-6, "rout2": 3e6, "vsatp": 0.06, "vsatn": 0.035,
     "sn0": 0.59, "sn1": 0.19, "sp0": 0.33, "sp1": 0.2, "isn": 6e-14, "isp": 1.2e-14, "nj": 1.4,
     "vref0": 0.547, "iq": 2.9e-6,
 }
+# the pull-down sinks exactly the pull-up current at the balance point
+KNOWN["ispec"] = KNOWN["ipull"] / float(fit.pull_down(KNOWN["vo1q"], 1.0, KNOWN["v0"], KNOWN["n2"],
+                                                      fit.thermal_voltage(TEMP)))
 
 
 def write(folder, name, columns, rows):
@@ -50,7 +53,8 @@ def synthetic_folder(folder, p=KNOWN):
     gm_mid = float(fit.gm_pairs(MID, MID, p["gmn"], p["kn"], p["gmp"], p["kp"]))
 
     # second stage
-    pulldown = p["ipull"] * np.exp(p["gm2"] * (sweep - p["vo1q"]) / p["ipull"])
+    vt = fit.thermal_voltage(TEMP)
+    pulldown = fit.pull_down(sweep, p["ispec"], p["v0"], p["n2"], vt)
     write(folder, "stage2_o1.txt", ["v-sweep", "i(vout)"], [sweep, p["ipull"] - pulldown])
     write(folder, "stage2_pullup.txt", ["v-sweep", "i(vout)"],
           [sweep, p["ipull"] * np.tanh((VDD - sweep) / p["vsatp"])])
@@ -77,18 +81,18 @@ def synthetic_folder(folder, p=KNOWN):
     branch = 1 / (p["rz"] + 1 / (1j * omega * p["cc"]))
     write(folder, "stage1_ac.txt", ["frequency", "i(vo1c)", "i(vpz)"],
           [frequency, -(1 / p["rout1"] + 1j * omega * p["core_cap"]), -branch])
-    write(folder, "stage2_ac.txt", ["frequency", "i(vo1s)"],
-          [frequency, -(1j * omega * p["gate_cap"] + branch)])
+    write(folder, "stage2_ac.txt", ["frequency", "i(vo1s)", "i(vout)"],
+          [frequency, -(1j * omega * p["gate_cap"] + branch), -35e-6 + 1j * omega * p["cgd"] + branch])
     response = np.logspace(3, 8, 51)
     write(folder, "stage1_gm.txt", ["frequency", "i(vo1c)"],
-          [response, -gm_mid / (1 + 1j * response / p["fp1"]) + 0j])
+          [response, -gm_mid * fit.lags(response, p["wslow"], p["fslow"], p["ffast"]) + 0j])
 
-    # gm bench: f |A| is gm over 2 pi cc
+    # gm bench: f |A| is gm over 2 pi times the whole miller capacitance
     vcm = np.linspace(0.05, VDD - 0.05, 25)
     gm = fit.gm_pairs(vcm, MID, p["gmn"], p["kn"], p["gmp"], p["kp"])
     f = np.full_like(vcm, 1e4)
     write(folder, "gm_ac.txt", ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"],
-          [f + 0j, vcm, -1j * gm / (2 * math.pi * f * p["cc"]), np.ones_like(vcm) + 0j, np.zeros_like(vcm) + 0j])
+          [f + 0j, vcm, -1j * gm / (2 * math.pi * f * (p["cc"] + p["cgd"])), np.ones_like(vcm) + 0j, np.zeros_like(vcm) + 0j])
     write(folder, "gm_dc.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)", "v(out)"],
           [vcm, vcm, vcm, p["sn0"] + p["sn1"] * vcm, p["sp0"] + p["sp1"] * vcm, np.full_like(vcm, MID)])
 
@@ -109,12 +113,14 @@ def close(value, target, tolerance):
 def test_fit_recovers_known_amplifier(tmp_path):
     synthetic_folder(str(tmp_path))
     p = fit.fit_corner(str(tmp_path), VDD, TEMP)
-    for key in ("gm2", "ipull", "rout1", "rz", "cc", "vsatp", "vsatn", "rout2", "fp1", "vref0", "iq"):
+    for key in ("ispec", "n2", "ipull", "rout1", "rz", "cc", "vsatp", "vsatn", "rout2", "fslow", "ffast", "vref0", "iq"):
         assert close(p[key], KNOWN[key], 0.02), key
-    for key in ("vo1q", "vo1lo", "vo1hi", "sn0", "sn1", "sp0", "sp1"):
+    for key in ("v0", "vo1q", "vo1lo", "vo1hi", "sn0", "sn1", "sp0", "sp1"):
         assert abs(p[key] - KNOWN[key]) < 5e-3, key
-    assert close(p["c1"], KNOWN["core_cap"] + KNOWN["gate_cap"], 0.02)
+    assert close(p["c1"], KNOWN["core_cap"] + KNOWN["gate_cap"] - KNOWN["cgd"], 0.02)
+    assert close(p["cgd"], KNOWN["cgd"], 0.02)
     assert abs(p["vos"] - KNOWN["vos"]) < 2e-4
+    assert abs(p["wslow"] - KNOWN["wslow"]) < 2e-3
     assert close(p["vlinsink"], KNOWN["vlinsink"], 0.02)
     assert close(p["vlinsource"], KNOWN["vlinsource"], 0.02)
     gm = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, p["gmn"], p["kn"], p["gmp"], p["kp"])
@@ -155,12 +161,14 @@ def test_first_stage_limits_and_offset():
         fit.fit_tanh(vd, -sourced)
 
 
-def test_pole():
+def test_lags():
     f = np.logspace(3, 8, 51)
-    assert close(fit.fit_pole(f, -2e-6 / (1 + 1j * f / 8e5)), 8e5, 0.01)
-    assert close(fit.fit_pole(f, -2e-6 / (1 + 1j * f / 4e5)), 4e5, 0.01)
+    share, slow, fast = fit.fit_lags(f, -2e-6 * fit.lags(f, 0.1, 8e4, 1.5e6))
+    assert abs(share - 0.1) < 1e-3 and close(slow, 8e4, 0.01) and close(fast, 1.5e6, 0.01)
+    share, slow, fast = fit.fit_lags(f, -2e-6 * fit.lags(f, 0.25, 5e4, 2e6))
+    assert abs(share - 0.25) < 3e-3 and close(slow, 5e4, 0.02) and close(fast, 2e6, 0.02)
     with pytest.raises(fit.FitError):
-        fit.fit_pole(f, -2e-6 + 0j * f)
+        fit.fit_lags(f, -2e-6 + 0j * f)
 
 
 def test_window_edges_take_each_side():

@@ -269,7 +269,7 @@ def test_deck_has_every_pair_and_the_sweep():
     for k in st.UNITS:
         assert f"itn{k} sn{k} 0 {k * 1e-7:.3e}" in deck
         assert f"itp{k} vdd sp{k} {k * 1e-7:.3e}" in deck
-    assert deck.count("sky130_fd_pr__nfet_01v8 w=20 l=2") == 28
+    assert deck.count("sky130_fd_pr__nfet_01v8_lvt w=20 l=2") == 28
     assert deck.count("sky130_fd_pr__pfet_01v8_lvt w=36 l=3") == 28
     assert "set num_threads=1" in deck
     assert ".lib" not in deck

@@ -21,7 +21,7 @@ VCM_MARGIN = 0.05
 VCM_POINTS = 45
 VID = 1e-3
 
-N_PAIR = "sky130_fd_pr__nfet_01v8 w=20 l=2 as=10 ad=10 ps=42 pd=42"
+N_PAIR = "sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=10 ad=10 ps=42 pd=42"
 P_PAIR = "sky130_fd_pr__pfet_01v8_lvt w=36 l=3 as=18 ad=18 ps=74 pd=74"
 N_DRAIN_BELOW_VDD = 0.15
 P_DRAIN = 0.1

@@ -96,3 +96,21 @@ With the exponential pull-down the openloop deck on the model failed at one or t
 v(out) = 1 with random imaginary parts from 300 Hz up. Cause: the sparse solver's default pivoting,
 with the deck's 1 F and 1e12 H loop parts beside the model's entries. Fix: the decks on the model set
 pivrel = 0.1; KLU gave the same result.
+
+## Unity-gain bandwidth stretch: smaller Cc alone lost the margin
+The stretch row asks for 250 kHz; the design gave 125 kHz at fs with Cc = 35 × 35 µm and 2 µA in the
+second stage. A Cc of 24 × 24 µm alone raised fs to 231.8 kHz but left 39.2° of phase margin at ff
+(VCM = 1.1 V). Cause: the output pole gm2/CL did not move with the unity-gain frequency. Fix: the
+second stage's source doubled to 40 bias units (3 µA at tt) with XMS1 at 40/1, Rz = 0.35 × 90 µm, and
+Cc = 22.5 × 22.5 µm. Steps run on the openloop bench, core extracted: 23 × 23 gave 253.4 kHz at fs and
+57.4° at ff, 22 × 22 gave 272.4 kHz and 54.8°, 22.5 × 22.5 gave 262.6 kHz and 56.1°. Supply power at
+tt rose from 5.44 to 7.27 µW.
+
+## Input bias current stretch: the n pair's own source junctions
+The stretch row asks for 5 nA at 70 °C; the design gave 13.5 nA at fs, VCM = VDD − 0.05 V, on INN.
+Removing every vertical bipolar of lowba_wells moved it by 0.05 nA, so the current is the n-pair
+source junctions' own (jss·AS about two thirds, sidewall one third), 320 mV forward with njs·VT of
+about 38 mV. Fix: the n pair and its dummies in nfet_01v8_lvt, whose source sits about 60 mV higher
+with the gate at VDD. With the core extracted, fs gave 2.86 nA, at the cost of 115.7 kHz of bandwidth
+at fs before the Cc change above, 17.1 mV of offset (from 14.9 mV) and 13.3 % of Gm deviation at sf
+(from 10.8 %).
