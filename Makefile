@@ -66,6 +66,7 @@ signoff: $(GDS)
 review: $(GDS)
 	signoff sim $(CONFIG) branches --corner tt --schematic
 	signoff sim $(CONFIG) offset --corner tt --samples 0
+	signoff sim $(CONFIG) overdrive --corner tt --at temp=27,70
 	@for corner in tt ss ff sf fs; do \
 		signoff sim $(CONFIG) mirrors --corner $$corner || exit 1; \
 		signoff sim $(CONFIG) bias_block --corner $$corner || exit 1; \

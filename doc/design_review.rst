@@ -32,15 +32,15 @@ Plan review
      - serious
      - p pair in pfet_01v8_lvt, four 18/3 halves (108 µm² a side)
      - gm bench at sf and ss (1.1 V, 0 °C): vbs_fwd, SP and Gm at VCM = 0.05 V
-     - sf: vbs_fwd 420 mV, SP 470 mV at 0.05 V, Gm 1.108 × mid-supply. ss: 382 mV, 432 mV,
-       1.094 ×
+     - sf: vbs_fwd 420 mV, SP 470 mV at 0.05 V, Gm 1.133 × mid-supply. ss: 382 mV, 432 mV,
+       1.116 × (``make datasheet``)
      - closed
    * - DR2
      - The kit's sf and fs sections are p-slow and n-slow, the reverse of the usual reading.
      - serious
      - corners as locked (sf cold, fs hot, both at 1.1 V); the crossings add the other pairings
      - every row at the five locked corners; ``make crossings`` (record in runs/crossings.md)
-     - worst vbs_fwd at sf (420 mV), least UGB at fs (125 kHz). Crossings: see runs/crossings.md
+     - worst vbs_fwd at sf (420 mV), least UGB at fs (262.6 kHz). Crossings: see runs/crossings.md
      - closed
    * - DR3
      - The reference fixture delivered 135 to 140 nA, not 100 nA.
@@ -54,65 +54,68 @@ Plan review
      - serious
      - every branch by name, replicas at 1:4 or less
      - branches bench at tt (``make review``, schematic)
-     - 4.53 µA in all; the README's branch table
+     - 6.06 µA in all; the README's branch table
      - closed
    * - DR5
      - The EKV Gm budget overstated Gm, so the UGB row failed with Cc = 5 pF.
      - serious
-     - Cc in MIM, 35 × 35 µm
+     - Cc in MIM, now 22.5 × 22.5 µm with the second stage at 40 units (the bandwidth stretch)
      - openloop at fs (least UGB) and ff (least Cc)
-     - fs: 125 kHz at mid-supply. ff: 157 kHz, least PM 58.3° over nine levels
+     - fs: 262.6 kHz at mid-supply. ff: 323.6 kHz, least PM 56.1° over nine levels
      - closed
    * - DR6
      - The bottom mirror's body-driven diode node adds a pole-zero pair that eats phase margin.
      - serious
-     - Rz (high_po 0.35 × 65 µm) in series with Cc; stage-2 source raised to 2 µA (R3)
-     - openloop pm_deg at nine levels at ff; step bench (10 mV at five levels) at tt, ff and fs
-     - ff: 58.3° worst, at VCM = 1.1 V. Step: overshoot at most 10.0 % (ff, VDD − 0.35 V), 1 %
-       settling within 4.2 to 7.3 µs
+     - Rz (high_po, now 0.35 × 90 µm) in series with Cc; stage-2 source raised to 20 units (R3),
+       then 40 (the bandwidth stretch)
+     - openloop pm_deg at nine levels at ff; step bench (10 mV at five levels) at every corner
+       (``make review``)
+     - ff: 56.1° worst, at VCM = 1.1 V. Step: overshoot at most 15.0 % (ff), 1 % settling within
+       2.3 to 3.9 µs
      - closed
    * - DR7
      - One gate line for a mirror's rail and cascode starves the cascode.
      - serious
      - separate VMN/VMNC and VMP/VMPC lines, each from a replica
      - mirrors bench at the five corners; offset bench at tt without mismatch
-     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 2.62 mV
+     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 3.06 mV
      - closed
    * - DR8
      - A pfet common-source second stage puts O1 under the first stage's window.
      - serious
      - nfet common-source device with an lvt pfet source
      - openloop at ss prints vo1_mv at nine levels; mirrors bench prints O1 with its window
-     - ss: O1 516 to 588 mV; at mid-supply 565 mV against a floor of 81 mV and a ceiling of 977 mV
+     - ss: O1 532 to 582 mV; at mid-supply 565 mV against a floor of 81 mV and a ceiling of 977 mV
      - closed
    * - DR9
      - The start-up row could not fail.
      - serious
      - inputs at 0.25 V and VDD − 0.25 V, IREF 20 µs late, settling as the last exit from ±30 mV
      - fault entry tests/faults/bias_reference_switch_on_en.patch against spec:startup
-     - fault caught (faults check); product 29.6 to 31.6 µs over the corners
+     - fault caught (faults check); product 26.4 to 27.3 µs over the corners
      - closed
    * - DR10
      - SN and SP were inner nets, so the wells cell and the probe could not reach them.
      - serious
      - SN, SP and the mirror body nets are core ports, labelled on metal at the cell's edge
      - gm bench on the extracted core; LVS of the drawn core
-     - vbs_fwd from the port voltages, 290 to 420 mV; LVS matches
+     - vbs_fwd from the port voltages, 222 to 420 mV; LVS matches
      - closed
    * - DR11
      - The model bench fitted a core without its real bias.
      - serious
      - the model bench lists all four cells and takes the transistor UGB from the whole amplifier
-     - model_ugb at every corner
-     - no model yet
-     - open, in signoff/pending
+       by the openloop method; the fit's block runs are the whole amplifier with O1 split
+     - model_ugb at every corner (model bench)
+     - 0.03 to 0.98 %; transistor UGB 262.6 to 334.7 kHz, model 261.0 to 334.6 kHz
+     - closed
    * - L1
      - lowba_wells repeats the source junction, so input bias reads pessimistic.
      - lesser
-     - stated beside the input bias figure in the README; well capacitance is no longer repeated
-       (D4)
+     - well capacitance is no longer repeated (D4); with every bipolar of lowba_wells removed the
+       worst input bias current moved by 0.05 nA, so the repeat is negligible
      - ibias at 70 °C
-     - 4.7 to 13.5 nA
+     - 1.08 to 2.86 nA
      - closed
    * - L2
      - With EN low the IREF pin must stay a sink.
@@ -126,28 +129,28 @@ Plan review
      - lesser
      - no fault aims at the 50-sample offset row; each fault reruns a short row
      - ``bash .ci/run`` on a clean clone with HOME empty, on 8 cores
-     - 77 s in all, exit 0
+     - CI_TIME in all, exit 0
      - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
      - lesser
      - every MOS has as, ad, ps and pd, from the drawn diffusions on the extracted core
      - ibias at 70 °C
-     - 4.7 to 13.5 nA
+     - 1.08 to 2.86 nA
      - closed
    * - L5
      - Common-centroid with a well per device needs each input device split across two wells.
      - lesser
      - each input device is two halves, ABBA in one row, each half in its own well
      - LVS of the drawn core; offset row (50 samples)
-     - LVS matches; offset |mean| + 3σ 14.9 mV
+     - LVS matches; offset |mean| + 3σ 17.1 mV
      - closed
    * - L6
      - At the far end of the range each pair has little drain-source voltage.
      - lesser
      - folding nodes within 0.15 V of their rails
      - gm row at the five corners
-     - worst 11.6 % (fs)
+     - worst 13.3 % (sf)
      - closed
 
 Review of the first cut
@@ -185,7 +188,7 @@ Review of the first cut
      - openloop prints pm_deg at nine levels. The nine levels then showed 48.7° at ff,
        VCM = 1.1 V, so the stage-2 source was raised from 1.5 to 2 µA (notes/failures.md)
      - openloop at the five corners
-     - least PM 58.3° (ff), 62.9° (tt), 67.3° (ss), 66.6° (sf), 67.3° (fs)
+     - least PM 56.1° (ff), 61.6° (tt), 66.6° (ss), 66.3° (sf), 66.0° (fs)
      - closed
    * - R4
      - UGB and gain fall at the ends of the range, where the class-A output has 50 mV of headroom.
@@ -193,16 +196,16 @@ Review of the first cut
      - no row changes; UGB and gain are printed at every level under names no row reads, and the
        README states the output range for 60 dB. The class-AB release is the design fix
      - openloop at the five corners
-     - gain ≥ 60 dB from 0.094 V to VDD − 0.15 V at every corner (nine levels, interpolated in dB); at VDD − 0.05 V the UGB falls
-       to 49 to 86 kHz and the gain to 41.5 to 50 dB
+     - gain ≥ 60 dB from 0.089 V to VDD − 0.12 V at every corner (nine levels, interpolated in
+       dB); at VDD − 0.05 V the UGB falls to 129 to 198 kHz and the gain to 46.9 to 52.6 dB
      - closed, limitation stated
    * - R5
      - The follower step of DR6 had not been run.
      - lesser
      - step bench, 10 mV at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V
-     - ``signoff sim signoff/lowba.toml step`` at tt, ff and fs
-     - overshoot 1.7 to 7.1 % (tt), 2.5 to 10.0 % (ff), 0.3 to 3.1 % (fs); 1 % settling within
-       7.3 µs
+     - ``signoff sim signoff/lowba.toml step`` at every corner (``make review``)
+     - overshoot 6.5 to 9.6 % (tt), 9.0 to 15.0 % (ff), 1.7 to 5.9 % (fs); 1 % settling within
+       3.9 µs
      - closed
    * - R6
      - Device comments were sentences.
@@ -224,10 +227,16 @@ Review of the first cut
      - A large differential input forward-biases the input junctions.
      - serious
      - the datasheet gives the pin current against differential input and the largest input with
-       its series resistance
-     - overdrive bench, 0 Ω and 10 kΩ sources, 27 °C and 70 °C
-     - not built yet
-     - open, with the datasheet
+       its series resistance. The forward-biased junctions can carry no more than the pairs' own
+       tail currents, so the dc pin current stays in nanoamperes. The failing case's 41 µA is the
+       charge of the input wells during the step's edge: a one-off follower step through 10 kΩ,
+       outside the benches and before the n pair became lvt, peaked at 45 µA during its 10 ns edge
+       and drew 2 to 3 nA while the output slewed
+     - overdrive bench, 0 Ω and 10 kΩ sources, 27 °C and 70 °C, tt (``make datasheet``)
+     - at most 31 nA (27 °C) and 81 nA (70 °C) over 0 to VDD, the same from either source; the
+       stated limit of 1 µA is never reached, so the full supply is allowed with no series
+       resistor
+     - closed, in the datasheet
 
 Review of the drawn-core and model plan
 ---------------------------------------
@@ -257,9 +266,10 @@ Review of the drawn-core and model plan
      - serious
      - rows of the project's own on the model's UGB and phase margin; the Cc fault aims at the
        margin row
-     - model bench
-     - not built yet
-     - open, with the model
+     - model bench; fault entry tests/faults/miller_cap_11um.patch against spec:model_pm
+     - fault caught. With the patch, a one-off model bench at tt, ff and fs read a model PM of 9.1°,
+       5.5° and 14.0° while ugb_err_pct stayed at 4.0 to 6.6 %
+     - closed
    * - D3
      - A dummy tied to a rail inside an input's well forward-biases that well.
      - serious

@@ -376,13 +376,14 @@ def plot_thd(path, out):
     figure, (axis,) = new_figure()
     groups = {}
     for corner, vcm, amplitude, thd, run in good:
-        groups.setdefault((corner, amplitude), []).append((vcm, thd))
+        groups.setdefault(corner, []).append((vcm, thd))
     order = {corner: number for number, corner in enumerate(CORNERS)}
-    for (corner, amplitude), points in sorted(groups.items(),
-                                              key=lambda item: (order.get(item[0][0], len(order)), item[0])):
+    for corner, points in sorted(groups.items(), key=lambda item: order.get(item[0], len(order))):
         points.sort()
         axis.plot([point[0] for point in points], [point[1] for point in points], marker="o", markersize=4,
-                  color=COLOURS.get(corner), label=f"{corner}, {1e3 * amplitude:g} mV amplitude")
+                  color=COLOURS.get(corner), label=corner)
+    axis.text(0.01, 0.02, "each level with the largest swing that stays within 0.05 V of the rails",
+              transform=axis.transAxes, fontsize=8, color="grey")
     if failed:
         listed = ", ".join(f"{corner} {vcm:g} V ({status})" for corner, vcm, amplitude, status in failed[:6])
         more = f" and {len(failed) - 6} more" if len(failed) > 6 else ""
@@ -392,7 +393,7 @@ def plot_thd(path, out):
     axis.set_xlabel("input common mode (V)")
     axis.set_ylabel("THD (dB)")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="best", ncol=2)
+    axis.legend(fontsize=8, loc="upper left")
     runs = list(dict.fromkeys(point[4] for point in good))
     named = runs[0] + (f" and {len(runs) - 1} more" if len(runs) > 1 else "")
     date = datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()

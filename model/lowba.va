@@ -1,5 +1,3 @@
-// Lowba two-stage macromodel, parameters from model/fit.py at one corner
-
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -46,7 +44,7 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real rout2 = 5e6 from (0:inf);
     parameter real vsatp = 0.05 from (0:inf);
     parameter real vsatn = 0.05 from (0:inf);
-    parameter real cout = 0.1e-12 from [0:inf);
+    parameter real cout = 0.1e-12 from [0:inf);   // not fitted, small beside the 10 pF load
 
     // input pins, forward source junctions
     parameter real sn0 = 0.6;

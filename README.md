@@ -1,7 +1,7 @@
 # Lowba
 
 Lowba is a rail-to-rail-input operational amplifier IP on SKY130 for the analog front end of a
-battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws about 5.4 µW. Its
+battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws 7.3 µW at 1.2 V. Its
 input stage is a pair of complementary body-driven differential pairs: the signal drives the
 transistors' bodies while their gates are held at the rails, so both pairs conduct over the whole
 input range, and the ratio of their tail currents keeps the summed transconductance flat. Body-driven
@@ -24,52 +24,61 @@ transistors in the bias block, so there is no logic bench, flow or logic fault.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowba.toml` at the five corners of the
-specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C).
-In that run lowba_core is the netlist extracted from its layout (capacitance only), and lowba_stage2,
-lowba_bias and lowba_wells are their schematics. Its verdict is SIGNOFF OPEN: every binding row is met
-and the model's row has no bench yet. `signoff run signoff/lowba_core.toml` ends SIGNOFF PASS: DRC in
-Magic and in the kit's KLayout deck is clean, LVS matches, and its own Gm row and the layout fault pass.
+The reference manual, with pins, operating conditions, electrical characteristics and curves, is
+[doc/datasheet.md](doc/datasheet.md).
 
-| Row | Limit | Worst over the corners | Where |
-|---|---|---|---|
-| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 5.8 mV | tt |
-| Follower error, every corner | ≤ 30 mV | 7.1 mV | fs |
-| Input Gm deviation from mid-supply | ≤ 25 % | 11.6 % | fs |
-| Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf |
-| Open-loop DC gain at mid-supply | ≥ 60 dB | 75.3 dB | fs |
-| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 125 kHz | fs |
-| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 58.3° | ff, VCM 1.1 V |
-| Input bias current at 70 °C | ≤ 50 nA | 13.5 nA | fs |
-| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 14.9 mV | tt |
-| Supply power, reference included | ≤ 8 µW | 5.44 µW | tt |
-| Settling after power-up and after enable | ≤ 200 µs | 31.6 µs | fs |
-| Model unity-gain bandwidth against the transistors | ≤ 15 % | no model yet | |
-| Input bias current at 70 °C (stretch) | ≤ 5 nA | 13.5 nA, missed | fs |
-| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 125 kHz, missed | fs |
+The rows below come from `signoff run signoff/lowba.toml` at the five corners of the
+specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C),
+2026-12-24. In that run lowba_core is the netlist extracted from its layout (capacitance only), and
+lowba_stage2, lowba_bias and lowba_wells are their schematics; the model rows come from the model
+bench in the same run, which fits model/lowba.va to block runs of that netlist at each corner. Its
+verdict is SIGNOFF PASS, as is that of `signoff run signoff/lowba_core.toml`: DRC in Magic and in the
+kit's KLayout deck is clean, LVS matches, and its own Gm row and the layout fault pass.
 
-The input bias current reads somewhat high, because the vertical bipolars of lowba_wells repeat the
-source junctions that the MOS model already has. Everything not yet met or not yet built is in
-signoff/pending, which CI prints.
+| Row | Limit | Worst over the corners | Where | From |
+|---|---|---|---|---|
+| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 4.55 mV | tt | extracted core |
+| Follower error, every corner | ≤ 30 mV | 6.10 mV | fs | extracted core |
+| Input Gm deviation from mid-supply | ≤ 25 % | 13.3 % | sf | extracted core |
+| Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf | extracted core |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 78.7 dB | fs | extracted core |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 262.6 kHz | fs | extracted core |
+| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 56.1° | ff, VCM 1.1 V | extracted core |
+| Input bias current at 70 °C | ≤ 50 nA | 2.86 nA | fs | extracted core |
+| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 17.1 mV | tt | extracted core |
+| Supply power, reference included | ≤ 8 µW | 7.27 µW | tt | extracted core |
+| Settling after power-up and after enable | ≤ 200 µs | 27.3 µs | fs | extracted core |
+| Model unity-gain bandwidth against the transistors | ≤ 15 % | 0.98 % | ff | model and extracted core |
+| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 261.0 kHz | fs | model |
+| Model phase margin, nine levels (project's row) | ≥ 50° | 53.7° | ff | model |
+| Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.86 nA, met | fs | extracted core |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 262.6 kHz, met | fs | extracted core |
+
+The model's figures are those of the model bench of `make thd` (the same bench, run at each corner
+on the same netlists); the sign-off run prints them again. Three planted faults are caught in
+signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
+the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
+signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending is empty of rows
+of the specification.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
-other extreme). Every row held; the least phase margin there is 58.8° (ff, 1.1 V, 70 °C) and the least
-bandwidth 128.5 kHz (ff transistors with high passives). The record is runs/crossings.md, written by
-`make crossings`.
+other extreme), on the circuits above. Every row held, the stretch row on bandwidth too; the least
+phase margin there is 55.9° (ff, 1.1 V, 70 °C) and the least bandwidth 269.1 kHz (ff transistors with
+high passives). The record is runs/crossings.md, written by `make crossings` on 2026-12-24.
 
 ### Output range
 
 In the follower the output sits at the common mode, and the class-A output stage has little headroom
 at either end. The openloop bench prints gain and bandwidth at nine levels under names no row reads.
-The figures here come from `signoff sim signoff/lowba.toml openloop --corner C` at the five corners
-and from the step bench run the same way, with the core extracted as in the sign-off run.
-Interpolated between those levels, the DC gain holds 60 dB for outputs from 0.094 V to VDD − 0.15 V at
-every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 49 to 86 kHz and the gain to 41.5 to
-50 dB, because the stage-2 source then has 50 mV across it.
+The figures here come from `make datasheet` (`signoff sim signoff/lowba.toml openloop --corner C` at
+the five corners) and from `make review` (the step bench at each corner), with the core extracted as
+in the sign-off run. Interpolated between those levels, the DC gain holds 60 dB for outputs from
+0.089 V to VDD − 0.12 V at every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 129 to
+198 kHz and the gain to 46.9 to 52.6 dB, because the stage-2 source then has 50 mV across it.
 
 A 10 mV follower step (the step bench, at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V) overshoots
-by at most 10 % (ff, VDD − 0.35 V) and settles to 1 % within 7.3 µs at tt, ff and fs.
+by at most 15.0 % (ff) and settles to 1 % within 2.3 to 3.9 µs at every corner.
 
 ## Supply current by branch
 
@@ -83,11 +92,14 @@ mid-supply), beside the plan's figures. The n-pair tail flows through the top mi
 | p-pair tail | 0.90 | 0.828 |
 | top mirror outputs: n-pair tail and two folding branches | 1.10 | 1.261 |
 | top mirror reference branch (IMP) | 0.14 | 0.157 |
-| second stage | 2.00 | 1.522 |
-| total | 5.04 | 4.530 |
+| second stage | 2.00 | 3.050 |
+| total | 5.04 | 6.060 |
 
 The tail split comes from tools/size_tails.py: 7 units of 0.1 µA in the n tail and 8 in the p tail
-flatten the summed Gm best at tt (5.9 % predicted by its pair-only runs).
+flatten the summed Gm best at tt (7.8 % predicted by its pair-only runs). The second stage has 40 bias
+units rather than the plan's 20, which moved its output pole for the bandwidth stretch row
+(notes/failures.md). Its pull-up carries 3.05 µA, three quarters of the 4 µA that 40 units of
+0.1 µA would give, as the 20 units before it carried 1.52 µA.
 
 ## Drawn core
 
@@ -114,35 +126,43 @@ which the extraction does not give.
 
 ```
 make typ      # follower error and the Gm-versus-common-mode table at typical
-make test     # pytest: measurement code, the tail sizing and the crossings record
+make test     # pytest: measurement code, the model fit, the tail sizing, the crossings record and the plots
 make sweep CORNER=ss VDD=1.1 TEMP=0   # every bench at one corner
 make layout   # draw the core, then DRC and LVS
 make extract  # extract the core, then follower, gm and openloop at tt on it
 make signoff  # the sign-off runs of the core and of the whole amplifier
 make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps
 make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
+make model CORNER=ss  # fit the Verilog-A model at a corner (tt by default) and compile it
+make thd      # distortion against common mode on the model, written to runs/thd.csv and runs/thd.md
+make datasheet  # the datasheet's runs and plots (runs make thd first)
 ```
 
 Each of these builds what it needs on a fresh machine: a Python environment in build/venv (numpy,
 scipy, pytest, klayout, matplotlib) and the core's GDS in build/layout. `make tails` re-runs the tail
 sizing and rewrites circuits/lowba_tails.inc; `make tails-check` fails if the committed include is not
 what the script writes. `make wells` prints each well's area and edge, and `make picture` rewrites the
-layout picture. `make model`, `thd` and `datasheet` are not built yet and exit with a one-line reason.
+layout picture. `make model` leaves the parameter file and the compiled model in build/model/CORNER/.
 
-The project needs the `signoff` sign-off command on the machine, with ngspice, Magic, netgen and the
-sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+The project needs the `signoff` sign-off command on the machine, with ngspice, OpenVAF, Magic, netgen
+and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failing item stands in signoff/pending. `.ci/run` installs what it uses, runs `make test` and
 `make tails-check`, draws the core, runs `signoff run` on each configuration in signoff/ and prints the
 pending list.
 
 ## Design notes
 
-The p pair is pfet_01v8_lvt, not the pfet_01v8 that the specification names. With its gate at VSS
+Both input pairs are low-threshold devices. The p pair is pfet_01v8_lvt, not the pfet_01v8 that the
+specification names. With its gate at VSS
 and its body at 0.05 V, the source of a p-pair device may rise no more than 0.45 V above the input, so
 the device must conduct at a source-gate voltage near 0.5 V. A single-device schematic run (W/L = 10/2, tt,
 27 °C, 0.5 V) gives 3 pA for pfet_01v8 and 0.66 µA for pfet_01v8_lvt. With the lvt pair, the largest
 forward body bias over the range is 420 mV, at the slow-p corner (sf, 1.1 V, 0 °C). Other
-current-source pfets are lvt where 1.1 V cold needs it.
+current-source pfets are lvt where 1.1 V cold needs it. The n pair is nfet_01v8_lvt rather than
+nfet_01v8. The input bias current at 70 °C is the n pair's own source junctions, forward-biased by
+320 mV at fs with nfet_01v8; the lower threshold lets the source sit about 60 mV higher, which took
+the worst input bias current from 13.5 to 2.86 nA (the stretch row) at the cost of offset (14.9 to
+17.1 mV) and Gm flatness (10.8 to 13.3 % at sf).
 
 The input pairs' gates sit at the rails (VGN at VDD, VGP at VSS through power-down switches), which
 gives the least forward body bias at each end of the range.
@@ -152,5 +172,5 @@ carried by the vertical bipolars of the kit (npn_05v5 and pnp_05v5), whose base 
 wells. The kit's p-well and substrate diode cards carry a series resistance of about 1e-11 Ω, which
 left ngspice's node currents uncertain by 15 µA and the amplifier latched (notes/failures.md).
 
-Documents: doc/design_review.rst holds the design-review findings and the runs that close them;
-notes/failures.md the design failures met and their fixes.
+Documents: doc/datasheet.md is the reference manual; doc/design_review.rst holds the design-review
+findings and the runs that close them; notes/failures.md the design failures met and their fixes.

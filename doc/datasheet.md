@@ -1,0 +1,197 @@
+# Lowba rail-to-rail-input operational amplifier
+
+Lowba is a low-power operational amplifier for the analog front end of a battery-powered
+microcontroller on SKY130. It runs from 1.1 to 1.3 V over 0 to 70 °C, draws 6.1 µA at 1.2 V
+(7.3 µW, reference current included), and accepts inputs over the whole supply range less 50 mV at
+either end. The input stage is a complementary pair of body-driven differential pairs: the signal
+drives the transistors' bodies while their gates sit at the rails, so both pairs conduct over the
+whole input range and their summed transconductance stays within 14 % of its mid-supply value.
+Body-driven cascode mirrors fold and sum the two pairs' currents, and a Miller-compensated
+common-source stage drives the output. The amplifier is unity-gain stable with 10 pF of load.
+
+The input core (both pairs, their tails and the summing mirrors) is drawn and extracted; the second
+stage, the bias block and the well devices are schematics. The core measures 113.2 × 116.2 µm.
+
+## Sources of the figures
+
+Every figure names the run that made it and whether it comes from the extracted core, the schematic
+or the model:
+
+| Run | What it is |
+|---|---|
+| sign-off | `signoff run signoff/lowba.toml` at the five corners below, 2026-12-24. lowba_core is the netlist extracted from its layout (capacitance only); lowba_stage2, lowba_bias and lowba_wells are schematics. Offset uses 50 fixed-seed mismatch samples at tt. |
+| datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, offset and overdrive benches with the same netlists, and the plots in this document. |
+| model | the model bench of the sign-off (and of `make model` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner. |
+| thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and one level on the transistors. Its record is runs/thd.csv. |
+| review | `signoff sim signoff/lowba.toml step` at each corner, 2026-12-24, core extracted. |
+
+The five corners are those of the specification's limits:
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 °C | nominal |
+| ss | slow n, slow p | 1.1 V | 0 °C | high R, high C |
+| ff | fast n, fast p | 1.3 V | 70 °C | low R, low C |
+| sf | fast n, slow p | 1.1 V | 0 °C | high R, high C |
+| fs | slow n, fast p | 1.1 V | 70 °C | high R, high C |
+
+## Pins
+
+| Pin | Direction | Range | Default condition | Function |
+|---|---|---|---|---|
+| INP | analog input | VSS to VDD; specified from 0.05 V to VDD − 0.05 V | none; must be driven | non-inverting input, the bodies of one device of each pair |
+| INN | analog input | as INP | none; must be driven | inverting input |
+| OUT | analog output | 0.09 V to VDD − 0.12 V with at least 60 dB of gain | high impedance with EN low | class-A output, 3 µA pull-up |
+| EN | digital input | VSS or VDD | none; must be driven | high enables; low stops every branch and leaves OUT floating |
+| IREF | current input | sits at 0.50 to 0.59 V | sinks its current also with EN low | 100 nA reference current, sunk by the pin |
+| VDD | supply | 1.1 to 1.3 V | | |
+| VSS | ground | | | substrate and ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.1 | 1.2 | 1.3 | V |
+| Temperature | 0 | 27 | 70 | °C |
+| Reference current into IREF, from a current source (1 GΩ in the benches) | | 100 | | nA |
+| Input common mode | 0.05 | | VDD − 0.05 | V |
+| Load, returned to VDD/2 | | 10 pF ∥ 1 MΩ | | |
+| Source resistance at each input, as characterised | | 10 | | kΩ |
+
+## Electrical characteristics
+
+Min and max are over the five corners; typ is tt. The follower is the unity-gain connection with the
+load above; a source resistance of 10 kΩ feeds each input.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run, source |
+|---|---|---|---|---|---|---|
+| Supply power | tt, reference current included | | 7.27 | | µW | sign-off, extracted core |
+| Supply current | quiescent, output at mid-supply, reference included | 5.96 | 6.06 | 6.19 | µA | model bench's block runs, extracted core |
+| Supply current, disabled | EN low, reference current excluded | 0.10 | 0.16 | 31.4 | nA | sign-off (startup bench), extracted core |
+| Settling after power-up and after enable | to 30 mV | 26.4 | 27.2 | 27.3 | µs | sign-off, extracted core |
+| Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 3.62 | 4.55 | 6.10 | mV | sign-off, extracted core |
+| Untrimmed offset | tt, 50 samples: mean 3.41 mV, σ 4.58 mV | | | 17.1 | mV, \|mean\| + 3σ | sign-off, extracted core |
+| Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.26 | 2.63 | 2.98 | µS | model bench's fit, extracted core |
+| Gm deviation from mid-supply | over the input range | 2.9 | 9.8 | 13.3 | % | sign-off, extracted core |
+| Largest forward body bias | over the input range | 222 | 283 | 420 | mV | sign-off, extracted core |
+| Input bias current | either pin, over the input range, 70 °C | 1.08 | 1.59 | 2.86 | nA | sign-off, extracted core |
+| Input pin current, forced differential input | 0 to VDD across the inputs, 27 °C / 70 °C | | 31 / 81 | | nA | datasheet (overdrive bench), extracted core |
+| Open-loop DC gain | mid-supply | 78.7 | 81.1 | 82.0 | dB | sign-off, extracted core |
+| Open-loop DC gain | at 0.05 V and VDD − 0.05 V | 46.9 | | 62.0 | dB | datasheet (openloop), extracted core |
+| Output range with gain of 60 dB or more | interpolated between nine levels | 0.089 | | VDD − 0.12 | V | datasheet (openloop), extracted core |
+| Unity-gain bandwidth | mid-supply | 262.6 | 327.4 | 334.7 | kHz | sign-off, extracted core |
+| Unity-gain bandwidth | at 0.05 V and VDD − 0.05 V | 129 | | 291 | kHz | datasheet (openloop), extracted core |
+| Phase margin | least of nine levels over the input range | 56.1 | 61.6 | 66.6 | deg | sign-off, extracted core |
+| Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 1.7 | | 15.0 | % | review (step), extracted core |
+| Step response, 10 mV | settling to 1 % | 2.3 | | 3.9 | µs | review (step), extracted core |
+| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −74.4 | | dB | thd, model |
+| THD, 1 kHz follower | same, on the transistors | | −72.6 | | dB | thd, extracted core |
+| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −60.5 | dB | thd, model |
+
+The supply current at ff (1.3 V) is 6.19 µA, or 8.05 µW; the specification's power limit of 8 µW
+applies at 1.2 V, 27 °C and tt. The disabled current is leakage, 31 nA at fs and 8.7 nA at ff, both
+at 70 °C, and under 0.2 nA at the other corners.
+
+## Typical curves
+
+Input transconductance against common mode at the five corners, relative to its mid-range value
+(datasheet, extracted core). The n pair's share grows towards the top of the range and the p pair's
+towards the bottom; the tail split of 7 to 8 units keeps the sum flat.
+
+![Gm against common mode](gm.png)
+
+Open-loop gain and phase at mid-supply, tt, with the follower's load (datasheet, extracted core).
+
+![Open-loop response](openloop.png)
+
+Unity-gain bandwidth and phase margin at nine input levels, five corners (datasheet, extracted core).
+At the ends of the range the class-A output has about 50 mV across its source or its sink, so gain and
+bandwidth fall there.
+
+![UGB and phase margin against common mode](ugb_pm.png)
+
+Follower error over the 1 kHz full-range sweep (datasheet, extracted core). The error is mostly the
+loop's lag at 1 kHz, so the two edges of the sweep differ.
+
+![Follower error](follower.png)
+
+Distortion of a 1 kHz follower against common mode, each level with the largest swing that stays
+inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −72.6 dB against
+the model's −74.4 dB, 1.8 dB apart.
+
+![THD against common mode](thd.png)
+
+Untrimmed offset of the 50 mismatch samples at tt (sign-off's offset run, repeated by datasheet,
+extracted core).
+
+![Offset histogram](offset.png)
+
+Input pin current against a differential input forced from 0 to the full supply, from a 0 Ω and a
+10 kΩ source, at 27 °C and 70 °C (datasheet, overdrive bench, extracted core). The two sources give the
+same curve: the forward-biased junctions can only carry the pairs' own tail currents (0.7 and 0.8 µA),
+so a pin's dc current stays under 81 nA whatever the source.
+
+![Input current against differential input](overdrive.png)
+
+Layout of the input core (layout/lowba_core.py). Each input device is split in two halves placed ABBA,
+each half in its own well, with end dummies tied to their well's net.
+
+![Core layout](lowba_core_layout.png)
+
+## Input overdrive
+
+The whole supply may be applied across the inputs without a series resistor: over 0 to VDD of
+differential input the pin current is at most 31 nA at 27 °C and 81 nA at 70 °C (tt, overdrive bench),
+far under the 1 µA that the bench holds it to, so the largest differential input is the full supply
+and the series resistance needed is zero. A fast edge still charges the capacitance of the input
+wells, so a step of ΔV through a source resistance R draws up to ΔV/R for the length of the edge.
+
+## Model
+
+model/lowba.va is a two-stage macromodel for system simulation, compiled by OpenVAF. Its parameters
+are fitted for each corner by the model bench from block runs of the whole amplifier (core
+extracted), written into a parameter file with a `.model lowba_fit lowba_va` card, and used through
+model/lowba.spice, which keeps the amplifier's pins. `make model CORNER=C` leaves the parameter file and
+the compiled model in build/model/C/.
+
+| Part | Equation | Fitted from |
+|---|---|---|
+| input stage | i1 = Gm(VCM) · Vlin · tanh((V(INP) − V(INN) + Vos) / Vlin), one Vlin for each sign; Gm(VCM) = gmn · exp(kn (VCM − Vmid)) + gmp · exp(−kp (VCM − Vmid)) | the gm bench's table over the Miller capacitance; the held first stage's current against differential input |
+| first-stage dynamics | i1 reaches O1 through a slow path (share wslow, pole fslow) and a fast one (pole ffast) | the held first stage's current against frequency, to 1 MHz |
+| first-stage node | Rout1 ∥ C1 to VO1q, clamped to its window VO1lo to VO1hi | the held first stage's current against V(O1) |
+| Miller branch | Cc in series with Rz from O1 to OUT, and Cgd of the pull-down | the netlist's own Cc and Rz simulated at the corner; the second stage's admittances |
+| output stage | pull-down ispec · ln²(1 + exp((V(O1) − V0) / (2 n2 VT))) under its limit isink; pull-up ipull · tanh((VDD − OUT) / Vsatp); output conductance 1/Rout2 | the second stage's current against its input and its output |
+| input pins | source junctions as diodes to SN = sn0 + sn1 · max(INP, INN) and SP = sp0 + sp1 · min(INP, INN) | the gm bench's source levels and the ibias bench's pin current |
+| reference, supply, enable | IREF as a diode at the bench's 100 nA; every current scaled by the reference current and by EN | the operating point of the block runs |
+
+Agreement with the transistors (model bench, the sign-off's model rows):
+
+| Corner | Transistor UGB, kHz | Model UGB, kHz | Difference, % | Least PM, transistors | Least PM, model |
+|---|---|---|---|---|---|
+| tt | 327.4 | 328.7 | 0.40 | 61.6° | 58.9° |
+| ss | 324.3 | 324.5 | 0.03 | 66.6° | 63.7° |
+| ff | 323.6 | 326.7 | 0.98 | 56.1° | 53.7° |
+| sf | 334.7 | 334.6 | 0.05 | 66.3° | 63.8° |
+| fs | 262.6 | 261.0 | 0.62 | 66.0° | 63.7° |
+
+The model's least phase margin reads 2.3 to 2.9° below the transistors'. The model does not cover
+noise, the input capacitance, mismatch, the settling of the bias lines at power-up, or anything
+outside 1.1 to 1.3 V and 0 to 70 °C.
+
+## Not characterised
+
+Noise is not characterised: ngspice's devices are silent in transient, and an estimate would come from
+.noise alone, which was not run. Slew rate, input capacitance, common-mode and supply rejection, and
+operation with resistive loads under 1 MΩ are not characterised either. A class-AB output for loads
+down to 10 kΩ belongs to a later release.
+
+## Deviations
+
+- Both input pairs use low-threshold devices: the p pair is pfet_01v8_lvt, because pfet_01v8 cannot
+  conduct at VCM = 0.05 V with its gate at VSS and 0.45 V of forward body bias, and the n pair is
+  nfet_01v8_lvt, which lowers the n pair's source-junction forward bias by about 60 mV and the input bias
+  current at 70 °C from 13.5 to 2.9 nA.
+- The well junctions of lowba_wells are capacitors rather than the kit's diode cards, whose series
+  resistance of about 1e-11 Ω latched the simulation; their dc currents are carried by the kit's
+  vertical bipolars. These and the wire loads of the schematic blocks are ideal capacitors.
+- The extracted core carries capacitance only, not wire resistance.
