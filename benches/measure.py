@@ -21,6 +21,11 @@ STEP_LEAD = 5e-6
 STEP_BAND = 0.01
 STEP_HOLD = 20e-6
 OVERDRIVE_POINTS = 101
+THD_FREQUENCY = 1e3
+THD_SETTLE_PERIODS = 1
+THD_PERIODS = 4
+THD_HARMONICS = 9
+THD_POINTS_PER_PERIOD = 1024
 OVERDRIVE_LIMIT = 1e-6
 
 # a time axis may end this far short of the requested stop
@@ -430,6 +435,44 @@ def overdrive(folder):
     ]
 
 
+# distortion
+
+def harmonics(time, signal, frequency=THD_FREQUENCY, periods=THD_PERIODS, count=THD_HARMONICS):
+    """Amplitudes of the fundamental and its harmonics 2..count over the last whole periods."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("distortion: time does not rise")
+    stop = time[-1]
+    start = stop - periods / frequency
+    if start < time[0]:
+        raise MeasureError(f"distortion: trace is shorter than {periods} periods")
+    points = periods * THD_POINTS_PER_PERIOD
+    uniform = start + np.arange(points) * (periods / frequency) / points
+    spectrum = np.fft.rfft(np.interp(uniform, time, signal)) * 2 / points
+    bins = periods * np.arange(1, count + 1)
+    if bins[-1] >= len(spectrum):
+        raise MeasureError("distortion: too few points for the harmonics")
+    return np.abs(spectrum[bins])
+
+
+def thd_db(time, signal, frequency=THD_FREQUENCY, periods=THD_PERIODS, count=THD_HARMONICS):
+    amplitudes = harmonics(time, signal, frequency, periods, count)
+    if amplitudes[0] <= 0:
+        raise MeasureError("distortion: no fundamental")
+    return 20 * float(np.log10(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]))
+
+
+def thd(folder):
+    trace = read_wrdata(os.path.join(folder, "thd.txt"), ["time", "v(out)", "v(vinp)"])
+    if trace["time"][-1] < (THD_SETTLE_PERIODS + THD_PERIODS) / THD_FREQUENCY * (1 - 1e-6):
+        raise MeasureError("distortion: run ends before its settling and measured periods")
+    source = harmonics(trace["time"], trace["v(vinp)"])
+    return [("thd_db", thd_db(trace["time"], trace["v(out)"])),
+            ("amplitude_mv", 1e3 * float(source[0])),
+            ("source_thd_db", thd_db(trace["time"], trace["v(vinp)"]))]
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -440,6 +483,7 @@ BENCHES = {
     "startup": startup,
     "step": step,
     "overdrive": overdrive,
+    "thd": thd,
 }
 
 

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bench  # noqa: E402
-import distortion  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/lowba.toml"
@@ -68,7 +68,7 @@ def model_thd(folder, params, osdi, vdd, temp, vcm, amplitude):
     bench.prepare(folder, osdi)
     text = level_deck(bench.read(os.path.join(ROOT, "benches", "thd.sp")), vcm, amplitude)
     bench.ngspice(folder, "thd", bench.model_deck(text, params, vdd, temp), ["thd.txt"])
-    return distortion.thd(folder)
+    return measure.thd(folder)
 
 
 def transistor_thd(folder):
@@ -79,7 +79,7 @@ def transistor_thd(folder):
     if status.returncode != 0:
         raise bench.BenchError(f"thd bench failed: {status.stdout.strip()[-300:]}")
     trace = read_wrdata(os.path.join(run, "thd.txt"), ["time", "v(out)", "v(vinp)"])
-    return distortion.thd(run), trace
+    return measure.thd(run), trace
 
 
 def main():

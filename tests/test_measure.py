@@ -299,11 +299,15 @@ def test_openloop_worst_margin_between_mid_and_top(tmp_path, capsys):
     assert figures["pm_deg"][4] == pytest.approx(56.35, abs=0.3)
 
 
-def openloop_failure(tmp_path, capsys):
-    code, figures, error = run_main("openloop", tmp_path, capsys)
+def bench_failure(bench, folder, capsys):
+    code, figures, error = run_main(bench, folder, capsys)
     assert code == 1
     assert figures == {}
     return error
+
+
+def openloop_failure(tmp_path, capsys):
+    return bench_failure("openloop", tmp_path, capsys)
 
 
 def test_openloop_missing_level_fails(tmp_path, capsys):
@@ -760,10 +764,7 @@ def test_overdrive_over_the_limit_at_zero_fails():
 
 
 def overdrive_failure(folder, capsys):
-    code, figures, error = run_main("overdrive", folder, capsys)
-    assert code == 1
-    assert figures == {}
-    return error
+    return bench_failure("overdrive", folder, capsys)
 
 
 def test_overdrive_missing_file_fails(tmp_path, capsys):
