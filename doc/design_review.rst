@@ -129,7 +129,7 @@ Plan review
      - lesser
      - no fault aims at the 50-sample offset row; each fault reruns a short row
      - ``bash .ci/run`` on a clean clone with HOME empty, on 8 cores
-     - CI_TIME in all, exit 0
+     - 4 min 4 s in all, against 77 s before the model bench, exit 0
      - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.

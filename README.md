@@ -15,7 +15,7 @@ transistors in the bias block, so there is no logic bench, flow or logic fault.
         └────────────┘               ▼                                   ▼
  INP ──►┌──────────────────────────────────────────────┐  O1  ┌────────────────┐
  INN ──►│ lowba_core (drawn)                           │─────►│ lowba_stage2   │──► OUT
-        │  n pair, nfet_01v8 in isolated p-wells       │◄─────│ nfet CS, pfet  │
+        │  n pair, nfet_01v8_lvt in isolated p-wells   │◄─────│ nfet CS, pfet  │
         │  p pair, pfet_01v8_lvt in n-wells            │  Cc  │ source, Cc MIM │
         │  tails (lowba_tails, generated)              │      └────────────────┘
         │  body-driven cascode mirrors fold and sum    │
