@@ -1,7 +1,7 @@
 # Lowba
 
 Lowba is a rail-to-rail-input operational amplifier IP on SKY130 for the analog front end of a
-battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws 7.3 µW at 1.2 V. Its
+battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws 7.3 µW at 1.2 V and typical (sign-off run, core extracted). Its
 input stage is a pair of complementary body-driven differential pairs: the signal drives the
 transistors' bodies while their gates are held at the rails, so both pairs conduct over the whole
 input range, and the ratio of their tail currents keeps the summed transconductance flat. Body-driven

@@ -1,13 +1,15 @@
 # Lowba rail-to-rail-input operational amplifier
 
 Lowba is a low-power operational amplifier for the analog front end of a battery-powered
-microcontroller on SKY130. It runs from 1.1 to 1.3 V over 0 to 70 °C, draws 6.1 µA at 1.2 V
-(7.3 µW, reference current included), and accepts inputs over the whole supply range less 50 mV at
-either end. The input stage is a complementary pair of body-driven differential pairs: the signal
+microcontroller on SKY130. It runs from 1.1 to 1.3 V over 0 to 70 °C, draws 6.1 µA at 1.2 V and
+typical (7.3 µW, reference current included; sign-off run, core extracted), and accepts inputs over
+the whole supply range less 50 mV at either end. The input stage is a complementary pair of body-driven differential pairs: the signal
 drives the transistors' bodies while their gates sit at the rails, so both pairs conduct over the
-whole input range and their summed transconductance stays within 14 % of its mid-supply value.
+whole input range and their summed transconductance stays within 14 % of its mid-supply value
+(13.3 % at sf in the sign-off run, core extracted).
 Body-driven cascode mirrors fold and sum the two pairs' currents, and a Miller-compensated
-common-source stage drives the output. The amplifier is unity-gain stable with 10 pF of load.
+common-source stage drives the output. The amplifier is unity-gain stable with 10 pF of load
+(56.1° of phase margin at least, sign-off run, core extracted).
 
 The input core (both pairs, their tails and the summing mirrors) is drawn and extracted; the second
 stage, the bias block and the well devices are schematics. The core measures 113.2 × 116.2 µm.
