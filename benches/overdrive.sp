@@ -34,7 +34,7 @@ ren0 ven en0 10k
 rload0 out0 mid 1meg
 cload0 out0 mid 10p
 
-* amplifier on a 10 kohm source, its held pin on the rail through 1 mohm
+* amplifier on a 10 kohm source, its held pin on the rail through 1 milliohm
 xdut10 inp10 inn10 out10 en10 iref10 vdd10 0 lowba
 vpos10 pos sp10 0
 vneg10 neg sn10 0

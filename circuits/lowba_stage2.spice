@@ -2,7 +2,7 @@
 
 * common source
 XMS1 OUT O1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ wide to sink 3 uA with OUT at 50 mV, O1 near 0.5 V
-XMS2 OUT VSRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 40 bias units, 3 uA at tt, output pole near 1 MHz
+XMS2 OUT VSRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 40 unit widths as one device, 3 uA at tt (wide runs 3/4 of the units), output pole near 1 MHz
 
 * miller compensation
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1 pF, 250 kHz unity gain at fs

@@ -129,7 +129,8 @@ Plan review
      - lesser
      - no fault aims at the 50-sample offset row; each fault reruns a short row
      - ``bash .ci/run`` on a clean clone with HOME empty, on 8 cores
-     - 4 min 4 s in all, against 77 s before the model bench, exit 0
+     - 4 min 4 s in all in one run on 2026-12-24 and 2 min 26 s in a later one (commit e9c98ab),
+       against 77 s before the model bench; exit 0 both times
      - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
@@ -267,8 +268,9 @@ Review of the drawn-core and model plan
      - rows of the project's own on the model's UGB and phase margin; the Cc fault aims at the
        margin row
      - model bench; fault entry tests/faults/miller_cap_11um.patch against spec:model_pm
-     - fault caught. With the patch, a one-off model bench at tt, ff and fs read a model PM of 9.1°,
-       5.5° and 14.0° while ugb_err_pct stayed at 4.0 to 6.6 %
+     - fault caught. With the patch applied to a copy of this commit, the model bench
+       (``signoff sim ... model``, 2026-12-24) at tt, ff and fs read a model PM of 9.1°, 5.5° and
+       14.0° while ugb_err_pct stayed at 4.0 to 6.6 %
      - closed
    * - D3
      - A dummy tied to a rail inside an input's well forward-biases that well.

@@ -54,8 +54,8 @@ kit's KLayout deck is clean, LVS matches, and its own Gm row and the layout faul
 | Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.86 nA, met | fs | extracted core |
 | Unity-gain bandwidth (stretch) | ≥ 250 kHz | 262.6 kHz, met | fs | extracted core |
 
-The model's figures are those of the model bench of `make thd` (the same bench, run at each corner
-on the same netlists); the sign-off run prints them again. Three planted faults are caught in
+The three model rows come from the model bench inside that sign-off run; `make model` and `make thd`
+run the same bench to fit the model they use. Three planted faults are caught in
 signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
 signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending is empty of rows
@@ -98,8 +98,10 @@ mid-supply), beside the plan's figures. The n-pair tail flows through the top mi
 The tail split comes from tools/size_tails.py: 7 units of 0.1 µA in the n tail and 8 in the p tail
 flatten the summed Gm best at tt (7.8 % predicted by its pair-only runs). The second stage has 40 bias
 units rather than the plan's 20, which moved its output pole for the bandwidth stretch row
-(notes/failures.md). Its pull-up carries 3.05 µA, three quarters of the 4 µA that 40 units of
-0.1 µA would give, as the 20 units before it carried 1.52 µA.
+(notes/failures.md). Its pull-up, 80/4 µm drawn as one device, carries 3.05 µA, three quarters of the 4 µA that 40
+units of 2/4 µm would give: in a single-device run at tt (the unit diode at 0.1 µA, drain at 0.6 V)
+the kit's pfet_01v8_lvt gave 2.98 µA in one 80/4 device and 4.02 µA in 40 parallel 2/4 units
+(notes/failures.md).
 
 ## Drawn core
 

@@ -25,7 +25,7 @@ or the model:
 | datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, offset and overdrive benches with the same netlists, and the plots in this document. |
 | model | the model bench of the sign-off (and of `make model` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner. |
 | thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and one level on the transistors. Its record is runs/thd.csv. |
-| review | `signoff sim signoff/lowba.toml step` at each corner, 2026-12-24, core extracted. |
+| review | `make review`, 2026-12-24: `signoff sim signoff/lowba.toml step` at each corner, core extracted, and the branches bench at tt with every block from its schematic. |
 
 The five corners are those of the specification's limits:
 
@@ -43,9 +43,9 @@ The five corners are those of the specification's limits:
 |---|---|---|---|---|
 | INP | analog input | VSS to VDD; specified from 0.05 V to VDD − 0.05 V | none; must be driven | non-inverting input, the bodies of one device of each pair |
 | INN | analog input | as INP | none; must be driven | inverting input |
-| OUT | analog output | 0.09 V to VDD − 0.12 V with at least 60 dB of gain | high impedance with EN low | class-A output, 3 µA pull-up |
+| OUT | analog output | 0.09 V to VDD − 0.12 V with at least 60 dB of gain (datasheet, openloop, extracted core) | high impedance with EN low | class-A output, 3.05 µA pull-up at tt (review, branches bench, schematic) |
 | EN | digital input | VSS or VDD | none; must be driven | high enables; low stops every branch and leaves OUT floating |
-| IREF | current input | sits at 0.50 to 0.59 V | sinks its current also with EN low | 100 nA reference current, sunk by the pin |
+| IREF | current input | sits at 0.50 to 0.59 V (model bench's block runs, extracted core) | sinks its current also with EN low | 100 nA reference current, sunk by the pin |
 | VDD | supply | 1.1 to 1.3 V | | |
 | VSS | ground | | | substrate and ground |
 
@@ -143,9 +143,9 @@ each half in its own well, with end dummies tied to their well's net.
 ## Input overdrive
 
 The whole supply may be applied across the inputs without a series resistor: over 0 to VDD of
-differential input the pin current is at most 31 nA at 27 °C and 81 nA at 70 °C (tt, overdrive bench),
-far under the 1 µA that the bench holds it to, so the largest differential input is the full supply
-and the series resistance needed is zero. A fast edge still charges the capacitance of the input
+differential input the pin current is at most 31 nA at 27 °C and 81 nA at 70 °C (datasheet, tt,
+overdrive bench, extracted core), far under the stated pin-current limit of 1 µA, so the largest
+differential input is the full supply and the series resistance needed to hold that limit is zero. A fast edge still charges the capacitance of the input
 wells, so a step of ΔV through a source resistance R draws up to ΔV/R for the length of the edge.
 
 ## Model

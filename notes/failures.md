@@ -114,3 +114,26 @@ about 38 mV. Fix: the n pair and its dummies in nfet_01v8_lvt, whose source sits
 with the gate at VDD. With the core extracted, fs gave 2.86 nA, at the cost of 115.7 kHz of bandwidth
 at fs before the Cc change above, 17.1 mV of offset (from 14.9 mV) and 13.3 % of Gm deviation at sf
 (from 10.8 %).
+
+## Model after the stretch change: bandwidth 4 to 5 % high
+The first model (a single first-stage lag, an exponential pull-down, no gate-drain capacitance; commit
+9969612), fitted by the model bench to the stretch circuit with the core extracted, read a unity-gain
+bandwidth 4.7 % (tt), 5.4 % (ff) and 4.2 % (fs) above the transistors and a least phase margin of
+50.1° at ff against 56.1° on the transistors. The rows held, the project's margin row by 0.1°. Those
+figures come from a rerun on 2026-12-24 of that model on a scratch copy of the present circuits.
+Cause of the bandwidth error: XMS1 at 40/1 puts 55 to 58 fF of gate-drain capacitance beside a Cc of
+0.91 to 1.16 pF (4.8 to 6.3 %), and the model left it out. Fix (commit ee672a7): the fit reads Cgd
+from the second stage's admittances, the first stage's current passes through a slow path (6 to 9 %
+of it, through a pole near 100 kHz) and a fast one, and the pull-down runs from weak to strong
+inversion in one law. The sign-off run then reads 0.03 to 0.98 % of bandwidth error and a model
+margin 2.3 to 2.9° under the transistors'. The three changes were not run apart, so the share of
+each in the margin is not known.
+
+## Second-stage source at three quarters of its units
+XMS2, 80/4 µm drawn as one device, carries 3.05 µA at tt (branches bench, schematic), not the 4 µA of
+the 40 bias units of 2/4 µm that its width stands for. Cause: the kit's pfet_01v8_lvt gives a wide
+device less current per micrometre than a 2 µm one. A single-device run at tt (the unit diode fed
+0.1 µA, drains at 0.6 V) gave 2.98 µA in one 80/4 device and 4.02 µA in 40 parallel 2/4 units. Fix:
+none to the circuit, which meets every row as drawn; its comment and the README now give the cause.
+Drawing the source as 30 units of the bias device would track the unit over the corners and is left
+for the next change of the second stage.
