@@ -41,8 +41,12 @@ extract: $(GDS)
 	signoff extract $(CORE_CONFIG)
 	signoff sim $(CONFIG) follower gm openloop --corner tt
 
-wells: $(VENV)/ready
+# well capacitors of lowba_wells against the drawn core, its extraction and the bipolars' own
+wells: $(GDS) $(VENV)/ready
 	$(PYTHON) layout/lowba_core.py --out $(GDS) --wells
+	signoff extract $(CORE_CONFIG)
+	signoff sim $(CONFIG) bipolars --corner tt --out build/wells
+	$(PYTHON) tools/wells.py --bipolars build/wells/spec/bipolars/tt/bipolars.txt
 
 picture: $(GDS)
 	$(PYTHON) layout/picture.py $(GDS) --out doc/lowba_core_layout.png
