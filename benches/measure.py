@@ -27,6 +27,9 @@ THD_PERIODS = 4
 THD_HARMONICS = 9
 THD_POINTS_PER_PERIOD = 1024
 OVERDRIVE_LIMIT = 1e-6
+CIN_FREQUENCY = 10e3
+CIN_FREQUENCIES = (1e3, 10e3, 100e3)
+CIN_BAND = 0.030
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -435,6 +438,58 @@ def overdrive(folder):
     ]
 
 
+# input capacitance
+
+def pin_capacitance(frequency, current, voltage):
+    """Im(I / V) / (2 pi f) of a pin, from the current into it and the voltage at it."""
+    if np.any(frequency <= 0):
+        raise MeasureError("frequency not above zero")
+    if np.any(np.abs(voltage) == 0):
+        raise MeasureError("no signal at the pin")
+    return np.imag(current / voltage) / (2 * np.pi * frequency)
+
+
+def difference_pct(first, second):
+    """|first - second| over their mean, in percent."""
+    mean = 0.5 * (first + second)
+    if mean <= 0:
+        raise MeasureError("no capacitance to compare")
+    return 100 * abs(first - second) / mean
+
+
+def cin(folder):
+    point = read_wrdata(os.path.join(folder, "cin_op.txt"), ["v(vs)", "v(inp)", "v(inn)"], 1)
+    supply, inp, inn = (float(point[name][0]) for name in ("v(vs)", "v(inp)", "v(inn)"))
+    if abs(inp - supply / 2) > CIN_BAND or abs(inn - inp) > CIN_BAND:
+        raise MeasureError(f"cin: inputs at {inp:.4g} and {inn:.4g} V, not at mid-supply of {supply:.4g} V")
+
+    ac = read_wrdata(os.path.join(folder, "cin.txt"),
+                     ["frequency", "v(inp)", "v(inn)", "i(vsinp)", "i(vsinn)"], len(CIN_FREQUENCIES))
+    frequency = np.real(ac["frequency"])
+    rows = []
+    for wanted in CIN_FREQUENCIES:
+        index = int(np.argmin(np.abs(frequency - wanted)))
+        if abs(frequency[index] / wanted - 1) > 1e-6:
+            raise MeasureError(f"cin: no point at {wanted:.4g} Hz")
+        rows.append(index)
+    frequency = frequency[rows]
+
+    pins = {}
+    for pin in ("inp", "inn"):
+        capacitance = pin_capacitance(frequency, ac[f"i(vs{pin})"][rows], ac[f"v({pin})"][rows])
+        if np.any(capacitance <= 0):
+            raise MeasureError(f"cin: {pin.upper()} reads no capacitance")
+        pins[pin] = capacitance
+    chosen = CIN_FREQUENCIES.index(CIN_FREQUENCY)
+    plus = float(pins["inp"][chosen])
+    minus = float(pins["inn"][chosen])
+
+    # spread of the other frequencies' readings about the chosen one, both pins
+    spread = max(float(np.max(np.abs(values / values[chosen] - 1))) for values in pins.values())
+    return [("cinp_ff", 1e15 * plus), ("cinn_ff", 1e15 * minus),
+            ("diff_pct", difference_pct(plus, minus)), ("flat_pct", 100 * spread)]
+
+
 # distortion
 
 def harmonics(time, signal, frequency=THD_FREQUENCY, periods=THD_PERIODS, count=THD_HARMONICS):
@@ -484,6 +539,7 @@ BENCHES = {
     "step": step,
     "overdrive": overdrive,
     "thd": thd,
+    "cin": cin,
 }
 
 

@@ -795,3 +795,131 @@ def test_overdrive_falling_sweep_fails(tmp_path, capsys):
 def test_overdrive_signed_current_fails(tmp_path, capsys):
     write_overdrive(tmp_path, -diode(OVERDRIVE_VD), diode(OVERDRIVE_VD))
     assert "negative" in overdrive_failure(tmp_path, capsys)
+
+
+# input capacitance
+
+CIN_FREQUENCY = np.array([1e3, 1e4, 1e5])
+CIN_SOURCE = 10e3
+
+
+def pin_response(capacitance, conductance=20e-12, source=CIN_SOURCE):
+    """Voltage at a pin and current into it, driven with 1 V through source ohms."""
+    admittance = conductance + 2j * np.pi * CIN_FREQUENCY * np.asarray(capacitance)
+    voltage = 1 / (1 + admittance * source)
+    return voltage, voltage * admittance
+
+
+def write_cin(folder, plus, minus, source=CIN_SOURCE, frequency=CIN_FREQUENCY,
+              operating=(1.2, 0.6, 0.603)):
+    voltage_p, current_p = pin_response(plus, source=source)
+    voltage_n, current_n = pin_response(minus, source=source)
+    rows = slice(0, len(frequency))
+    write_wrdata(folder / "cin.txt", [
+        ("frequency", frequency), ("v(inp)", voltage_p[rows]), ("v(inn)", voltage_n[rows]),
+        ("i(vsinp)", current_p[rows]), ("i(vsinn)", current_n[rows])])
+    supply, inp, inn = operating
+    write_wrdata(folder / "cin_op.txt", [
+        ("vs", [supply]), ("v(vs)", [supply]), ("v(inp)", [inp]), ("v(inn)", [inn]), ("v(out)", [inn])])
+
+
+def test_pin_capacitance_uses_the_pin_voltage():
+    # behind 100 Mohm, dividing by the 1 V drive instead would read 15 % low at 1 kHz
+    voltage, current = pin_response(650e-15, source=100e6)
+    assert np.imag(current[0]) / (2 * np.pi * 1e3) == pytest.approx(555.2e-15, rel=1e-3)
+    capacitance = measure.pin_capacitance(CIN_FREQUENCY, current, voltage)
+    assert capacitance == pytest.approx(np.full(3, 650e-15), rel=1e-9)
+
+
+def test_pin_capacitance_sign():
+    voltage, current = pin_response(650e-15)
+    assert measure.pin_capacitance(CIN_FREQUENCY, np.conj(current), np.conj(voltage)) == pytest.approx(
+        np.full(3, -650e-15), rel=1e-9)
+
+
+def test_pin_capacitance_without_signal_fails():
+    with pytest.raises(measure.MeasureError, match="no signal"):
+        measure.pin_capacitance(CIN_FREQUENCY, np.ones(3) * 1j, np.zeros(3) + 0j)
+
+
+@pytest.mark.parametrize("plus, minus", [(650e-15, 600e-15), (600e-15, 650e-15)])
+def test_cin_bench(tmp_path, capsys, plus, minus):
+    write_cin(tmp_path, plus, minus)
+    code, figures, _ = run_main("cin", tmp_path, capsys)
+    assert code == 0
+    assert figures["cinp_ff"] == pytest.approx([1e15 * plus], rel=1e-6)
+    assert figures["cinn_ff"] == pytest.approx([1e15 * minus], rel=1e-6)
+    assert figures["diff_pct"] == pytest.approx([8.0], rel=1e-6)
+    assert figures["flat_pct"][0] < 1e-6
+
+
+@pytest.mark.parametrize("pin", [0, 1])
+def test_cin_flatness_either_pin(tmp_path, capsys, pin):
+    # 3 % more at 100 kHz on one pin, 1 % less at 1 kHz on the other
+    drifting = np.array([650e-15, 650e-15, 669.5e-15])
+    sagging = np.array([594e-15, 600e-15, 600e-15])
+    write_cin(tmp_path, *((drifting, sagging) if pin == 0 else (sagging, drifting)))
+    code, figures, _ = run_main("cin", tmp_path, capsys)
+    assert code == 0
+    assert figures["flat_pct"] == pytest.approx([3.0], rel=1e-6)
+    assert figures["diff_pct"] == pytest.approx([8.0], rel=1e-6)
+
+
+def test_cin_reads_the_deck_output(tmp_path, capsys):
+    (tmp_path / "cin.txt").write_text((CASES / "cin_tt.txt").read_text())
+    (tmp_path / "cin_op.txt").write_text((CASES / "cin_op_tt.txt").read_text())
+    code, figures, _ = run_main("cin", tmp_path, capsys)
+    assert code == 0
+    assert figures["cinp_ff"] == pytest.approx([672.89], abs=0.01)
+    assert figures["cinn_ff"] == pytest.approx([613.28], abs=0.01)
+    assert figures["diff_pct"] == pytest.approx([9.27], abs=0.01)
+
+
+def cin_failure(folder, capsys):
+    return bench_failure("cin", folder, capsys)
+
+
+def test_cin_swapped_imaginary_part_fails(tmp_path, capsys):
+    write_cin(tmp_path, 650e-15, 600e-15)
+    text = (CASES / "cin_tt.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        for column in (2, 4, 6, 8):
+            row[column] = str(-float(row[column]))
+    (tmp_path / "cin.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert "reads no capacitance" in cin_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("name", ["cin.txt", "cin_op.txt"])
+def test_cin_missing_file_fails(tmp_path, capsys, name):
+    write_cin(tmp_path, 650e-15, 600e-15)
+    (tmp_path / name).unlink()
+    assert name in cin_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("cin_garbled.txt", "not a number"),
+    ("cin_ragged.txt", "fields"),
+    ("cin_not_finite.txt", "NaN or infinite"),
+    ("empty.txt", "empty"),
+])
+def test_cin_bad_file_fails(tmp_path, capsys, case, reason):
+    write_cin(tmp_path, 650e-15, 600e-15)
+    (tmp_path / "cin.txt").write_text((CASES / case).read_text())
+    assert reason in cin_failure(tmp_path, capsys)
+
+
+def test_cin_missing_frequency_fails(tmp_path, capsys):
+    write_cin(tmp_path, 650e-15, 600e-15, frequency=np.array([1e3, 2e4, 1e5]))
+    assert "no point at 1e+04 Hz" in cin_failure(tmp_path, capsys)
+
+
+def test_cin_short_sweep_fails(tmp_path, capsys):
+    write_cin(tmp_path, 650e-15, 600e-15, frequency=CIN_FREQUENCY[:2])
+    assert "rows" in cin_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("operating", [(1.2, 0.55, 0.55), (1.2, 0.6, 1.19)])
+def test_cin_off_mid_supply_fails(tmp_path, capsys, operating):
+    write_cin(tmp_path, 650e-15, 600e-15, operating=operating)
+    assert "not at mid-supply" in cin_failure(tmp_path, capsys)

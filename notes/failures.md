@@ -137,3 +137,16 @@ device less current per micrometre than a 2 µm one. A single-device run at tt (
 none to the circuit, which meets every row as drawn; its comment and the README now give the cause.
 Drawing the source as 30 units of the bias device would track the unit over the corners and is left
 for the next change of the second stage.
+
+## Input capacitances unequal
+The cin bench on the extracted core reads INP 672.9 fF against INN 613.3 fF at tt, a difference of
+9.3 % (8.7 to 10.0 % over the five corners) against the project's own 5 % row. With the schematic core
+the difference is 36.2 fF (575.6 against 539.4 fF), which is exactly the difference of the well
+capacitors in lowba_wells (CWN1 less CWN2, 26 fF, and CWP1 less CWP2, 10 fF). The extraction adds the
+other 23.4 fF. Cause: both end dummies of each pair sit in INP's wells, so INP's wells are the larger.
+Fix, not yet made: identical wells on both sides, each with its own dummy and tap. The well capacitors
+of lowba_wells are typed in from `make wells`, so they must be taken again from the new drawing, or
+36 fF of the difference stays.
+The input bipolars of lowba_wells add 141.6 fF to each pin (a run at tt on a scratch copy without
+them read 531.3 against 471.5 fF), and that charge repeats the well and source junctions. The same
+difference then reads 11.9 %, so the present figure is low by about a quarter.
