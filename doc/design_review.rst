@@ -40,7 +40,7 @@ Plan review
      - serious
      - corners as locked (sf cold, fs hot, both at 1.1 V); the crossings add the other pairings
      - every row at the five locked corners; ``make crossings`` (record in runs/crossings.md)
-     - worst vbs_fwd at sf (420 mV), least UGB at fs (262.6 kHz). Crossings: see runs/crossings.md
+     - worst vbs_fwd at sf (420 mV), least UGB at fs (268.7 kHz). Crossings: see runs/crossings.md
      - closed
    * - DR3
      - The reference fixture delivered 135 to 140 nA, not 100 nA.
@@ -54,45 +54,47 @@ Plan review
      - serious
      - every branch by name, replicas at 1:4 or less
      - branches bench at tt (``make review``, schematic)
-     - 6.06 µA in all; the README's branch table
+     - 5.60 µA in all; the README's branch table. Power at every corner 6.05 to 7.45 µW
+       (power_all row)
      - closed
    * - DR5
      - The EKV Gm budget overstated Gm, so the UGB row failed with Cc = 5 pF.
      - serious
-     - Cc in MIM, now 22.5 × 22.5 µm with the second stage at 40 units (the bandwidth stretch)
+     - Cc in MIM, now 22.5 × 22.5 µm with the second stage at 2.6 µA (the bandwidth stretch, then
+       the power row at ff)
      - openloop at fs (least UGB) and ff (least Cc)
-     - fs: 262.6 kHz at mid-supply. ff: 323.6 kHz, least PM 56.1° over nine levels
+     - fs: 268.7 kHz at mid-supply. ff: 323.9 kHz, least PM 57.6° over nine levels
      - closed
    * - DR6
      - The bottom mirror's body-driven diode node adds a pole-zero pair that eats phase margin.
      - serious
-     - Rz (high_po, now 0.35 × 90 µm) in series with Cc; stage-2 source raised to 20 units (R3),
-       then 40 (the bandwidth stretch)
+     - Rz (high_po, now 0.35 × 160 µm) in series with Cc; stage-2 source raised to 20 units (R3),
+       then 40 (the bandwidth stretch), then cut to 2.6 µA with the longer Rz (the power row)
      - openloop pm_deg at nine levels at ff; step bench (10 mV at five levels) at every corner
        (``make review``)
-     - ff: 56.1° worst, at VCM = 1.1 V. Step: overshoot at most 15.0 % (ff), 1 % settling within
-       2.3 to 3.9 µs
+     - ff: 57.6° worst, at VCM = 1.1 V. Step: overshoot at most 13.4 % (ff), 1 % settling within
+       1.9 to 3.9 µs
      - closed
    * - DR7
      - One gate line for a mirror's rail and cascode starves the cascode.
      - serious
      - separate VMN/VMNC and VMP/VMPC lines, each from a replica
      - mirrors bench at the five corners; offset bench at tt without mismatch
-     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 3.06 mV
+     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 3.04 mV
      - closed
    * - DR8
      - A pfet common-source second stage puts O1 under the first stage's window.
      - serious
      - nfet common-source device with an lvt pfet source
      - openloop at ss prints vo1_mv at nine levels; mirrors bench prints O1 with its window
-     - ss: O1 532 to 582 mV; at mid-supply 565 mV against a floor of 81 mV and a ceiling of 977 mV
+     - ss: O1 523 to 576 mV; at mid-supply 559 mV against a floor of 81 mV and a ceiling of 977 mV
      - closed
    * - DR9
      - The start-up row could not fail.
      - serious
      - inputs at 0.25 V and VDD − 0.25 V, IREF 20 µs late, settling as the last exit from ±30 mV
      - fault entry tests/faults/bias_reference_switch_on_en.patch against spec:startup
-     - fault caught (faults check); product 26.4 to 27.3 µs over the corners
+     - fault caught (faults check); product 26.6 to 27.7 µs over the corners
      - closed
    * - DR10
      - SN and SP were inner nets, so the wells cell and the probe could not reach them.
@@ -107,7 +109,7 @@ Plan review
      - the model bench lists all four cells and takes the transistor UGB from the whole amplifier
        by the openloop method; the fit's block runs are the whole amplifier with O1 split
      - model_ugb at every corner (model bench)
-     - 0.03 to 0.98 %; transistor UGB 262.6 to 334.7 kHz, model 261.0 to 334.6 kHz
+     - 0.06 to 1.07 %; transistor UGB 268.7 to 348.9 kHz, model 265.8 to 347.1 kHz
      - closed
    * - L1
      - lowba_wells repeats the source junction, so input bias reads pessimistic.
@@ -189,7 +191,7 @@ Review of the first cut
      - openloop prints pm_deg at nine levels. The nine levels then showed 48.7° at ff,
        VCM = 1.1 V, so the stage-2 source was raised from 1.5 to 2 µA (notes/failures.md)
      - openloop at the five corners
-     - least PM 56.1° (ff), 61.6° (tt), 66.6° (ss), 66.3° (sf), 66.0° (fs)
+     - least PM 57.6° (ff), 64.6° (tt), 71.1° (ss), 71.1° (sf), 69.8° (fs)
      - closed
    * - R4
      - UGB and gain fall at the ends of the range, where the class-A output has 50 mV of headroom.
@@ -197,15 +199,15 @@ Review of the first cut
      - no row changes; UGB and gain are printed at every level under names no row reads, and the
        README states the output range for 60 dB. The class-AB release is the design fix
      - openloop at the five corners
-     - gain ≥ 60 dB from 0.089 V to VDD − 0.12 V at every corner (nine levels, interpolated in
-       dB); at VDD − 0.05 V the UGB falls to 129 to 198 kHz and the gain to 46.9 to 52.6 dB
+     - gain ≥ 60 dB from 0.089 V to VDD − 0.125 V at every corner (nine levels, interpolated in
+       dB); at VDD − 0.05 V the UGB falls to 125 to 195 kHz and the gain to 46.2 to 52.1 dB
      - closed, limitation stated
    * - R5
      - The follower step of DR6 had not been run.
      - lesser
      - step bench, 10 mV at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V
      - ``signoff sim signoff/lowba.toml step`` at every corner (``make review``)
-     - overshoot 6.5 to 9.6 % (tt), 9.0 to 15.0 % (ff), 1.7 to 5.9 % (fs); 1 % settling within
+     - overshoot 3.2 to 7.1 % (tt), 6.5 to 13.4 % (ff), 0.8 to 3.3 % (fs); 1 % settling within
        3.9 µs
      - closed
    * - R6
@@ -268,9 +270,8 @@ Review of the drawn-core and model plan
      - rows of the project's own on the model's UGB and phase margin; the Cc fault aims at the
        margin row
      - model bench; fault entry tests/faults/miller_cap_11um.patch against spec:model_pm
-     - fault caught. With the patch applied to a copy of this commit, the model bench
-       (``signoff sim ... model``, 2026-12-24) at tt, ff and fs read a model PM of 9.1°, 5.5° and
-       14.0° while ugb_err_pct stayed at 4.0 to 6.6 %
+     - fault caught: model PM 5.4° at ff, and under 50° at every corner and level (faults
+       check)
      - closed
    * - D3
      - A dummy tied to a rail inside an input's well forward-biases that well.

@@ -1,7 +1,7 @@
 # Lowba
 
 Lowba is a rail-to-rail-input operational amplifier IP on SKY130 for the analog front end of a
-battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws 7.3 µW at 1.2 V and typical (sign-off run, core extracted). Its
+battery-powered microcontroller. It runs from 1.1 to 1.3 V over 0 to 70 °C and draws 6.7 µW at 1.2 V and typical and at most 7.5 µW at any corner (sign-off run, core extracted). Its
 input stage is a pair of complementary body-driven differential pairs: the signal drives the
 transistors' bodies while their gates are held at the rails, so both pairs conduct over the whole
 input range, and the ratio of their tail currents keeps the summed transconductance flat. Body-driven
@@ -32,27 +32,30 @@ specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1
 2026-12-24. In that run lowba_core is the netlist extracted from its layout (capacitance only), and
 lowba_stage2, lowba_bias and lowba_wells are their schematics; the model rows come from the model
 bench in the same run, which fits model/lowba.va to block runs of that netlist at each corner. Its
-verdict is SIGNOFF PASS, as is that of `signoff run signoff/lowba_core.toml`: DRC in Magic and in the
-kit's KLayout deck is clean, LVS matches, and its own Gm row and the layout fault pass.
+verdict is SIGNOFF PASS. The core's own configuration, `signoff run signoff/lowba_core.toml`, last
+ended SIGNOFF PASS before the second stage was resized (DRC in Magic and in the kit's KLayout deck
+clean, LVS matching, its own Gm row and the layout fault passing). The core's layout has not changed
+since, and its Gm row, rerun by `signoff sim` at the five corners, reads the same 13.3 % worst (sf).
 
 | Row | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
-| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 4.55 mV | tt | extracted core |
-| Follower error, every corner | ≤ 30 mV | 6.10 mV | fs | extracted core |
+| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 4.53 mV | tt | extracted core |
+| Follower error, every corner | ≤ 30 mV | 6.05 mV | fs | extracted core |
 | Input Gm deviation from mid-supply | ≤ 25 % | 13.3 % | sf | extracted core |
 | Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf | extracted core |
-| Open-loop DC gain at mid-supply | ≥ 60 dB | 78.7 dB | fs | extracted core |
-| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 262.6 kHz | fs | extracted core |
-| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 56.1° | ff, VCM 1.1 V | extracted core |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 77.8 dB | fs | extracted core |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 268.7 kHz | fs | extracted core |
+| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 57.6° | ff, VCM 1.1 V | extracted core |
 | Input bias current at 70 °C | ≤ 50 nA | 2.86 nA | fs | extracted core |
 | Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 17.1 mV | tt | extracted core |
-| Supply power, reference included | ≤ 8 µW | 7.27 µW | tt | extracted core |
-| Settling after power-up and after enable | ≤ 200 µs | 27.3 µs | fs | extracted core |
-| Model unity-gain bandwidth against the transistors | ≤ 15 % | 0.98 % | ff | model and extracted core |
-| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 261.0 kHz | fs | model |
-| Model phase margin, nine levels (project's row) | ≥ 50° | 53.7° | ff | model |
+| Supply power, reference included | ≤ 8 µW | 6.72 µW | tt | extracted core |
+| Supply power at every corner (project's row) | ≤ 8 µW | 7.45 µW | ff | extracted core |
+| Settling after power-up and after enable | ≤ 200 µs | 27.7 µs | fs | extracted core |
+| Model unity-gain bandwidth against the transistors | ≤ 15 % | 1.07 % | fs | model and extracted core |
+| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 265.8 kHz | fs | model |
+| Model phase margin, nine levels (project's row) | ≥ 50° | 55.0° | ff | model |
 | Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.86 nA, met | fs | extracted core |
-| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 262.6 kHz, met | fs | extracted core |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 268.7 kHz, met | fs | extracted core |
 
 The three model rows come from the model bench inside that sign-off run; `make model` and `make thd`
 run the same bench to fit the model they use. Three planted faults are caught in
@@ -64,7 +67,7 @@ of the specification.
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
 other extreme), on the circuits above. Every row held, the stretch row on bandwidth too; the least
-phase margin there is 55.9° (ff, 1.1 V, 70 °C) and the least bandwidth 269.1 kHz (ff transistors with
+phase margin there is 57.6° (ff, 1.1 V, 70 °C) and the least bandwidth 276.6 kHz (ff transistors with
 high passives). The record is runs/crossings.md, written by `make crossings` on 2026-12-24.
 
 ### Output range
@@ -74,11 +77,11 @@ at either end. The openloop bench prints gain and bandwidth at nine levels under
 The figures here come from `make datasheet` (`signoff sim signoff/lowba.toml openloop --corner C` at
 the five corners) and from `make review` (the step bench at each corner), with the core extracted as
 in the sign-off run. Interpolated between those levels, the DC gain holds 60 dB for outputs from
-0.089 V to VDD − 0.12 V at every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 129 to
-198 kHz and the gain to 46.9 to 52.6 dB, because the stage-2 source then has 50 mV across it.
+0.089 V to VDD − 0.125 V at every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 125 to
+195 kHz and the gain to 46.2 to 52.1 dB, because the stage-2 source then has 50 mV across it.
 
 A 10 mV follower step (the step bench, at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V) overshoots
-by at most 15.0 % (ff) and settles to 1 % within 2.3 to 3.9 µs at every corner.
+by at most 13.4 % (ff) and settles to 1 % within 1.9 to 3.9 µs at every corner.
 
 ## Supply current by branch
 
@@ -92,16 +95,18 @@ mid-supply), beside the plan's figures. The n-pair tail flows through the top mi
 | p-pair tail | 0.90 | 0.828 |
 | top mirror outputs: n-pair tail and two folding branches | 1.10 | 1.261 |
 | top mirror reference branch (IMP) | 0.14 | 0.157 |
-| second stage | 2.00 | 3.050 |
-| total | 5.04 | 6.060 |
+| second stage | 2.00 | 2.592 |
+| total | 5.04 | 5.601 |
 
 The tail split comes from tools/size_tails.py: 7 units of 0.1 µA in the n tail and 8 in the p tail
-flatten the summed Gm best at tt (7.8 % predicted by its pair-only runs). The second stage has 40 bias
-units rather than the plan's 20, which moved its output pole for the bandwidth stretch row
-(notes/failures.md). Its pull-up, 80/4 µm drawn as one device, carries 3.05 µA, three quarters of the 4 µA that 40
-units of 2/4 µm would give: in a single-device run at tt (the unit diode at 0.1 µA, drain at 0.6 V)
-the kit's pfet_01v8_lvt gave 2.98 µA in one 80/4 device and 4.02 µA in 40 parallel 2/4 units
-(notes/failures.md).
+flatten the summed Gm best at tt (7.8 % predicted by its pair-only runs). The second stage carries more than
+the plan's 2 µA, which moved its output pole for the bandwidth stretch row (notes/failures.md). Its
+pull-up, 68/4 µm drawn as one device (34 unit widths), carries 2.59 µA, about three quarters of what
+34 units of 2/4 µm would give: in a single-device run at tt (the unit diode at 0.1 µA, drain at
+0.6 V) the kit's pfet_01v8_lvt gave 2.98 µA in one 80/4 device and 4.02 µA in 40 parallel 2/4 units
+(notes/failures.md). Its width holds the supply under 8 µW at ff and 1.3 V, where the current is
+5.73 µA, and the Miller branch's Rz of 0.35 × 160 µm places the zero on the output pole to keep the
+phase margin at that current.
 
 ## Drawn core
 

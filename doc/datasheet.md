@@ -1,15 +1,15 @@
 # Lowba rail-to-rail-input operational amplifier
 
 Lowba is a low-power operational amplifier for the analog front end of a battery-powered
-microcontroller on SKY130. It runs from 1.1 to 1.3 V over 0 to 70 °C, draws 6.1 µA at 1.2 V and
-typical (7.3 µW, reference current included; sign-off run, core extracted), and accepts inputs over
+microcontroller on SKY130. It runs from 1.1 to 1.3 V over 0 to 70 °C, draws 5.6 µA at 1.2 V and
+typical (6.7 µW, reference current included; sign-off run, core extracted), and accepts inputs over
 the whole supply range less 50 mV at either end. The input stage is a complementary pair of body-driven differential pairs: the signal
 drives the transistors' bodies while their gates sit at the rails, so both pairs conduct over the
 whole input range and their summed transconductance stays within 14 % of its mid-supply value
 (13.3 % at sf in the sign-off run, core extracted).
 Body-driven cascode mirrors fold and sum the two pairs' currents, and a Miller-compensated
 common-source stage drives the output. The amplifier is unity-gain stable with 10 pF of load
-(56.1° of phase margin at least, sign-off run, core extracted).
+(57.6° of phase margin at least, sign-off run, core extracted).
 
 The input core (both pairs, their tails and the summing mirrors) is drawn and extracted; the second
 stage, the bias block and the well devices are schematics. The core measures 113.2 × 116.2 µm.
@@ -43,7 +43,7 @@ The five corners are those of the specification's limits:
 |---|---|---|---|---|
 | INP | analog input | VSS to VDD; specified from 0.05 V to VDD − 0.05 V | none; must be driven | non-inverting input, the bodies of one device of each pair |
 | INN | analog input | as INP | none; must be driven | inverting input |
-| OUT | analog output | 0.09 V to VDD − 0.12 V with at least 60 dB of gain (datasheet, openloop, extracted core) | high impedance with EN low | class-A output, 3.05 µA pull-up at tt (review, branches bench, schematic) |
+| OUT | analog output | 0.09 V to VDD − 0.125 V with at least 60 dB of gain (datasheet, openloop, extracted core) | high impedance with EN low | class-A output, 2.59 µA pull-up at tt (review, branches bench, schematic) |
 | EN | digital input | VSS or VDD | none; must be driven | high enables; low stops every branch and leaves OUT floating |
 | IREF | current input | sits at 0.50 to 0.59 V (model bench's block runs, extracted core) | sinks its current also with EN low | 100 nA reference current, sunk by the pin |
 | VDD | supply | 1.1 to 1.3 V | | |
@@ -67,32 +67,33 @@ load above; a source resistance of 10 kΩ feeds each input.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, source |
 |---|---|---|---|---|---|---|
-| Supply power | tt, reference current included | | 7.27 | | µW | sign-off, extracted core |
-| Supply current | quiescent, output at mid-supply, reference included | 5.96 | 6.06 | 6.19 | µA | model bench's block runs, extracted core |
-| Supply current, disabled | EN low, reference current excluded | 0.10 | 0.16 | 31.4 | nA | sign-off (startup bench), extracted core |
-| Settling after power-up and after enable | to 30 mV | 26.4 | 27.2 | 27.3 | µs | sign-off, extracted core |
-| Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 3.62 | 4.55 | 6.10 | mV | sign-off, extracted core |
-| Untrimmed offset | tt, 50 samples: mean 3.41 mV, σ 4.58 mV | | | 17.1 | mV, \|mean\| + 3σ | sign-off, extracted core |
-| Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.26 | 2.63 | 2.98 | µS | model bench's fit, extracted core |
+| Supply power | reference current included | 6.05 | 6.72 | 7.45 | µW | sign-off, extracted core |
+| Supply current | quiescent, output at mid-supply, reference included | 5.50 | 5.60 | 5.73 | µA | model bench's block runs, extracted core |
+| Supply current, disabled | EN low, reference current excluded | 0.10 | 0.13 | 28.5 | nA | sign-off (startup bench), extracted core |
+| Settling after power-up and after enable | to 30 mV | 26.6 | 27.7 | 27.7 | µs | sign-off, extracted core |
+| Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 3.60 | 4.53 | 6.05 | mV | sign-off, extracted core |
+| Untrimmed offset | tt, 50 samples: mean 3.38 mV, σ 4.58 mV | | | 17.1 | mV, \|mean\| + 3σ | sign-off, extracted core |
+| Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.24 | 2.61 | 2.96 | µS | model bench's fit, extracted core |
 | Gm deviation from mid-supply | over the input range | 2.9 | 9.8 | 13.3 | % | sign-off, extracted core |
 | Largest forward body bias | over the input range | 222 | 283 | 420 | mV | sign-off, extracted core |
 | Input bias current | either pin, over the input range, 70 °C | 1.08 | 1.59 | 2.86 | nA | sign-off, extracted core |
 | Input pin current, forced differential input | 0 to VDD across the inputs, 27 °C / 70 °C | | 31 / 81 | | nA | datasheet (overdrive bench), extracted core |
-| Open-loop DC gain | mid-supply | 78.7 | 81.1 | 82.0 | dB | sign-off, extracted core |
-| Open-loop DC gain | at 0.05 V and VDD − 0.05 V | 46.9 | | 62.0 | dB | datasheet (openloop), extracted core |
-| Output range with gain of 60 dB or more | interpolated between nine levels | 0.089 | | VDD − 0.12 | V | datasheet (openloop), extracted core |
-| Unity-gain bandwidth | mid-supply | 262.6 | 327.4 | 334.7 | kHz | sign-off, extracted core |
-| Unity-gain bandwidth | at 0.05 V and VDD − 0.05 V | 129 | | 291 | kHz | datasheet (openloop), extracted core |
-| Phase margin | least of nine levels over the input range | 56.1 | 61.6 | 66.6 | deg | sign-off, extracted core |
-| Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 1.7 | | 15.0 | % | review (step), extracted core |
-| Step response, 10 mV | settling to 1 % | 2.3 | | 3.9 | µs | review (step), extracted core |
-| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −74.4 | | dB | thd, model |
-| THD, 1 kHz follower | same, on the transistors | | −72.6 | | dB | thd, extracted core |
-| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −60.5 | dB | thd, model |
+| Open-loop DC gain | mid-supply | 77.8 | 80.3 | 81.2 | dB | sign-off, extracted core |
+| Open-loop DC gain | at 0.05 V and VDD − 0.05 V | 46.2 | | 62.3 | dB | datasheet (openloop), extracted core |
+| Output range with gain of 60 dB or more | interpolated between nine levels | 0.089 | | VDD − 0.125 | V | datasheet (openloop), extracted core |
+| Unity-gain bandwidth | mid-supply | 268.7 | 332.9 | 348.9 | kHz | sign-off, extracted core |
+| Unity-gain bandwidth | at 0.05 V and VDD − 0.05 V | 125 | | 305 | kHz | datasheet (openloop), extracted core |
+| Phase margin | least of nine levels over the input range | 57.6 | 64.6 | 71.1 | deg | sign-off, extracted core |
+| Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 0.8 | | 13.4 | % | review (step), extracted core |
+| Step response, 10 mV | settling to 1 % | 1.9 | | 3.9 | µs | review (step), extracted core |
+| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −73.7 | | dB | thd, model |
+| THD, 1 kHz follower | same, on the transistors | | −72.4 | | dB | thd, extracted core |
+| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −60.0 | dB | thd, model |
 
-The supply current at ff (1.3 V) is 6.19 µA, or 8.05 µW; the specification's power limit of 8 µW
-applies at 1.2 V, 27 °C and tt. The disabled current is leakage, 31 nA at fs and 8.7 nA at ff, both
-at 70 °C, and under 0.2 nA at the other corners.
+The specification's power limit of 8 µW applies at 1.2 V, 27 °C and tt, and the project holds the
+same limit at every corner. The most is drawn at ff (1.3 V, 70 °C): 5.73 µA, or 7.45 µW. The disabled
+current is leakage, 28.5 nA at fs and 7.8 nA at ff, both at 70 °C, and under 0.2 nA at the other
+corners.
 
 ## Typical curves
 
@@ -118,8 +119,8 @@ loop's lag at 1 kHz, so the two edges of the sweep differ.
 ![Follower error](follower.png)
 
 Distortion of a 1 kHz follower against common mode, each level with the largest swing that stays
-inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −72.6 dB against
-the model's −74.4 dB, 1.8 dB apart.
+inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −72.4 dB against
+the model's −73.7 dB, 1.3 dB apart.
 
 ![THD against common mode](thd.png)
 
@@ -170,13 +171,13 @@ Agreement with the transistors (model bench, the sign-off's model rows):
 
 | Corner | Transistor UGB, kHz | Model UGB, kHz | Difference, % | Least PM, transistors | Least PM, model |
 |---|---|---|---|---|---|
-| tt | 327.4 | 328.7 | 0.40 | 61.6° | 58.9° |
-| ss | 324.3 | 324.5 | 0.03 | 66.6° | 63.7° |
-| ff | 323.6 | 326.7 | 0.98 | 56.1° | 53.7° |
-| sf | 334.7 | 334.6 | 0.05 | 66.3° | 63.8° |
-| fs | 262.6 | 261.0 | 0.62 | 66.0° | 63.7° |
+| tt | 332.9 | 333.1 | 0.06 | 64.6° | 61.5° |
+| ss | 336.0 | 334.7 | 0.38 | 71.1° | 67.7° |
+| ff | 323.9 | 326.0 | 0.67 | 57.6° | 55.0° |
+| sf | 348.9 | 347.1 | 0.52 | 71.1° | 68.0° |
+| fs | 268.7 | 265.8 | 1.07 | 69.8° | 67.1° |
 
-The model's least phase margin reads 2.3 to 2.9° below the transistors'. The model does not cover
+The model's least phase margin reads 2.6 to 3.4° below the transistors'. The model does not cover
 noise, the input capacitance, mismatch, the settling of the bias lines at power-up, or anything
 outside 1.1 to 1.3 V and 0 to 70 °C.
 

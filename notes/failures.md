@@ -137,3 +137,26 @@ device less current per micrometre than a 2 µm one. A single-device run at tt (
 none to the circuit, which meets every row as drawn; its comment and the README now give the cause.
 Drawing the source as 30 units of the bias device would track the unit over the corners and is left
 for the next change of the second stage.
+
+## Supply power over 8 µW at ff
+The power bench read 8.05 µW at ff (1.3 V, 70 °C) against the project's goal of 8 µW at every
+corner, with 7.27 µW at tt. Cause: the supply current barely moves over the corners (5.96 to
+6.19 µA, branches bench, schematic), so the 1.3 V supply alone carries ff over. The second stage's
+source is the largest branch, 3.10 µA at ff. Fix: XMS2 narrowed from 80 to 68 µm, 2.59 µA at tt and
+2.64 µA at ff, with Rz lengthened as below. The sign-off run now reads 6.72 µW at tt and 7.45 µW at
+ff, the most of the five corners, on the project's power_all row. The wide device's current stays
+within 2.5 % over the five corners (2.57 to 2.64 µA), so drawing it as separate units was not
+needed for this change.
+
+## Narrower second-stage source lost phase margin
+Narrowing XMS2 alone cost phase margin at ff (VCM = 1.1 V, openloop, core extracted): 53.8° at
+72 µm and 51.7° at 66 µm, against 56.1° at 80 µm. The model's margin reads 2.3 to 2.9° under the
+transistors', so its row would be expected near 51° at 72 µm and under 50° at 66 µm (the model
+bench was not run on those two cuts). Cause: the output pole gm2/CL falls with the current, while
+Rz = 0.35 × 90 µm kept the left-half-plane zero well above it.
+Fix: Rz = 0.35 × 160 µm (about 160 kΩ at tt) puts the zero on the output pole. At 72 µm, Rz lengths
+of 90, 120 and 140 µm gave 53.8°, 56.1° and 57.6° at ff. At 68 µm with 160 µm the sign-off run reads
+57.6° at ff (model 55.0°) and 268.7 kHz at fs (from 262.6 kHz), and the 10 mV step at ff overshoots
+at most 13.4 % (from 15.0 %). At VDD − 0.05 V, where the source has 50 mV across it, the bandwidth now
+falls to 125 to 195 kHz and the gain to 46.2 to 52.1 dB (from 129 to 198 kHz and 46.9 to 52.6 dB); no
+row reads those levels.
