@@ -31,13 +31,19 @@ XMT2B FP2 VMP VDD BPR sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=2 ad=2 ps=9 pd=9 $
 XMT2C FP2 VMP VDD BPR sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=2 ad=2 ps=9 pd=9 $ unit of XMT0
 XMT2D FP2 VMP VDD BPR sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=2 ad=2 ps=9 pd=9 $ unit of XMT0
 
-* top cascodes at 0.3 uA
-XMTC1 BNC VMPC FP1 IMP sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=4 ad=4 ps=17 pd=17 $ density of XMTC0
-XMTC2 O1 VMPC FP2 IMP sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=4 ad=4 ps=17 pd=17 $ matched to XMTC1
+* top cascodes at 0.3 uA, halves ABBA about XMTC0
+XMTC1A BNC VMPC FP1 IMP sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=2 ad=2 ps=9 pd=9 $ half of 8/4, the size of XMTC0
+XMTC2A O1 VMPC FP2 IMP sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
+XMTC2B O1 VMPC FP2 IMP sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
+XMTC1B BNC VMPC FP1 IMP sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
 
-* bottom mirror sums both pairs into O1
-XMB1 BNR VMN VSS BNR sky130_fd_pr__nfet_01v8 w=10 l=10 as=5 ad=5 ps=21 pd=21 $ 0.75 uA near 0.1 V, 100 um2
-XMB2 FN2 VMN VSS BNR sky130_fd_pr__nfet_01v8 w=10 l=10 as=5 ad=5 ps=21 pd=21 $ matched to XMB1
-XMBC1 BNC VMNC BNR BNC sky130_fd_pr__nfet_01v8 w=8 l=4 as=4 ad=4 ps=17 pd=17 $ input cascode, body on its drain
-XMBC2 O1 VMNC FN2 BNC sky130_fd_pr__nfet_01v8 w=8 l=4 as=4 ad=4 ps=17 pd=17 $ matched to XMBC1
+* bottom mirror sums both pairs into O1, halves ABBA
+XMB1A BNR VMN VSS BNR sky130_fd_pr__nfet_01v8 w=5 l=10 as=2.5 ad=2.5 ps=11 pd=11 $ half of 10/10, 0.75 uA near 0.1 V
+XMB2A FN2 VMN VSS BNR sky130_fd_pr__nfet_01v8 w=5 l=10 as=2.5 ad=2.5 ps=11 pd=11 $ matched half
+XMB2B FN2 VMN VSS BNR sky130_fd_pr__nfet_01v8 w=5 l=10 as=2.5 ad=2.5 ps=11 pd=11 $ matched half
+XMB1B BNR VMN VSS BNR sky130_fd_pr__nfet_01v8 w=5 l=10 as=2.5 ad=2.5 ps=11 pd=11 $ matched half
+XMBC1A BNC VMNC BNR BNC sky130_fd_pr__nfet_01v8 w=4 l=4 as=2 ad=2 ps=9 pd=9 $ half of the 8/4 input cascode, body on its drain
+XMBC2A O1 VMNC FN2 BNC sky130_fd_pr__nfet_01v8 w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
+XMBC2B O1 VMNC FN2 BNC sky130_fd_pr__nfet_01v8 w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
+XMBC1B BNC VMNC BNR BNC sky130_fd_pr__nfet_01v8 w=4 l=4 as=2 ad=2 ps=9 pd=9 $ matched half
 .ends

@@ -107,16 +107,31 @@ the kit's pfet_01v8_lvt gave 2.98 µA in one 80/4 device and 4.02 µA in 40 para
 
 ![lowba_core layout](doc/lowba_core_layout.png)
 
-The core is 113.2 × 116.2 µm (13,155 µm², the area figure of `signoff run signoff/lowba_core.toml`),
-drawn by layout/lowba_core.py with klayout.db. From the bottom
-up, its rows are the n tails, the bottom mirror and the n input pair (both in one deep n-well at VDD),
-the p input pair, the top cascodes, two rows of top rail units, and the p tails. Each input device is
-two halves, placed ABBA with end dummies, each half in its own well (isolated p-wells for the n pair,
-n-wells for the p pair), so both pairs' centroids lie on the cell's vertical axis. The top rail units
-are interleaved about XMT0. Every dummy ties its four terminals to the net of the well it sits in.
-Metal 1 carries the horizontal tracks of each channel between rows, and metal 2 the drops from the
-devices and the trunks at the sides. Every port is a label on metal at the cell's edge. The picture
-is written by layout/picture.py (`make picture`).
+The core is 44.4 × 109.3 µm (4,846 µm², the area figure of `signoff run signoff/lowba_core.toml`, whose
+goal is at most 6,500 µm²), drawn by layout/lowba_core.py with klayout.db. Every group is centred on the
+cell's vertical axis. From the bottom up:
+
+| group | placement |
+|---|---|
+| deep n-well at VDD | bottom cascode halves ABBA (BNC p-well), bottom rail halves ABBA (BNR p-well), then the n pair in four p-wells (INP, INN, INN, INP); n+ ring closed on four sides, p+ ring at VSS outside it |
+| n tails | one row on the substrate between the deep n-well and the p pair, end dummies, tapped by the p+ ring |
+| p pair | four n-wells (INP, INN, INN, INP) inside their own p+ ring at VSS |
+| p tails | one row in a VDD n-well, end dummies |
+| top cascodes | XMTC1 and XMTC2 halves ABBA about XMTC0, IMP n-well |
+| top rails | 3 × 3 array in the BPR n-well, XMT0 in the centre, XMT1 at the corners, XMT2 on the edges, a row of dummies above and below |
+
+Each input well holds one half, one narrow dummy on its outer side and its tap strip, mirrored about the
+axis, so INP's and INN's wells are equal in area, edge and neighbours. The long devices of the mirrors
+and tails are drawn with horizontal gates, and halves right of the axis are mirrored. Dummies have their
+device's length and the least width (0.42 µm), and each ties all four terminals to its own well's tap.
+Every isolated p-well has its tap strip 0.4 µm from its devices, because Magic builds such a p-well from
+the diffusions and taps and would otherwise leave the body a separate node. The 18 µm p-pair halves get a
+second tap strip above them to keep every p diffusion within Magic's 15 µm latch-up distance.
+
+Routing runs over the devices: a met2 stub rises from each contact to one met3 track per net over its
+row, and met4 trunks near the axis join the rows, with INP and INN, and FP1 and FP2, placed symmetrically
+and O1 between the VDD and VSS trunks. A trunk port is labelled on met4 at the cell's lower edge and a
+port of one row on met3 at the nearer side. The picture is written by layout/picture.py (`make picture`).
 
 The extracted netlist carries each well's capacitance by area alone, at about 0.12 fF/µm². lowba_wells
 adds, per well, the kit's junction capacitance (pw2dn 0.389 fF/µm² and 0.374 fF/µm of edge, ps2nw

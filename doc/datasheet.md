@@ -135,8 +135,9 @@ so a pin's dc current stays under 81 nA whatever the source.
 
 ![Input current against differential input](overdrive.png)
 
-Layout of the input core (layout/lowba_core.py). Each input device is split in two halves placed ABBA,
-each half in its own well, with end dummies tied to their well's net.
+Layout of the input core (layout/lowba_core.py), 4,846 µm². Each input device is split in two halves,
+each in its own well with a narrow dummy tied to the well's net, placed INP, INN, INN, INP. The mirror
+halves are placed ABBA and the top rail units in a 3 × 3 array about XMT0.
 
 ![Core layout](lowba_core_layout.png)
 

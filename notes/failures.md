@@ -137,3 +137,28 @@ device less current per micrometre than a 2 µm one. A single-device run at tt (
 none to the circuit, which meets every row as drawn; its comment and the README now give the cause.
 Drawing the source as 30 units of the bias device would track the unit over the corners and is left
 for the next change of the second stage.
+
+## Redrawn core: p-pair halves beyond the latch-up distance
+With one n-tap strip under each p-pair well, Magic's DRC gave 8 of LU.3 (p diffusion more than 15 µm
+from an n-tap) at the top of the 18 µm halves. Cause: the strip sits under the device, 18.4 µm from its
+far edge. Fix: a second tap strip above the gate contacts of every p-pair well. DRC is then clean in
+both decks.
+
+## Redrawn core: notches between via pads
+The first cut gave met3.2 in both decks (and m1.1 in KLayout's) where a 0.3 µm met3 track joined a
+0.33 µm via2 pad and a 0.38 µm via3 pad a little apart, and where a dummy's met1 tie met its tap strip
+past the strip's end. Cause: pads wider than their wire leave a notch under the spacing rule.
+Fix: stubs, tracks and trunks are as wide as the widest pad on them (0.37, 0.38, 0.33 µm), and a tap
+strip carries met1 over its whole length.
+
+## Split bottom mirror: 2° less phase margin and a wider Gm curve
+Splitting XMB1 and XMB2 (10/10 µm) into 5/10 µm halves, and the 8/4 µm cascodes into 4/4 µm halves,
+took the least phase margin at ff from 57.5 to 55.4° and the DC gain from 80.3 to 82.2 dB on the
+schematic alone (openloop, `--schematic`). On the extracted cores the margin went from 56.1 (release 1) to
+54.4°. At fs the Gm deviation went from 11.7 to 13.7 %, the same on the schematic and the extracted
+core. Restoring XMB alone to one 10/10 device (the other halves kept) gives 10.8 %. Cause: a 5 µm
+half falls in the kit's 5 to 7 µm model bin, while the 10 µm device was in the bin from 7 µm up, so the
+body-driven mirror changes. The fs Gm curve now spans 21.4 % instead of 18.4 %. The model's
+two-exponential Gm fit misses it by 2.06 % rms against its 2 % bound (1.77 % on release 1), so the
+model bench exits at fs and the Miller-capacitor fault has no clean model_pm row to fail. Fix: none yet.
+Every locked row is still met on the new extraction, and the drawing itself adds nothing to either shift.
