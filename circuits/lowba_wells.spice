@@ -1,19 +1,22 @@
 .subckt lowba_wells INP INN SN SP BNR BNC BPR IMP VDD VSS
 
-* well junctions: the kit's card less what the extracted core carries on that net
-* (pw2dn 0.389 fF/um2 and 0.374 fF/um of edge, ps2nw 0.092 fF/um2 and 0.58 fF/um);
-* areas and edges from layout/lowba_core.py --wells, extracted well capacitance from signoff extract.
+* well junctions: the kit's card (pw2dn 0.389 fF/um2 and 0.374 fF/um of edge, ps2nw 0.092 fF/um2
+* and 0.58 fF/um) less what the extracted core carries between the well and its rail, less the
+* base-collector capacitance of the well's own bipolars below (12.6 fF a npn_05v5_W1p00L2p00,
+* 12.1 fF a pnp_05v5_W3p40L3p40, 4.9 fF a pnp_05v5_W0p68L0p68, tt). make wells prints each term.
+* The bipolars' base-emitter capacitance repeats the MOS source junction and stays, so the
+* input pins read a little high.
 * The kit's pw2dn and ps2nw diode cards carry a series resistance near 1e-11 ohm, which leaves
-* ngspice's node currents uncertain by 15 uA, so the bipolars below carry the junctions' dc currents
+* ngspice's node currents uncertain by 15 uA, so the bipolars carry the junctions' dc currents
 * and these capacitors their charge.
-CWN1 INP VDD 80f $ n-pair p-wells, 201 um2 and 81 um: 108 fF less 28 fF
-CWN2 INN VDD 54f $ n-pair p-wells, 115 um2 and 67 um: 70 fF less 16 fF
-CWP1 VSS INP 57f $ p-pair n-wells, 417 um2 and 121 um: 109 fF less 51 fF
-CWP2 VSS INN 47f $ p-pair n-wells, 233 um2 and 103 um: 81 fF less 34 fF
-CWB1 BNR VDD 200f $ bottom rail p-well, 604 um2 and 121 um: 280 fF less 81 fF
-CWB2 BNC VDD 104f $ bottom cascode p-well, 300 um2 and 73 um: 144 fF less 40 fF
-CWT1 VSS BPR 87f $ top rail n-well, 1673 um2 and 228 um: 286 fF less 199 fF
-CWT2 VSS IMP 38f $ top cascode n-well, 296 um2 and 80 um: 74 fF less 36 fF
+CWN1 INP VDD 17f $ n-pair p-wells, 194 um2 and 81 um: 106 fF less 26 extracted, less 63 in five npn
+CWN2 INN VDD 18f $ n-pair p-wells, 194 um2 and 81 um: 106 fF less 25 extracted, less 63 in five npn
+CWP1 VSS INP 32f $ p-pair n-wells, 424 um2 and 127 um: 112 fF less 56 extracted, less 24 in two pnp
+CWP2 VSS INN 35f $ p-pair n-wells, 424 um2 and 127 um: 112 fF less 53 extracted, less 24 in two pnp
+CWB1 BNR VDD 75f $ bottom rail p-well, 404 um2 and 88 um: 190 fF less 52 extracted, less 63 in five npn
+CWB2 BNC VDD 42f $ bottom cascode p-well, 191 um2 and 68 um: 100 fF less 33 extracted, less 25 in two npn
+CWT1 VSS BPR 25f $ top rail n-well, 912 um2 and 127 um: 158 fF less 109 extracted, less 24 in two pnp
+CWT2 VSS IMP 19f $ top cascode n-well, 230 um2 and 79 um: 67 fF less 28 extracted, less 20 in four pnp
 
 * n-pair sources: n+ source, p-well, deep n-well
 XQN1A VDD INP SN VSS sky130_fd_pr__npn_05v5_W1p00L2p00 $ five 2 um2 emitters for 10 um2 of source

@@ -226,7 +226,7 @@ def main():
         print(f"pm_deg = {margin:.6g}")
     print(f"transistor_ugb_khz = {measured['ugb_khz']:.6g}")
     print(f"transistor_pm_min_deg = {min(measured['pm_deg']):.6g}")
-    print(f"gm_mid_us = {1e6 * float(fit.gm_pairs(values['vmid'], values['vmid'], values['gmn'], values['kn'], values['gmp'], values['kp'])):.5g}")
+    print(f"gm_mid_us = {1e6 * float(fit.gm_pairs(values['vmid'], values['vmid'], values['gmn'], values['kn'], values['gmp'], values['kp'], values['vroll'], values['wroll'])):.5g}")
     print(f"gm_held_us = {1e6 * values['gm_mid_held']:.5g}")
     print(f"cc_pf = {1e12 * values['cc']:.5g}")
     print(f"rz_kohm = {1e-3 * values['rz']:.5g}")

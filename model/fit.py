@@ -58,31 +58,35 @@ def require(condition, message):
 
 # input stage
 
-def gm_pairs(vcm, vmid, gmn, kn, gmp, kp):
-    """The two pairs' transconductance curves, summed."""
-    return gmn * np.exp(kn * (vcm - vmid)) + gmp * np.exp(-kp * (vcm - vmid))
+def gm_pairs(vcm, vmid, gmn, kn, gmp, kp, vroll, wroll):
+    """The two pairs' transconductance curves, summed, with a logistic roll-off at the bottom of the range."""
+    pairs = gmn * np.exp(kn * (vcm - vmid)) + gmp * np.exp(-kp * (vcm - vmid))
+    return pairs / (1 + np.exp(-(np.asarray(vcm, float) - vroll) / wroll))
 
 
 def fit_gm(vcm, gm, vmid):
-    """gmn, kn, gmp, kp of the sum of the n pair's rising and the p pair's falling curve."""
+    """gmn, kn, gmp, kp of the n pair's rising and the p pair's falling curve, and vroll, wroll of the
+    roll-off below them (far under the range where the curve has none)."""
     vcm = np.asarray(vcm, float)
     gm = np.asarray(gm, float)
-    require(len(vcm) >= 5 and np.all(gm > 0), "gm curve: too few points or a non-positive value")
+    require(len(vcm) >= 7 and np.all(gm > 0), "gm curve: too few points or a non-positive value")
     scale = float(np.median(gm))
 
     def residual(p):
-        return gm_pairs(vcm, vmid, scale * p[0], p[1], scale * p[2], p[3]) / gm - 1
+        return gm_pairs(vcm, vmid, scale * p[0], p[1], scale * p[2], p[3], p[4], p[5]) / gm - 1
 
     best = None
     for kn0, kp0 in ((2.0, 2.0), (5.0, 1.0), (1.0, 5.0), (0.5, 0.5)):
-        result = least_squares(residual, [0.5, kn0, 0.5, kp0],
-                               bounds=([0, -30, 0, -30], [10, 30, 10, 30]), xtol=1e-14, ftol=1e-14)
-        if best is None or result.cost < best.cost:
-            best = result
-    gmn, kn, gmp, kp = best.x
+        for vroll0, wroll0 in ((vmid - 1.2, 0.05), (vmid - 0.6, 0.1)):
+            result = least_squares(residual, [0.5, kn0, 0.5, kp0, vroll0, wroll0],
+                                   bounds=([0, -30, 0, -30, vmid - 1.5, 0.005], [10, 30, 10, 30, vmid - 0.2, 0.3]),
+                                   xtol=1e-14, ftol=1e-14)
+            if best is None or result.cost < best.cost:
+                best = result
+    gmn, kn, gmp, kp, vroll, wroll = best.x
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     require(rms < 0.02, f"gm curve: fit misses by {100 * rms:.2g} % rms")
-    return scale * gmn, kn, scale * gmp, kp
+    return scale * gmn, kn, scale * gmp, kp, vroll, wroll
 
 
 def first_stage(vd, gm, vlin_sink, vlin_source, vos):
@@ -340,9 +344,9 @@ def fit_corner(folder, vdd, temp):
     order = np.argsort(vcm)
     # at 10 kHz the gain is gm over the whole miller capacitance, the gate-drain part included
     gm_values = 2 * math.pi * unity[order] * (p["cc"] + p["cgd"])
-    p["gmn"], p["kn"], p["gmp"], p["kp"] = fit_gm(vcm[order], gm_values, mid)
+    p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"] = fit_gm(vcm[order], gm_values, mid)
     # keep the held run's current limits with the gm bench's transconductance
-    ratio = gm_mid / float(gm_pairs(mid, mid, p["gmn"], p["kn"], p["gmp"], p["kp"]))
+    ratio = gm_mid / float(gm_pairs(mid, mid, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"]))
     p["vlinsink"] *= ratio
     p["vlinsource"] *= ratio
 
@@ -364,7 +368,7 @@ def fit_corner(folder, vdd, temp):
     return p
 
 
-MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
+MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
               "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
               "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
 

@@ -8,12 +8,14 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     // scale of the lag nodes, volts per ampere
     localparam real rlag = 1e6;
 
-    // input stage, gm(vcm) = gmn exp(kn (vcm - vmid)) + gmp exp(-kp (vcm - vmid))
+    // input stage, gm(vcm) = (gmn exp(kn (vcm - vmid)) + gmp exp(-kp (vcm - vmid))) / (1 + exp(-(vcm - vroll) / wroll))
     parameter real gmn = 1.5e-6 from [0:inf);
     parameter real kn = 1.0;
     parameter real gmp = 1.5e-6 from [0:inf);
     parameter real kp = 1.0;
     parameter real vmid = 0.6;
+    parameter real vroll = -1.0;
+    parameter real wroll = 0.05 from (0:inf);
     parameter real vlinsink = 0.1 from (0:inf);
     parameter real vlinsource = 0.1 from (0:inf);
     parameter real vos = 0.0;
@@ -89,7 +91,7 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         // input stage
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
         vd = V(inp, inn) + vos;
-        gm = gmn * exp(kn * (vcm - vmid)) + gmp * exp(-kp * (vcm - vmid));
+        gm = (gmn * exp(kn * (vcm - vmid)) + gmp * exp(-kp * (vcm - vmid))) / (1 + limexp(-(vcm - vroll) / wroll));
         if (vd > 0)
             i1 = scale * gm * vlinsink * tanh(vd / vlinsink);
         else

@@ -9,13 +9,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 
+# a roll-off far under the range, so the curve is the two pairs' alone
+NO_ROLL = (-5.0, 0.05)
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 MID = 0.6
 TEMP = 27.0
 
 KNOWN = {
-    "gmn": 1.4e-6, "kn": 0.9, "gmp": 1.1e-6, "kp": 1.6,
+    "gmn": 1.4e-6, "kn": 0.9, "gmp": 1.1e-6, "kp": 1.6, "vroll": -0.15, "wroll": 0.08,
     "vlinsink": 0.45, "vlinsource": 0.18, "vos": 2.5e-3, "wslow": 0.08, "fslow": 1.0e5, "ffast": 1.2e6,
     "rout1": 1.0e8, "vo1q": 0.52, "vo1lo": 0.08, "vo1hi": 1.05,
     "cc": 2.4e-12, "rz": 65e3, "core_cap": 60e-15, "gate_cap": 110e-15, "cgd": 25e-15,
@@ -50,7 +53,7 @@ def write(folder, name, columns, rows):
 def synthetic_folder(folder, p=KNOWN):
     """The block runs of an amplifier that is exactly the model with parameters p."""
     sweep = np.linspace(0, VDD, 121)
-    gm_mid = float(fit.gm_pairs(MID, MID, p["gmn"], p["kn"], p["gmp"], p["kp"]))
+    gm_mid = float(fit.gm_pairs(MID, MID, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"]))
 
     # second stage
     vt = fit.thermal_voltage(TEMP)
@@ -89,7 +92,7 @@ def synthetic_folder(folder, p=KNOWN):
 
     # gm bench: f |A| is gm over 2 pi times the whole miller capacitance
     vcm = np.linspace(0.05, VDD - 0.05, 25)
-    gm = fit.gm_pairs(vcm, MID, p["gmn"], p["kn"], p["gmp"], p["kp"])
+    gm = fit.gm_pairs(vcm, MID, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"])
     f = np.full_like(vcm, 1e4)
     write(folder, "gm_ac.txt", ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"],
           [f + 0j, vcm, -1j * gm / (2 * math.pi * f * (p["cc"] + p["cgd"])), np.ones_like(vcm) + 0j, np.zeros_like(vcm) + 0j])
@@ -123,8 +126,8 @@ def test_fit_recovers_known_amplifier(tmp_path):
     assert abs(p["wslow"] - KNOWN["wslow"]) < 2e-3
     assert close(p["vlinsink"], KNOWN["vlinsink"], 0.02)
     assert close(p["vlinsource"], KNOWN["vlinsource"], 0.02)
-    gm = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, p["gmn"], p["kn"], p["gmp"], p["kp"])
-    known = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, KNOWN["gmn"], KNOWN["kn"], KNOWN["gmp"], KNOWN["kp"])
+    gm = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"])
+    known = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, KNOWN["gmn"], KNOWN["kn"], KNOWN["gmp"], KNOWN["kp"], KNOWN["vroll"], KNOWN["wroll"])
     assert np.max(np.abs(gm / known - 1)) < 0.005
     assert close(p["isn"], KNOWN["isn"], 0.1) and close(p["isp"], KNOWN["isp"], 0.1)
     assert abs(p["nj"] - KNOWN["nj"]) < 0.02
@@ -132,12 +135,24 @@ def test_fit_recovers_known_amplifier(tmp_path):
 
 def test_fit_tells_the_pairs_apart():
     vcm = np.linspace(0.05, 1.15, 25)
-    gm = fit.gm_pairs(vcm, MID, 1.4e-6, 0.9, 1.1e-6, 1.6)
-    gmn, kn, gmp, kp = fit.fit_gm(vcm, gm, MID)
+    gm = fit.gm_pairs(vcm, MID, 1.4e-6, 0.9, 1.1e-6, 1.6, *NO_ROLL)
+    gmn, kn, gmp, kp, _, _ = fit.fit_gm(vcm, gm, MID)
     assert close(gmn, 1.4e-6, 0.01) and close(gmp, 1.1e-6, 0.01)
     assert close(kn, 0.9, 0.02) and close(kp, 1.6, 0.02)
-    swapped = fit.fit_gm(vcm, fit.gm_pairs(vcm, MID, 1.1e-6, 1.6, 1.4e-6, 0.9), MID)
+    swapped = fit.fit_gm(vcm, fit.gm_pairs(vcm, MID, 1.1e-6, 1.6, 1.4e-6, 0.9, *NO_ROLL), MID)
     assert close(swapped[0], 1.1e-6, 0.01) and close(swapped[1], 1.6, 0.02)
+
+
+def test_fit_finds_the_roll_off_at_the_bottom():
+    vcm = np.linspace(0.05, 1.15, 25)
+    gm = fit.gm_pairs(vcm, MID, 1.4e-6, 0.3, 0.2e-6, 2.0, 0.0, 0.1)
+    result = fit.fit_gm(vcm, gm, MID)
+    fitted = fit.gm_pairs(vcm, MID, *result)
+    assert np.max(np.abs(fitted / gm - 1)) < 0.002
+    assert abs(result[4] - 0.0) < 0.02 and close(result[5], 0.1, 0.05)
+    # the same curve mirrored falls at the top, which the law cannot follow, so the fit must fail
+    with pytest.raises(fit.FitError):
+        fit.fit_gm(vcm, gm[::-1], MID)
 
 
 def test_fit_reads_a_doubled_miller_capacitor(tmp_path):
@@ -145,8 +160,8 @@ def test_fit_reads_a_doubled_miller_capacitor(tmp_path):
     synthetic_folder(str(tmp_path), doubled)
     p = fit.fit_corner(str(tmp_path), VDD, TEMP)
     assert close(p["cc"], 2 * KNOWN["cc"], 0.01)
-    assert close(fit.gm_pairs(MID, MID, p["gmn"], p["kn"], p["gmp"], p["kp"]),
-                 fit.gm_pairs(MID, MID, KNOWN["gmn"], KNOWN["kn"], KNOWN["gmp"], KNOWN["kp"]), 0.01)
+    assert close(fit.gm_pairs(MID, MID, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"]),
+                 fit.gm_pairs(MID, MID, KNOWN["gmn"], KNOWN["kn"], KNOWN["gmp"], KNOWN["kp"], KNOWN["vroll"], KNOWN["wroll"]), 0.01)
 
 
 # pieces
