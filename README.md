@@ -29,33 +29,38 @@ The reference manual, with pins, operating conditions, electrical characteristic
 
 The rows below come from `signoff run signoff/lowba.toml` at the five corners of the
 specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C),
-2026-12-24. In that run lowba_core is the netlist extracted from its layout (capacitance only), and
-lowba_stage2, lowba_bias and lowba_wells are their schematics; the model rows come from the model
-bench in the same run, which fits model/lowba.va to block runs of that netlist at each corner. Its
-verdict is SIGNOFF PASS. The core's own configuration, `signoff run signoff/lowba_core.toml`, last
-ended SIGNOFF PASS before the second stage was resized (DRC in Magic and in the kit's KLayout deck
-clean, LVS matching, its own Gm row and the layout fault passing). The core's layout has not changed
-since, and its Gm row, rerun by `signoff sim` at the five corners, reads the same 13.3 % worst (sf).
+run from a plain shell after `make venv` on 2026-12-24. In that run lowba_core is the netlist extracted
+from its redrawn layout (capacitance only), and lowba_stage2, lowba_bias and lowba_wells are their
+schematics; the model rows come from the model bench in the same run, which fits model/lowba.va to
+block runs of that netlist at each corner. Its verdict is SIGNOFF PASS, as is that of
+`signoff run signoff/lowba_core.toml` (DRC in Magic and in the kit's KLayout deck clean, LVS matching,
+its Gm and input-capacitance rows, the area goal and the layout fault passing).
 
 | Row | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
-| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 4.53 mV | tt | extracted core |
-| Follower error, every corner | ≤ 30 mV | 6.05 mV | fs | extracted core |
-| Input Gm deviation from mid-supply | ≤ 25 % | 13.3 % | sf | extracted core |
+| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 2.34 mV | tt | extracted core |
+| Follower error, every corner | ≤ 30 mV | 2.89 mV | fs | extracted core |
+| Input Gm deviation from mid-supply | ≤ 25 % | 13.7 % | fs | extracted core |
 | Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf | extracted core |
-| Open-loop DC gain at mid-supply | ≥ 60 dB | 77.8 dB | fs | extracted core |
-| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 268.7 kHz | fs | extracted core |
-| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 57.6° | ff, VCM 1.1 V | extracted core |
-| Input bias current at 70 °C | ≤ 50 nA | 2.86 nA | fs | extracted core |
-| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 17.1 mV | tt | extracted core |
-| Supply power, reference included | ≤ 8 µW | 6.72 µW | tt | extracted core |
-| Supply power at every corner (project's row) | ≤ 8 µW | 7.45 µW | ff | extracted core |
-| Settling after power-up and after enable | ≤ 200 µs | 27.7 µs | fs | extracted core |
-| Model unity-gain bandwidth against the transistors | ≤ 15 % | 1.07 % | fs | model and extracted core |
-| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 265.8 kHz | fs | model |
-| Model phase margin, nine levels (project's row) | ≥ 50° | 55.0° | ff | model |
-| Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.86 nA, met | fs | extracted core |
-| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 268.7 kHz, met | fs | extracted core |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 79.9 dB | fs | extracted core |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 289.8 kHz | fs | extracted core |
+| Phase margin, nine input levels from 0.05 V to VDD − 0.05 V | ≥ 50° | 56.3° | ff | extracted core |
+| Input bias current at 70 °C | ≤ 50 nA | 2.73 nA | fs | extracted core |
+| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 16.0 mV | tt | extracted core |
+| Supply power, reference included | ≤ 8 µW | 6.74 µW | tt | extracted core |
+| Supply power at every corner (project's row) | ≤ 8 µW | 7.47 µW | ff | extracted core |
+| Settling after power-up and after enable | ≤ 200 µs | 27.8 µs | tt | extracted core |
+| Model unity-gain bandwidth against the transistors | ≤ 15 % | 0.97 % | ff | model and extracted core |
+| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 292.3 kHz | fs | model |
+| Model phase margin, nine levels (project's row) | ≥ 50° | 53.9° | ff | model |
+| Input capacitance, INP against INN (project's row, core configuration) | ≤ 5 % | 0.31 % | ff | extracted core |
+| Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.73 nA, met | fs | extracted core |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 289.8 kHz, met | fs | extracted core |
+
+Each input pin carries 553 to 640 fF at mid-supply (the cin bench, both pins driven together, 10 kHz,
+at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN within 1.7 fF of each other.
+That figure counts the vertical bipolars' base-emitter capacitance, which repeats the MOS source
+junction, so it is a little high.
 
 The three model rows come from the model bench inside that sign-off run; `make model` and `make thd`
 run the same bench to fit the model they use. Three planted faults are caught in
@@ -66,9 +71,10 @@ of the specification.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
-other extreme), on the circuits above. Every row held, the stretch row on bandwidth too; the least
-phase margin there is 57.6° (ff, 1.1 V, 70 °C) and the least bandwidth 276.6 kHz (ff transistors with
-high passives). The record is runs/crossings.md, written by `make crossings` on 2026-12-24.
+other extreme), on the circuits before the core was redrawn. Every row held, the stretch row on
+bandwidth too; the least phase margin there is 57.6° (ff, 1.1 V, 70 °C) and the least bandwidth
+276.6 kHz (ff transistors with high passives). The record is runs/crossings.md, written by
+`make crossings` on 2026-12-24; it was not rerun on the redrawn core.
 
 ### Output range
 
@@ -140,9 +146,12 @@ port of one row on met3 at the nearer side. The picture is written by layout/pic
 
 The extracted netlist carries each well's capacitance by area alone, at about 0.12 fF/µm². lowba_wells
 adds, per well, the kit's junction capacitance (pw2dn 0.389 fF/µm² and 0.374 fF/µm of edge, ps2nw
-0.092 fF/µm² and 0.58 fF/µm) less what the extracted netlist carries on that net, with the areas and
-edges that `make wells` prints. It also holds the vertical bipolars of the forward-biased sources,
-which the extraction does not give.
+0.092 fF/µm² and 0.58 fF/µm) less what the extracted netlist carries between the well and its rail,
+less the base-collector capacitance of the well's own vertical bipolars (12.6 fF a npn_05v5_W1p00L2p00,
+12.1 fF a pnp_05v5_W3p40L3p40 and 4.9 fF a pnp_05v5_W0p68L0p68, from the bipolars bench at tt).
+`make wells` prints each term and fails when a committed capacitor differs from them by more than
+1 fF, or when a term goes negative and its capacitor is still there. The bipolars carry the
+junctions' dc currents, which the extraction does not give.
 
 ## Use
 
@@ -163,14 +172,16 @@ make datasheet  # the datasheet's runs and plots (runs make thd first)
 Each of these builds what it needs on a fresh machine: a Python environment in build/venv (numpy,
 scipy, pytest, klayout, matplotlib) and the core's GDS in build/layout. `make tails` re-runs the tail
 sizing and rewrites circuits/lowba_tails.inc; `make tails-check` fails if the committed include is not
-what the script writes. `make wells` prints each well's area and edge, and `make picture` rewrites the
-layout picture. `make model` leaves the parameter file and the compiled model in build/model/CORNER/.
+what the script writes. `make wells` checks the well capacitors of lowba_wells against the drawn core,
+and `make picture` rewrites the layout picture. `make model` leaves the parameter file and the compiled model in build/model/CORNER/.
 
 The project needs the `signoff` sign-off command on the machine, with ngspice, OpenVAF, Magic, netgen
 and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failing item stands in signoff/pending. `.ci/run` installs what it uses, runs `make test` and
-`make tails-check`, draws the core, runs `signoff run` on each configuration in signoff/ and prints the
-pending list.
+`make tails-check`, draws the core, runs `make wells`, runs `signoff run` on each configuration in
+signoff/ and prints the pending list. The benches call the project's Python as build/venv/bin/python,
+so after `make venv` a plain `signoff run signoff/lowba.toml` gives the same verdict as `make signoff`.
+Before it, each bench fails with "build/venv/bin/python: No such file or directory".
 
 ## Design notes
 
@@ -184,7 +195,7 @@ current-source pfets are lvt where 1.1 V cold needs it. The n pair is nfet_01v8_
 nfet_01v8. The input bias current at 70 °C is the n pair's own source junctions, forward-biased by
 320 mV at fs with nfet_01v8; the lower threshold lets the source sit about 60 mV higher, which took
 the worst input bias current from 13.5 to 2.86 nA (the stretch row) at the cost of offset (14.9 to
-17.1 mV) and Gm flatness (10.8 to 13.3 % at sf).
+17.1 mV) and Gm flatness (10.8 to 13.3 % at sf), both on the first drawing of the core.
 
 The input pairs' gates sit at the rails (VGN at VDD, VGP at VSS through power-down switches), which
 gives the least forward body bias at each end of the range.
