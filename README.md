@@ -83,11 +83,11 @@ at either end. The openloop bench prints gain and bandwidth at nine levels under
 The figures here come from `make datasheet` (`signoff sim signoff/lowba.toml openloop --corner C` at
 the five corners) and from `make review` (the step bench at each corner), with the core extracted as
 in the sign-off run. Interpolated between those levels, the DC gain holds 60 dB for outputs from
-0.089 V to VDD − 0.125 V at every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 125 to
-195 kHz and the gain to 46.2 to 52.1 dB, because the stage-2 source then has 50 mV across it.
+0.090 V to VDD − 0.112 V at every corner. At VDD − 0.05 V the unity-gain bandwidth falls to 142 to
+216 kHz and the gain to 48.8 to 55.4 dB, because the stage-2 source then has 50 mV across it.
 
 A 10 mV follower step (the step bench, at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V) overshoots
-by at most 13.4 % (ff) and settles to 1 % within 1.9 to 3.9 µs at every corner.
+by at most 14.8 % (ff) and settles to 1 % within 2.3 to 4.1 µs at every corner.
 
 ## Supply current by branch
 
@@ -99,10 +99,10 @@ mid-supply), beside the plan's figures. The n-pair tail flows through the top mi
 | IREF, fed from VDD by the bench | 0.10 | 0.101 |
 | bias block: input mirror, unit diodes, replicas | 0.80 | 0.662 |
 | p-pair tail | 0.90 | 0.828 |
-| top mirror outputs: n-pair tail and two folding branches | 1.10 | 1.261 |
+| top mirror outputs: n-pair tail and two folding branches | 1.10 | 1.281 |
 | top mirror reference branch (IMP) | 0.14 | 0.157 |
 | second stage | 2.00 | 2.592 |
-| total | 5.04 | 5.601 |
+| total | 5.04 | 5.620 |
 
 The tail split comes from tools/size_tails.py: 7 units of 0.1 µA in the n tail and 8 in the p tail
 flatten the summed Gm best at tt (7.8 % predicted by its pair-only runs). The second stage carries more than
@@ -111,7 +111,7 @@ pull-up, 68/4 µm drawn as one device (34 unit widths), carries 2.59 µA, about 
 34 units of 2/4 µm would give: in a single-device run at tt (the unit diode at 0.1 µA, drain at
 0.6 V) the kit's pfet_01v8_lvt gave 2.98 µA in one 80/4 device and 4.02 µA in 40 parallel 2/4 units
 (notes/failures.md). Its width holds the supply under 8 µW at ff and 1.3 V, where the current is
-5.73 µA, and the Miller branch's Rz of 0.35 × 160 µm places the zero on the output pole to keep the
+5.75 µA, and the Miller branch's Rz of 0.35 × 160 µm places the zero on the output pole to keep the
 phase margin at that current.
 
 ## Drawn core

@@ -6,13 +6,13 @@ typical (6.7 µW, reference current included; sign-off run, core extracted), and
 the whole supply range less 50 mV at either end. The input stage is a complementary pair of body-driven differential pairs: the signal
 drives the transistors' bodies while their gates sit at the rails, so both pairs conduct over the
 whole input range and their summed transconductance stays within 14 % of its mid-supply value
-(13.3 % at sf in the sign-off run, core extracted).
+(13.7 % at fs in the sign-off run, core extracted).
 Body-driven cascode mirrors fold and sum the two pairs' currents, and a Miller-compensated
 common-source stage drives the output. The amplifier is unity-gain stable with 10 pF of load
-(57.6° of phase margin at least, sign-off run, core extracted).
+(56.3° of phase margin at least, sign-off run, core extracted).
 
 The input core (both pairs, their tails and the summing mirrors) is drawn and extracted; the second
-stage, the bias block and the well devices are schematics. The core measures 113.2 × 116.2 µm.
+stage, the bias block and the well devices are schematics. The core measures 44.4 × 109.3 µm.
 
 ## Sources of the figures
 
@@ -21,10 +21,11 @@ or the model:
 
 | Run | What it is |
 |---|---|
-| sign-off | `signoff run signoff/lowba.toml` at the five corners below, 2026-12-24. lowba_core is the netlist extracted from its layout (capacitance only); lowba_stage2, lowba_bias and lowba_wells are schematics. Offset uses 50 fixed-seed mismatch samples at tt. |
+| sign-off | `signoff run signoff/lowba.toml` at the five corners below, 2026-12-24, on the redrawn core. lowba_core is the netlist extracted from its layout (capacitance only); lowba_stage2, lowba_bias and lowba_wells are schematics. Offset uses 50 fixed-seed mismatch samples at tt. |
 | datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, offset and overdrive benches with the same netlists, and the plots in this document. |
 | model | the model bench of the sign-off (and of `make model` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner. |
 | thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and one level on the transistors. Its record is runs/thd.csv. |
+| core | `signoff run signoff/lowba_core.toml` at the same corners, 2026-12-24: DRC, LVS, the Gm row and the cin bench on the extracted core. |
 | review | `make review`, 2026-12-24: `signoff sim signoff/lowba.toml step` at each corner, core extracted, and the branches bench at tt with every block from its schematic. |
 
 The five corners are those of the specification's limits:
@@ -43,7 +44,7 @@ The five corners are those of the specification's limits:
 |---|---|---|---|---|
 | INP | analog input | VSS to VDD; specified from 0.05 V to VDD − 0.05 V | none; must be driven | non-inverting input, the bodies of one device of each pair |
 | INN | analog input | as INP | none; must be driven | inverting input |
-| OUT | analog output | 0.09 V to VDD − 0.125 V with at least 60 dB of gain (datasheet, openloop, extracted core) | high impedance with EN low | class-A output, 2.59 µA pull-up at tt (review, branches bench, schematic) |
+| OUT | analog output | 0.09 V to VDD − 0.112 V with at least 60 dB of gain (datasheet, openloop, extracted core) | high impedance with EN low | class-A output, 2.59 µA pull-up at tt (review, branches bench, schematic) |
 | EN | digital input | VSS or VDD | none; must be driven | high enables; low stops every branch and leaves OUT floating |
 | IREF | current input | sits at 0.50 to 0.59 V (model bench's block runs, extracted core) | sinks its current also with EN low | 100 nA reference current, sunk by the pin |
 | VDD | supply | 1.1 to 1.3 V | | |
@@ -67,32 +68,38 @@ load above; a source resistance of 10 kΩ feeds each input.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, source |
 |---|---|---|---|---|---|---|
-| Supply power | reference current included | 6.05 | 6.72 | 7.45 | µW | sign-off, extracted core |
-| Supply current | quiescent, output at mid-supply, reference included | 5.50 | 5.60 | 5.73 | µA | model bench's block runs, extracted core |
-| Supply current, disabled | EN low, reference current excluded | 0.10 | 0.13 | 28.5 | nA | sign-off (startup bench), extracted core |
-| Settling after power-up and after enable | to 30 mV | 26.6 | 27.7 | 27.7 | µs | sign-off, extracted core |
-| Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 3.60 | 4.53 | 6.05 | mV | sign-off, extracted core |
-| Untrimmed offset | tt, 50 samples: mean 3.38 mV, σ 4.58 mV | | | 17.1 | mV, \|mean\| + 3σ | sign-off, extracted core |
-| Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.24 | 2.61 | 2.96 | µS | model bench's fit, extracted core |
-| Gm deviation from mid-supply | over the input range | 2.9 | 9.8 | 13.3 | % | sign-off, extracted core |
-| Largest forward body bias | over the input range | 222 | 283 | 420 | mV | sign-off, extracted core |
-| Input bias current | either pin, over the input range, 70 °C | 1.08 | 1.59 | 2.86 | nA | sign-off, extracted core |
-| Input pin current, forced differential input | 0 to VDD across the inputs, 27 °C / 70 °C | | 31 / 81 | | nA | datasheet (overdrive bench), extracted core |
-| Open-loop DC gain | mid-supply | 77.8 | 80.3 | 81.2 | dB | sign-off, extracted core |
-| Open-loop DC gain | at 0.05 V and VDD − 0.05 V | 46.2 | | 62.3 | dB | datasheet (openloop), extracted core |
-| Output range with gain of 60 dB or more | interpolated between nine levels | 0.089 | | VDD − 0.125 | V | datasheet (openloop), extracted core |
-| Unity-gain bandwidth | mid-supply | 268.7 | 332.9 | 348.9 | kHz | sign-off, extracted core |
-| Unity-gain bandwidth | at 0.05 V and VDD − 0.05 V | 125 | | 305 | kHz | datasheet (openloop), extracted core |
-| Phase margin | least of nine levels over the input range | 57.6 | 64.6 | 71.1 | deg | sign-off, extracted core |
-| Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 0.8 | | 13.4 | % | review (step), extracted core |
-| Step response, 10 mV | settling to 1 % | 1.9 | | 3.9 | µs | review (step), extracted core |
-| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −73.7 | | dB | thd, model |
-| THD, 1 kHz follower | same, on the transistors | | −72.4 | | dB | thd, extracted core |
-| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −60.0 | dB | thd, model |
+| Supply power | reference current included | 6.07 | 6.74 | 7.47 | µW | sign-off, extracted core |
+| Supply current | quiescent, output at mid-supply, reference included | 5.52 | 5.62 | 5.75 | µA | model bench's block runs, extracted core |
+| Supply current, disabled | EN low, reference current excluded | 0.09 | 0.13 | 28.6 | nA | sign-off (startup bench), extracted core |
+| Settling after power-up and after enable | to 30 mV | 26.4 | 27.8 | 27.8 | µs | sign-off, extracted core |
+| Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 2.09 | 2.34 | 2.89 | mV | sign-off, extracted core |
+| Untrimmed offset | tt, 50 samples: mean 1.68 mV, σ 4.77 mV | | | 16.0 | mV, \|mean\| + 3σ | sign-off, extracted core |
+| Input capacitance, each pin | mid-supply, both pins driven together, 10 kHz, amplifier enabled | 553 | 597 | 642 | fF | core (cin bench), extracted core |
+| Input capacitance, INP against INN | same | 0.26 | 0.29 | 0.31 | % | core (cin bench), extracted core |
+| Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.56 | 2.94 | 3.27 | µS | model bench's fit, extracted core |
+| Gm deviation from mid-supply | over the input range | 3.1 | 9.2 | 13.7 | % | sign-off, extracted core |
+| Largest forward body bias | over the input range | 221 | 283 | 420 | mV | sign-off, extracted core |
+| Input bias current | either pin, over the input range, 70 °C | 1.06 | 1.54 | 2.73 | nA | sign-off, extracted core |
+| Input pin current, forced differential input | 0 to VDD across the inputs, 27 °C / 70 °C | | 35 / 87 | | nA | datasheet (overdrive bench), extracted core |
+| Open-loop DC gain | mid-supply | 79.9 | 83.1 | 83.8 | dB | sign-off, extracted core |
+| Open-loop DC gain | at 0.05 V and VDD − 0.05 V | 48.8 | | 64.4 | dB | datasheet (openloop), extracted core |
+| Output range with gain of 60 dB or more | interpolated between nine levels | 0.090 | | VDD − 0.112 | V | datasheet (openloop), extracted core |
+| Unity-gain bandwidth | mid-supply | 289.8 | 360.2 | 379.8 | kHz | sign-off, extracted core |
+| Unity-gain bandwidth | at 0.05 V and VDD − 0.05 V | 142 | | 329 | kHz | datasheet (openloop), extracted core |
+| Phase margin | least of nine levels over the input range | 56.3 | 62.7 | 70.0 | deg | sign-off, extracted core |
+| Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 1.5 | | 14.8 | % | review (step), extracted core |
+| Step response, 10 mV | settling to 1 % | 2.3 | | 4.1 | µs | review (step), extracted core |
+| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −75.7 | | dB | thd, model |
+| THD, 1 kHz follower | same, on the transistors | | −76.5 | | dB | thd, extracted core |
+| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −62.1 | dB | thd, model |
+
+The input capacitance counts the vertical bipolars' base-emitter capacitance, which repeats the MOS
+source junction between each input and the pair's source, so it reads a little high. A source
+resistance R at an input puts a pole at 1/(2π R Cin), 267 kHz for 1 MΩ at tt.
 
 The specification's power limit of 8 µW applies at 1.2 V, 27 °C and tt, and the project holds the
-same limit at every corner. The most is drawn at ff (1.3 V, 70 °C): 5.73 µA, or 7.45 µW. The disabled
-current is leakage, 28.5 nA at fs and 7.8 nA at ff, both at 70 °C, and under 0.2 nA at the other
+same limit at every corner. The most is drawn at ff (1.3 V, 70 °C): 5.75 µA, or 7.47 µW. The disabled
+current is leakage, 28.6 nA at fs and 7.9 nA at ff, both at 70 °C, and under 0.2 nA at the other
 corners.
 
 ## Typical curves
@@ -119,8 +126,8 @@ loop's lag at 1 kHz, so the two edges of the sweep differ.
 ![Follower error](follower.png)
 
 Distortion of a 1 kHz follower against common mode, each level with the largest swing that stays
-inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −72.4 dB against
-the model's −73.7 dB, 1.3 dB apart.
+inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −76.5 dB against
+the model's −75.7 dB, 0.8 dB apart.
 
 ![THD against common mode](thd.png)
 
@@ -132,7 +139,7 @@ extracted core).
 Input pin current against a differential input forced from 0 to the full supply, from a 0 Ω and a
 10 kΩ source, at 27 °C and 70 °C (datasheet, overdrive bench, extracted core). The two sources give the
 same curve: the forward-biased junctions can only carry the pairs' own tail currents (0.7 and 0.8 µA),
-so a pin's dc current stays under 81 nA whatever the source.
+so a pin's dc current stays under 87 nA whatever the source.
 
 ![Input current against differential input](overdrive.png)
 
@@ -145,7 +152,7 @@ halves are placed ABBA and the top rail units in a 3 × 3 array about XMT0.
 ## Input overdrive
 
 The whole supply may be applied across the inputs without a series resistor: over 0 to VDD of
-differential input the pin current is at most 31 nA at 27 °C and 81 nA at 70 °C (datasheet, tt,
+differential input the pin current is at most 35 nA at 27 °C and 87 nA at 70 °C (datasheet, tt,
 overdrive bench, extracted core), far under the stated pin-current limit of 1 µA, so the largest
 differential input is the full supply and the series resistance needed to hold that limit is zero. A fast edge still charges the capacitance of the input
 wells, so a step of ΔV through a source resistance R draws up to ΔV/R for the length of the edge.
@@ -160,7 +167,7 @@ the compiled model in build/model/C/.
 
 | Part | Equation | Fitted from |
 |---|---|---|
-| input stage | i1 = Gm(VCM) · Vlin · tanh((V(INP) − V(INN) + Vos) / Vlin), one Vlin for each sign; Gm(VCM) = gmn · exp(kn (VCM − Vmid)) + gmp · exp(−kp (VCM − Vmid)) | the gm bench's table over the Miller capacitance; the held first stage's current against differential input |
+| input stage | i1 = Gm(VCM) · Vlin · tanh((V(INP) − V(INN) + Vos) / Vlin), one Vlin for each sign; Gm(VCM) = (gmn · exp(kn (VCM − Vmid)) + gmp · exp(−kp (VCM − Vmid))) / (1 + exp(−(VCM − Vroll) / Wroll)) | the gm bench's table over the Miller capacitance; the held first stage's current against differential input |
 | first-stage dynamics | i1 reaches O1 through a slow path (share wslow, pole fslow) and a fast one (pole ffast) | the held first stage's current against frequency, to 1 MHz |
 | first-stage node | Rout1 ∥ C1 to VO1q, clamped to its window VO1lo to VO1hi | the held first stage's current against V(O1) |
 | Miller branch | Cc in series with Rz from O1 to OUT, and Cgd of the pull-down | the netlist's own Cc and Rz simulated at the corner; the second stage's admittances |
@@ -172,20 +179,21 @@ Agreement with the transistors (model bench, the sign-off's model rows):
 
 | Corner | Transistor UGB, kHz | Model UGB, kHz | Difference, % | Least PM, transistors | Least PM, model |
 |---|---|---|---|---|---|
-| tt | 332.9 | 333.1 | 0.06 | 64.6° | 61.5° |
-| ss | 336.0 | 334.7 | 0.38 | 71.1° | 67.7° |
-| ff | 323.9 | 326.0 | 0.67 | 57.6° | 55.0° |
-| sf | 348.9 | 347.1 | 0.52 | 71.1° | 68.0° |
-| fs | 268.7 | 265.8 | 1.07 | 69.8° | 67.1° |
+| tt | 360.2 | 363.4 | 0.88 | 62.7° | 59.8° |
+| ss | 368.0 | 370.8 | 0.75 | 68.8° | 65.6° |
+| ff | 345.8 | 349.1 | 0.97 | 56.3° | 53.9° |
+| sf | 379.8 | 379.9 | 0.04 | 70.0° | 67.1° |
+| fs | 289.8 | 292.3 | 0.87 | 67.8° | 65.5° |
 
-The model's least phase margin reads 2.6 to 3.4° below the transistors'. The model does not cover
+The model's least phase margin reads 2.3 to 3.2° below the transistors'. The roll-off term follows the
+fall of Gm at the bottom of the range at fs; where the curve has none, Vroll sits far under the range. The model does not cover
 noise, the input capacitance, mismatch, the settling of the bias lines at power-up, or anything
 outside 1.1 to 1.3 V and 0 to 70 °C.
 
 ## Not characterised
 
 Noise is not characterised: ngspice's devices are silent in transient, and an estimate would come from
-.noise alone, which was not run. Slew rate, input capacitance, common-mode and supply rejection, and
+.noise alone, which was not run. Slew rate, common-mode and supply rejection, and
 operation with resistive loads under 1 MΩ are not characterised either. A class-AB output for loads
 down to 10 kΩ belongs to a later release.
 
