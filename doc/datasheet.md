@@ -186,7 +186,8 @@ Agreement with the transistors (model bench, the sign-off's model rows):
 | fs | 289.8 | 292.3 | 0.87 | 67.8° | 65.5° |
 
 The model's least phase margin reads 2.3 to 3.2° below the transistors'. The roll-off term follows the
-fall of Gm at the bottom of the range at fs; where the curve has none, Vroll sits far under the range. The model does not cover
+fall of Gm at the bottom of the range at ff and fs; at tt, ss and sf the fitted Vroll sits 0.5 V or
+more under the range. The model does not cover
 noise, the input capacitance, mismatch, the settling of the bias lines at power-up, or anything
 outside 1.1 to 1.3 V and 0 to 70 °C.
 

@@ -139,17 +139,14 @@ Drawing the source as 30 units of the bias device would track the unit over the 
 for the next change of the second stage.
 
 ## Input capacitances unequal
-The cin bench on the extracted core reads INP 672.9 fF against INN 613.3 fF at tt, a difference of
-9.3 % (8.7 to 10.0 % over the five corners) against the project's own 5 % row. With the schematic core
-the difference is 36.2 fF (575.6 against 539.4 fF), which is exactly the difference of the well
-capacitors in lowba_wells (CWN1 less CWN2, 26 fF, and CWP1 less CWP2, 10 fF). The extraction adds the
-other 23.4 fF. Cause: both end dummies of each pair sit in INP's wells, so INP's wells are the larger.
-Fix, not yet made: identical wells on both sides, each with its own dummy and tap. The well capacitors
-of lowba_wells are typed in from `make wells`, so they must be taken again from the new drawing, or
-36 fF of the difference stays.
-The input bipolars of lowba_wells add 141.6 fF to each pin (a run at tt on a scratch copy without
-them read 531.3 against 471.5 fF), and that charge repeats the well and source junctions. The same
-difference then reads 11.9 %, so the present figure is low by about a quarter.
+The cin bench on the first drawing of the core read INP 672.9 fF against INN 613.3 fF at tt, a
+difference of 9.3 % (8.7 to 10.0 % over the five corners) against the project's own 5 % row. With the
+schematic core the difference was 36.2 fF (575.6 against 539.4 fF), exactly the difference of the well
+capacitors typed into lowba_wells (CWN1 less CWN2, 26 fF, and CWP1 less CWP2, 10 fF); the extraction
+added the other 23.4 fF. Cause: both end dummies of each pair sat in INP's wells, so INP's wells were
+the larger. Fix: the redrawn core gives each pair four equal wells, each with its half, a dummy and
+a tap, and lowba_wells is taken again from the new drawing by `make wells`. The core configuration's
+run then reads 596.3 against 598.0 fF at tt, 0.26 to 0.31 % over the five corners.
 
 ## Supply power over 8 µW at ff
 The power bench read 8.05 µW at ff (1.3 V, 70 °C) against the project's goal of 8 µW at every
@@ -195,6 +192,13 @@ schematic alone (openloop, `--schematic`). On the extracted cores the margin wen
 core. Restoring XMB alone to one 10/10 device (the other halves kept) gives 10.8 %. Cause: a 5 µm
 half falls in the kit's 5 to 7 µm model bin, while the 10 µm device was in the bin from 7 µm up, so the
 body-driven mirror changes. The fs Gm curve now spans 21.4 % instead of 18.4 %. The model's
-two-exponential Gm fit misses it by 2.06 % rms against its 2 % bound (1.77 % on release 1), so the
-model bench exits at fs and the Miller-capacitor fault has no clean model_pm row to fail. Fix: none yet.
-Every locked row is still met on the new extraction, and the drawing itself adds nothing to either shift.
+two-exponential Gm fit missed it by 2.06 % rms against its 2 % bound (1.77 % on release 1), so the
+model bench exited at fs and the Miller-capacitor fault had no clean model_pm row to fail. The fs curve
+falls by 14 % over the lowest 0.2 V of the range and is nearly flat above, a bend that no sum of two
+exponentials follows. Fix: the model's Gm law gains a logistic roll-off at the bottom of the range,
+(gmn · exp(kn x) + gmp · exp(−kp x)) / (1 + exp(−(VCM − Vroll) / Wroll)). A trial fit of that law to the same fs
+run missed by 0.01 % rms. In the sign-off run the fitted Vroll sits 0.5 V or more under the range at
+tt, ss and sf, and shapes the lowest part of the curve at ff and fs (Vroll −0.36 and −0.13 V, Wroll
+0.15 and 0.17 V). The 2 % bound was not moved. Every locked row is met on the new extraction, and the drawing itself adds nothing to either
+shift. The margin lost to the split was regained by the second stage's new Rz: the sign-off run reads
+56.3° at ff.
