@@ -4,7 +4,8 @@ Design review findings
 Each finding of the design reviews is listed with its failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it, with that run's result and status. The plan
 was reviewed before any circuit was drawn (DR1 to DR11, L1 to L6), the first cut of the whole
-circuit as it landed (R1 to R8), and the plan for the drawn core and the model (D1 to D5).
+circuit as it landed (R1 to R8), the plan for the drawn core and the model (D1 to D5), and
+release 1 as signed off (C1 to C5, R9, and P1 for the power at every corner).
 
 Unless a row says otherwise, a result comes from ``signoff run signoff/lowba.toml`` or
 ``signoff sim signoff/lowba.toml BENCH --corner C`` on the circuits of the commit that carries this
@@ -278,7 +279,8 @@ Review of the drawn-core and model plan
      - serious
      - every dummy ties gate, source, drain and body to the net of its own well
      - extracted netlist of the core: every shorted device's four terminals
-     - 18 dummies, each on its own well's net (VSS, VDD, INP, BNR, BNC, IMP, BPR)
+     - 24 dummies in the redrawn core, each on its own well's net (VSS, VDD, INP, INN, BNR, BNC, IMP,
+       BPR)
      - closed
    * - D4
      - After extraction the well capacitance was missed, not double-counted; n-wells had p-well
@@ -288,8 +290,8 @@ Review of the drawn-core and model plan
        netlist carries on that net; ps2nw constants for n-wells; each isolated p-well tapped
        within 0.4 µm of its devices
      - ``make wells`` (areas and edges) and the extracted netlist; LVS
-     - per-well values in lowba_wells, for example BNR 280 fF by the card, 81 fF extracted,
-       200 fF added; LVS matches
+     - per-well values in lowba_wells, for example BNR on the redrawn core 190 fF by the card,
+       52 fF extracted, 63 fF in its bipolars (C3), 75 fF added; LVS matches
      - closed
    * - D5
      - ``make extract`` did not check DRC, and simulating targets failed before ``make layout``.
@@ -298,4 +300,93 @@ Review of the drawn-core and model plan
        simulating target depends on the GDS as a file target
      - ``make typ`` in a fresh clone
      - builds the GDS, then runs
+     - closed
+
+Review of release 1
+-------------------
+
+Results in this section come from the runs of 2026-12-24 on the redrawn core:
+``signoff run signoff/lowba_core.toml`` and ``signoff run signoff/lowba.toml`` (the latter from a
+plain shell after ``make venv``), both SIGNOFF PASS. "Before" figures are release 1's sign-off run
+and the cin bench on the first drawing of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - C1
+     - Both end dummies sat in INP's wells, so INP's wells were larger than INN's (p-wells 201
+       against 115 µm², n-wells 417 against 233 µm²) and the pins' capacitances differed.
+     - serious
+     - four identical wells a pair (INP, INN, INN, INP), each with its half, a narrow dummy on the
+       same side and its tap, mirrored about the axis
+     - cin bench on the extracted core at the five corners; the project's cin_match row (≤ 5 %) in
+       signoff/lowba_core.toml; ``make wells``
+     - before: 672.9 against 613.3 fF at tt, 8.7 to 10.0 %. After: 596.3 against 598.0 fF at tt,
+       0.26 to 0.31 %; wells 193.9 µm² and 424.0 µm² on either input
+     - closed
+   * - C2
+     - The summing mirrors were side by side (XMB1/XMB2 centroids 11.65 µm apart), not
+       common-centroid.
+     - serious
+     - XMB1/XMB2 and XMBC1/XMBC2 split into halves ABBA with mirrored orientation under the n pair;
+       the top rail units in a 3 × 3 array about XMT0; XMTC1/XMTC2 halves ABBA about XMTC0. The
+       5 µm halves fall in another model bin of the kit, which widened the Gm curve at fs (11.7 to
+       13.7 %) and needed a roll-off term in the model's Gm law (notes/failures.md)
+     - LVS; offset row (50 samples); gm_flat, pm and model rows at the five corners
+     - LVS matches (45 devices). Offset 17.1 → 16.0 mV; Gm deviation 13.3 % (sf) → 13.7 % (fs);
+       least phase margin 56.1° → 56.3° (ff, with the second stage's new Rz); model rows met
+     - closed
+   * - C3
+     - lowba_wells counted the bipolars' base-collector capacitance a second time in its well
+       capacitors.
+     - serious
+     - each well capacitor is the card less the extracted part less the base-collector capacitance
+       of its own bipolars at their bias (12.6, 12.1 and 4.9 fF from the bipolars bench at tt);
+       ``make wells`` prints each term and fails on a negative or stale value; the base-emitter
+       repeat stays and is stated beside the input capacitance
+     - ``make wells`` (also in .ci/run); cin bench
+     - every term positive (16.8 to 75.4 fF); the committed values match within 1 fF. Input pins
+       553 to 642 fF over the corners, stated as a little high
+     - closed
+   * - C4
+     - The substrate under the forward-biased p pair was untapped, and the deep n-well's ring was
+       tapped on one edge.
+     - serious
+     - a VSS p+ ring round the deep n-well's ring and round the p-pair wells; the n+ ring closed on
+       four sides
+     - DRC in Magic and the kit's KLayout deck; LVS
+     - clean; matches
+     - closed
+   * - C5
+     - A tenth of the core was gate: 13,155 µm² for 1,192 µm² of gate.
+     - lesser
+     - 3 × 3 rail array, narrow dummies, routing over the devices in met2 to met4
+     - the project's area goal (≤ 6,500 µm²) in signoff/lowba_core.toml
+     - 4,846 µm² (44.4 × 109.3 µm)
+     - closed
+   * - R9
+     - ``signoff run signoff/lowba.toml`` from a plain shell failed: the model bench ran the
+       system's python3, which has no scipy.
+     - lesser
+     - every bench, the model bench and the layout fault's build call build/venv/bin/python
+     - ``signoff run signoff/lowba.toml`` with PATH holding only the system's folders, after
+       ``make venv``; the same before ``make venv``
+     - SIGNOFF PASS, 15 of 15 rows and 3 of 3 faults; before ``make venv`` a bench fails with
+       "build/venv/bin/python: No such file or directory"
+     - closed
+   * - P1
+     - The supply power read 8.05 µW at ff and 1.3 V; the specification holds 8 µW at tt only.
+     - lesser
+     - XMS2 narrowed to 68/4 µm and Rz lengthened to 0.35 × 160 µm; the project's power_all row
+       holds 8 µW at every corner
+     - power_all row at the five corners
+     - 6.07 to 7.47 µW (ff); both stretch rows still met
      - closed
