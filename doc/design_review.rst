@@ -41,7 +41,7 @@ Plan review
      - serious
      - corners as locked (sf cold, fs hot, both at 1.1 V); the crossings add the other pairings
      - every row at the five locked corners; ``make crossings`` (record in runs/crossings.md)
-     - worst vbs_fwd at sf (420 mV), least UGB at fs (268.7 kHz). Crossings: see runs/crossings.md
+     - worst vbs_fwd at sf (420 mV), least UGB at fs (289.8 kHz). Crossings: see runs/crossings.md
      - closed
    * - DR3
      - The reference fixture delivered 135 to 140 nA, not 100 nA.
@@ -55,7 +55,7 @@ Plan review
      - serious
      - every branch by name, replicas at 1:4 or less
      - branches bench at tt (``make review``, schematic)
-     - 5.60 µA in all; the README's branch table. Power at every corner 6.05 to 7.45 µW
+     - 5.62 µA in all; the README's branch table. Power at every corner 6.07 to 7.47 µW
        (power_all row)
      - closed
    * - DR5
@@ -64,7 +64,7 @@ Plan review
      - Cc in MIM, now 22.5 × 22.5 µm with the second stage at 2.6 µA (the bandwidth stretch, then
        the power row at ff)
      - openloop at fs (least UGB) and ff (least Cc)
-     - fs: 268.7 kHz at mid-supply. ff: 323.9 kHz, least PM 57.6° over nine levels
+     - fs: 289.8 kHz at mid-supply. ff: 345.8 kHz, least PM 56.3° over nine levels
      - closed
    * - DR6
      - The bottom mirror's body-driven diode node adds a pole-zero pair that eats phase margin.
@@ -73,22 +73,22 @@ Plan review
        then 40 (the bandwidth stretch), then cut to 2.6 µA with the longer Rz (the power row)
      - openloop pm_deg at nine levels at ff; step bench (10 mV at five levels) at every corner
        (``make review``)
-     - ff: 57.6° worst, at VCM = 1.1 V. Step: overshoot at most 13.4 % (ff), 1 % settling within
-       1.9 to 3.9 µs
+     - ff: 56.3° worst, at VCM = 1.1 V. Step: overshoot at most 14.8 % (ff), 1 % settling within
+       2.3 to 4.1 µs
      - closed
    * - DR7
      - One gate line for a mirror's rail and cascode starves the cascode.
      - serious
      - separate VMN/VMNC and VMP/VMPC lines, each from a replica
      - mirrors bench at the five corners; offset bench at tt without mismatch
-     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 3.04 mV
+     - largest mirror body bias 175 mV (sf, top reference cascode); systematic offset 1.06 mV
      - closed
    * - DR8
      - A pfet common-source second stage puts O1 under the first stage's window.
      - serious
      - nfet common-source device with an lvt pfet source
      - openloop at ss prints vo1_mv at nine levels; mirrors bench prints O1 with its window
-     - ss: O1 523 to 576 mV; at mid-supply 559 mV against a floor of 81 mV and a ceiling of 977 mV
+     - ss: O1 525 to 576 mV; at mid-supply 559 mV against a floor of 92 mV and a ceiling of 970 mV
      - closed
    * - DR9
      - The start-up row could not fail.
@@ -110,7 +110,7 @@ Plan review
      - the model bench lists all four cells and takes the transistor UGB from the whole amplifier
        by the openloop method; the fit's block runs are the whole amplifier with O1 split
      - model_ugb at every corner (model bench)
-     - 0.06 to 1.07 %; transistor UGB 268.7 to 348.9 kHz, model 265.8 to 347.1 kHz
+     - 0.04 to 0.97 %; transistor UGB 289.8 to 379.8 kHz, model 292.3 to 379.9 kHz
      - closed
    * - L1
      - lowba_wells repeats the source junction, so input bias reads pessimistic.
@@ -147,14 +147,14 @@ Plan review
      - lesser
      - each input device is two halves, ABBA in one row, each half in its own well
      - LVS of the drawn core; offset row (50 samples)
-     - LVS matches; offset |mean| + 3σ 17.1 mV
+     - LVS matches; offset |mean| + 3σ 16.0 mV
      - closed
    * - L6
      - At the far end of the range each pair has little drain-source voltage.
      - lesser
      - folding nodes within 0.15 V of their rails
      - gm row at the five corners
-     - worst 13.3 % (sf)
+     - worst 13.7 % (fs)
      - closed
 
 Review of the first cut
@@ -192,7 +192,7 @@ Review of the first cut
      - openloop prints pm_deg at nine levels. The nine levels then showed 48.7° at ff,
        VCM = 1.1 V, so the stage-2 source was raised from 1.5 to 2 µA (notes/failures.md)
      - openloop at the five corners
-     - least PM 57.6° (ff), 64.6° (tt), 71.1° (ss), 71.1° (sf), 69.8° (fs)
+     - least PM 56.3° (ff), 62.7° (tt), 68.8° (ss), 70.0° (sf), 67.8° (fs)
      - closed
    * - R4
      - UGB and gain fall at the ends of the range, where the class-A output has 50 mV of headroom.
@@ -200,16 +200,16 @@ Review of the first cut
      - no row changes; UGB and gain are printed at every level under names no row reads, and the
        README states the output range for 60 dB. The class-AB release is the design fix
      - openloop at the five corners
-     - gain ≥ 60 dB from 0.089 V to VDD − 0.125 V at every corner (nine levels, interpolated in
-       dB); at VDD − 0.05 V the UGB falls to 125 to 195 kHz and the gain to 46.2 to 52.1 dB
+     - gain ≥ 60 dB from 0.090 V to VDD − 0.112 V at every corner (nine levels, interpolated in
+       dB); at VDD − 0.05 V the UGB falls to 142 to 216 kHz and the gain to 48.8 to 55.4 dB
      - closed, limitation stated
    * - R5
      - The follower step of DR6 had not been run.
      - lesser
      - step bench, 10 mV at 0.1 V, 0.35 V, VDD/2, VDD − 0.35 V and VDD − 0.1 V
      - ``signoff sim signoff/lowba.toml step`` at every corner (``make review``)
-     - overshoot 3.2 to 7.1 % (tt), 6.5 to 13.4 % (ff), 0.8 to 3.3 % (fs); 1 % settling within
-       3.9 µs
+     - overshoot 4.2 to 8.9 % (tt), 7.1 to 14.8 % (ff), 1.8 to 5.0 % (fs); 1 % settling within
+       4.1 µs
      - closed
    * - R6
      - Device comments were sentences.
@@ -237,7 +237,7 @@ Review of the first cut
        outside the benches and before the n pair became lvt, peaked at 45 µA during its 10 ns edge
        and drew 2 to 3 nA while the output slewed
      - overdrive bench, 0 Ω and 10 kΩ sources, 27 °C and 70 °C, tt (``make datasheet``)
-     - at most 31 nA (27 °C) and 81 nA (70 °C) over 0 to VDD, the same from either source; the
+     - at most 35 nA (27 °C) and 87 nA (70 °C) over 0 to VDD, the same from either source; the
        stated limit of 1 µA is never reached, so the full supply is allowed with no series
        resistor
      - closed, in the datasheet

@@ -71,10 +71,10 @@ of the specification.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
-other extreme), on the circuits before the core was redrawn. Every row held, the stretch row on
-bandwidth too; the least phase margin there is 57.6° (ff, 1.1 V, 70 °C) and the least bandwidth
-276.6 kHz (ff transistors with high passives). The record is runs/crossings.md, written by
-`make crossings` on 2026-12-24; it was not rerun on the redrawn core.
+other extreme), on the circuits above. Every row held in the 30 runs, the stretch row on bandwidth too;
+the least phase margin there is 56.0° (ss transistors with low passives) and the least bandwidth
+297 kHz (ff transistors with high passives). The record is runs/crossings.md, written by
+`make crossings` on 2026-12-24.
 
 ### Output range
 
