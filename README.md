@@ -57,8 +57,8 @@ its Gm and input-capacitance rows, the area goal and the layout fault passing).
 | Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.73 nA, met | fs | extracted core |
 | Unity-gain bandwidth (stretch) | ≥ 250 kHz | 289.8 kHz, met | fs | extracted core |
 
-Each input pin carries 553 to 640 fF at mid-supply (the cin bench, both pins driven together, 10 kHz,
-at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN within 1.7 fF of each other.
+Each input pin carries 553 to 641 fF at mid-supply (the cin bench, both pins driven together, 10 kHz,
+at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN 1.5 to 1.7 fF apart.
 That figure counts the vertical bipolars' base-emitter capacitance, which repeats the MOS source
 junction, so it is a little high.
 
@@ -66,8 +66,9 @@ The three model rows come from the model bench inside that sign-off run; `make m
 run the same bench to fit the model they use. Three planted faults are caught in
 signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
-signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending is empty of rows
-of the specification.
+signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending holds no row of
+release 1; it lists, under keys of the project's own, the parts of the specification and its plan not
+built yet: the datasheet's missing figures, the model's mends, release 2 and the drawn blocks and macros.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
