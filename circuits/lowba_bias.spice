@@ -53,15 +53,15 @@ XMOFF5 VMN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 p
 XMOFF6 VMNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks the XMP4 and XMP5A leakage when disabled
 
 * wire load estimate
-CW1 VTN VSS 10f
-CW2 VTP VSS 10f
-CW3 VSRC VSS 10f
-CW4 VMN VSS 5f
-CW5 VMNC VSS 5f
-CW6 VMP VSS 5f
-CW7 VMPC VSS 5f
-CW8 IMP VSS 5f
-CW9 VGN VSS 5f
-CW10 VGP VSS 5f
-CW11 ENB VSS 5f
+CW1 VTN VSS 10f $ wire estimate: tail gate line to the core, longer than the mirror lines
+CW2 VTP VSS 10f $ wire estimate: tail gate line to the core
+CW3 VSRC VSS 10f $ wire estimate: source gate line to the second stage
+CW4 VMN VSS 5f $ wire estimate: mirror gate line to the core
+CW5 VMNC VSS 5f $ wire estimate: cascode gate line to the core
+CW6 VMP VSS 5f $ wire estimate: mirror gate line to the core
+CW7 VMPC VSS 5f $ wire estimate: cascode gate line to the core
+CW8 IMP VSS 5f $ wire estimate: top reference line to the core
+CW9 VGN VSS 5f $ wire estimate: n-pair gate line to the core
+CW10 VGP VSS 5f $ wire estimate: p-pair gate line to the core
+CW11 ENB VSS 5f $ wire estimate: power-down line to the bias switches and the second stage
 .ends

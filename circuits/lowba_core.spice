@@ -15,7 +15,7 @@ XMP2B BNR VGP SP INN sky130_fd_pr__pfet_01v8_lvt w=18 l=3 as=9 ad=9 ps=37 pd=37 
 XMP1B FN2 VGP SP INP sky130_fd_pr__pfet_01v8_lvt w=18 l=3 as=9 ad=9 ps=37 pd=37 $ matched half
 
 * tails
-XTAIL SN SP VTN VTP VDD VSS lowba_tails
+XTAIL SN SP VTN VTP VDD VSS lowba_tails $ tail units, ratio from tools/size_tails.py
 
 * top mirror reference
 XMT0 BPR VMP VDD BPR sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=2 ad=2 ps=9 pd=9 $ unit at 0.15 uA, body on its drain

@@ -12,6 +12,6 @@ XRZ CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ about 160 kohm, left-half
 XMPD O1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds O1 low so OUT floats
 
 * wire load estimate
-CW1 OUT VSS 30f
-CW2 CZ VSS 10f
+CW1 OUT VSS 30f $ wire estimate: the output strap to the pin and the top plate of XCC
+CW2 CZ VSS 10f $ wire estimate: the short strap between XCC and XRZ
 .ends

@@ -342,7 +342,7 @@ and the cin bench on the first drawing of the core.
        5 µm halves fall in another model bin of the kit, which widened the Gm curve at fs (11.7 to
        13.7 %) and needed a roll-off term in the model's Gm law (notes/failures.md)
      - LVS; offset row (50 samples); gm_flat, pm and model rows at the five corners
-     - LVS matches (45 devices). Offset 17.1 → 16.0 mV; Gm deviation 13.3 % (sf) → 13.7 % (fs);
+     - LVS matches uniquely, 35 devices a side as netgen counts them (CI run of 5df9b46). Offset 17.1 → 16.0 mV; Gm deviation 13.3 % (sf) → 13.7 % (fs);
        least phase margin 56.1° → 56.3° (ff, with the second stage's new Rz); model rows met
      - closed
    * - C3
@@ -355,7 +355,7 @@ and the cin bench on the first drawing of the core.
        repeat stays and is stated beside the input capacitance
      - ``make wells`` (also in .ci/run); cin bench
      - every term positive (16.8 to 75.4 fF); the committed values match within 1 fF. Input pins
-       553 to 642 fF over the corners, stated as a little high
+       553 to 641 fF over the corners, stated as a little high
      - closed
    * - C4
      - The substrate under the forward-biased p pair was untapped, and the deep n-well's ring was

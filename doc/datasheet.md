@@ -74,7 +74,7 @@ load above; a source resistance of 10 kΩ feeds each input.
 | Settling after power-up and after enable | to 30 mV | 26.4 | 27.8 | 27.8 | µs | sign-off, extracted core |
 | Follower error | 1 kHz sine, 0.05 V to VDD − 0.05 V, no mismatch | 2.09 | 2.34 | 2.89 | mV | sign-off, extracted core |
 | Untrimmed offset | tt, 50 samples: mean 1.68 mV, σ 4.77 mV | | | 16.0 | mV, \|mean\| + 3σ | sign-off, extracted core |
-| Input capacitance, each pin | mid-supply, both pins driven together, 10 kHz, amplifier enabled | 553 | 597 | 642 | fF | core (cin bench), extracted core |
+| Input capacitance, each pin | mid-supply, both pins driven together, 10 kHz, amplifier enabled | 553 | 597 | 641 | fF | core (cin bench), extracted core |
 | Input capacitance, INP against INN | same | 0.26 | 0.29 | 0.31 | % | core (cin bench), extracted core |
 | Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.56 | 2.94 | 3.27 | µS | model bench's fit, extracted core |
 | Gm deviation from mid-supply | over the input range | 3.1 | 9.2 | 13.7 | % | sign-off, extracted core |
