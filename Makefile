@@ -12,6 +12,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 CORNERS := tt ss ff sf fs
 MODEL_RUNS := build/model
 DATASHEET_RUNS := build/datasheet
+CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
 
 # the model bench and the plots run the project's python by name
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -105,12 +106,13 @@ thd: $(GDS) $(VENV)/ready
 
 # datasheet curves; signoff sim empties its --out, so each call has its own folder
 datasheet: $(GDS) $(VENV)/ready thd
-	@for bench in gm openloop follower; do \
+	@for bench in gm openloop follower $(CHARACTERISATION); do \
 		for corner in $(CORNERS); do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET_RUNS)/$$bench-$$corner || exit 1; \
 		done; \
 	done
 	signoff sim $(CONFIG) offset --corner tt --samples 50 --out $(DATASHEET_RUNS)/offset-tt
 	signoff sim $(CONFIG) overdrive --corner tt --at temp=27,70 --out $(DATASHEET_RUNS)/overdrive-tt
+	$(PYTHON) tools/characterise.py $(DATASHEET_RUNS) --record runs/characterisation.md
 	$(PYTHON) doc/plots.py $(DATASHEET_RUNS) doc --thd runs/thd.csv
 	$(PYTHON) layout/picture.py $(GDS) --out doc/lowba_core_layout.png
