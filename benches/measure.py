@@ -30,6 +30,19 @@ OVERDRIVE_LIMIT = 1e-6
 CIN_FREQUENCY = 10e3
 CIN_FREQUENCIES = (1e3, 10e3, 100e3)
 CIN_BAND = 0.030
+MID_BAND = 0.030
+NOISE_SPAN = (10.0, 1e6)
+NOISE_POINTS_PER_DECADE = 50
+NOISE_BAND = (10.0, 100e3)
+NOISE_SPOTS = (("en_1k_nv", 1e3), ("en_10k_nv", 10e3))
+NOISE_TOTAL_AGREEMENT = 0.01
+RESISTOR_POINTS_PER_DECADE = 10
+RESISTOR_NOISE_BAND = 0.05
+PSRR_SPAN = (10.0, 1e6)
+PSRR_POINTS_PER_DECADE = 20
+PSRR_SPOTS = (("psrr_100_db", 100.0), ("psrr_1k_db", 1e3), ("psrr_10k_db", 10e3), ("psrr_100k_db", 100e3))
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -528,6 +541,133 @@ def thd(folder):
             ("source_thd_db", thd_db(trace["time"], trace["v(vinp)"]))]
 
 
+# noise and supply rejection
+
+def require_sweep(frequency, start, stop, per_decade, what):
+    """A rising frequency sweep over start to stop with at least per_decade points a decade."""
+    if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: frequency does not rise from above zero")
+    if frequency[0] > start * (1 + 1e-6) or frequency[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{what}: sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                           f"needs {start:.4g} to {stop:.4g} Hz")
+    decades = np.log10(frequency[-1] / frequency[0])
+    if len(frequency) - 1 < per_decade * decades * (1 - 1e-6):
+        raise MeasureError(f"{what}: {len(frequency)} points over {decades:.3g} decades, "
+                           f"{per_decade} a decade needed")
+
+
+def sweep_point(frequency, wanted, what):
+    """Index of the sweep point at wanted; a sweep that misses it fails."""
+    index = int(np.argmin(np.abs(frequency - wanted)))
+    if abs(frequency[index] / wanted - 1) > 1e-6:
+        raise MeasureError(f"{what}: no point at {wanted:.4g} Hz")
+    return index
+
+
+def follower_at_mid_supply(path, what, needed=()):
+    """The operating point's vectors, after a check that the follower sits at mid-supply."""
+    point = read_wrdata(path, ["v(vs)", "v(inp)", "v(out)", *needed], 1)
+    supply, inp, out = (float(point[name][0]) for name in ("v(vs)", "v(inp)", "v(out)"))
+    if abs(inp - supply / 2) > MID_BAND or abs(out - inp) > MID_BAND:
+        raise MeasureError(f"{what}: input at {inp:.4g} V and output at {out:.4g} V, "
+                           f"not at mid-supply of {supply:.4g} V")
+    return point
+
+
+def band_noise(frequency, density, start, stop):
+    """Rms of a noise density over start to stop (both sweep points), the trapezoid integral of
+    its square."""
+    first = sweep_point(frequency, start, "noise band")
+    last = sweep_point(frequency, stop, "noise band")
+    if last <= first:
+        raise MeasureError("noise band: no points between its edges")
+    inside = slice(first, last + 1)
+    return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+def thermal_noise_ratio(noise, impedance, celsius):
+    """Output noise squared of a lone resistor over 4kT Re(Z), at each frequency."""
+    kelvin = celsius + ZERO_CELSIUS
+    if kelvin <= 0:
+        raise MeasureError(f"resistor check: temperature of {celsius:.4g} C")
+    resistance = np.real(impedance)
+    if np.any(resistance <= 0):
+        raise MeasureError("resistor check: no resistance")
+    return noise ** 2 / (4 * BOLTZMANN * kelvin * resistance)
+
+
+def resistor_noise_ratio(folder, celsius):
+    """The check resistor's noise against 4kT Re(Z), the ratio furthest from 1 over its sweep.
+
+    A ratio outside RESISTOR_NOISE_BAND fails, because the amplifier's own resistors would then be
+    silent or wrong too.
+    """
+    ac = read_wrdata(os.path.join(folder, "noise_resistor_ac.txt"), ["frequency", "v(rcheck)"])
+    spectrum = read_wrdata(os.path.join(folder, "noise_resistor.txt"), ["frequency", "onoise_spectrum"])
+    frequency = np.real(ac["frequency"])
+    require_sweep(frequency, *NOISE_SPAN, RESISTOR_POINTS_PER_DECADE, "resistor check")
+    if len(spectrum["frequency"]) != len(frequency) or np.any(
+            np.abs(spectrum["frequency"] / frequency - 1) > 1e-6):
+        raise MeasureError("resistor check: noise and impedance sweeps differ")
+    ratio = thermal_noise_ratio(spectrum["onoise_spectrum"], ac["v(rcheck)"], celsius)
+    worst = float(ratio[np.argmax(np.abs(ratio - 1))])
+    if abs(worst - 1) > RESISTOR_NOISE_BAND:
+        raise MeasureError(f"resistor check: res_high_po makes {worst:.4g} times 4kTR, "
+                           "so the kit's resistors are silent or wrong in this run")
+    return worst
+
+
+def noise_spectrum(folder):
+    """Frequency and input-referred noise density (V/rtHz) of the noise run."""
+    spectrum = read_wrdata(os.path.join(folder, "noise.txt"), ["frequency", "inoise_spectrum"])
+    frequency = np.real(spectrum["frequency"])
+    density = spectrum["inoise_spectrum"]
+    require_sweep(frequency, *NOISE_SPAN, NOISE_POINTS_PER_DECADE, "noise")
+    if np.any(density <= 0):
+        raise MeasureError("noise: density not above zero")
+    return frequency, density
+
+
+def noise(folder):
+    point = follower_at_mid_supply(os.path.join(folder, "noise_op.txt"), "noise", ["v(temp)"])
+    ratio = resistor_noise_ratio(folder, float(point["v(temp)"][0]))
+
+    frequency, density = noise_spectrum(folder)
+    integrated = band_noise(frequency, density, *NOISE_BAND)
+    totals = read_wrdata(os.path.join(folder, "noise_total.txt"), ["inoise_total"], 1)
+    total = float(totals["inoise_total"][0])
+    if total <= 0 or abs(integrated / total - 1) > NOISE_TOTAL_AGREEMENT:
+        raise MeasureError(f"noise: {1e6 * integrated:.4g} uV integrated here, "
+                           f"{1e6 * total:.4g} uV by ngspice over the same band")
+
+    figures = [(name, 1e9 * float(density[sweep_point(frequency, spot, "noise")]))
+               for name, spot in NOISE_SPOTS]
+    return figures + [("en_int_uv", 1e6 * integrated), ("res_noise_ratio", ratio)]
+
+
+def rejection_db(out, supply):
+    """-20 log10 |out / supply|, positive where the output moves less than the supply."""
+    if np.any(np.abs(supply) == 0):
+        raise MeasureError("psrr: no ripple at the supply pin")
+    if np.any(np.abs(out) == 0):
+        raise MeasureError("psrr: no output")
+    return -20 * np.log10(np.abs(out / supply))
+
+
+def psrr_curve(folder):
+    """Frequency and supply rejection (dB) of the psrr run."""
+    ac = read_wrdata(os.path.join(folder, "psrr.txt"), ["frequency", "v(out)", "v(vdd)"])
+    frequency = np.real(ac["frequency"])
+    require_sweep(frequency, *PSRR_SPAN, PSRR_POINTS_PER_DECADE, "psrr")
+    return frequency, rejection_db(ac["v(out)"], ac["v(vdd)"])
+
+
+def psrr(folder):
+    follower_at_mid_supply(os.path.join(folder, "psrr_op.txt"), "psrr")
+    frequency, rejection = psrr_curve(folder)
+    return [(name, float(rejection[sweep_point(frequency, spot, "psrr")])) for name, spot in PSRR_SPOTS]
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -540,6 +680,8 @@ BENCHES = {
     "overdrive": overdrive,
     "thd": thd,
     "cin": cin,
+    "noise": noise,
+    "psrr": psrr,
 }
 
 

@@ -12,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import FuncFormatter
 import numpy as np
 from PIL import Image
 
@@ -22,7 +23,7 @@ import measure  # noqa: E402
 LIMITS = ROOT / "signoff" / "lowba.limits.toml"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
-PLOTS = ("gm", "openloop", "ugb_pm", "follower", "thd", "offset", "overdrive")
+PLOTS = ("gm", "openloop", "ugb_pm", "follower", "thd", "offset", "overdrive", "noise", "psrr")
 THD_COLUMNS = ["corner", "process", "vdd", "temp", "vcm_v", "amplitude_v", "thd_db", "status", "run"]
 FOLLOWER_BINS = 40
 SIZE = (8, 5)
@@ -454,6 +455,50 @@ def plot_overdrive(runs, out):
     return path, "; ".join(report)
 
 
+def plot_noise(runs, out):
+    folders = corner_runs(runs, "noise")
+    start, stop = measure.NOISE_BAND
+    figure, (axis,) = new_figure()
+    report = []
+    for corner, folder in folders.items():
+        frequency, density = measure.noise_spectrum(folder)
+        spot = 1e9 * density[measure.sweep_point(frequency, 1e3, "noise")]
+        total = 1e6 * measure.band_noise(frequency, density, start, stop)
+        axis.loglog(frequency, 1e9 * density, color=COLOURS[corner],
+                    label=f"{corner_label(folder)}, {spot:.0f} nV/√Hz at 1 kHz, {total:.0f} µV rms")
+        report.append(f"{corner} {spot:.0f} nV/rtHz at 1 kHz, {total:.1f} uV rms")
+    plain = FuncFormatter(lambda value, _: f"{value:g}")
+    axis.yaxis.set_major_formatter(plain)
+    axis.yaxis.set_minor_formatter(plain)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/√Hz)")
+    axis.set_title("Input-referred noise, follower at mid-supply "
+                   f"(rms from {start:g} Hz to {stop / 1e3:g} kHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8, loc="upper right")
+    path = save(figure, provenance("noise", folders.values()), out, "noise.png")
+    return path, "noise " + ", ".join(report)
+
+
+def plot_psrr(runs, out):
+    folders = corner_runs(runs, "psrr")
+    figure, (axis,) = new_figure()
+    report = []
+    for corner, folder in folders.items():
+        frequency, rejection = measure.psrr_curve(folder)
+        spot = rejection[measure.sweep_point(frequency, 1e3, "psrr")]
+        axis.semilogx(frequency, rejection, color=COLOURS[corner],
+                      label=f"{corner_label(folder)}, {spot:.1f} dB at 1 kHz")
+        report.append(f"{corner} {spot:.1f} dB at 1 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title("Supply rejection at the VDD pin, follower at mid-supply, load to a quiet mid-supply")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8, loc="upper right")
+    path = save(figure, provenance("psrr", folders.values()), out, "psrr.png")
+    return path, "supply rejection " + ", ".join(report)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff sim run folders.")
     parser.add_argument("runs", help="a signoff sim output folder, or a folder of them")
@@ -480,6 +525,8 @@ def main(argv=None):
         "thd": lambda: plot_thd(args.thd, out),
         "offset": lambda: plot_offset(args.runs, out),
         "overdrive": lambda: plot_overdrive(args.overdrive or args.runs, out),
+        "noise": lambda: plot_noise(args.runs, out),
+        "psrr": lambda: plot_psrr(args.runs, out),
     }
     status = 0
     for name in chosen:

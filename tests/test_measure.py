@@ -661,7 +661,7 @@ def test_garbled_file_prints_nothing(tmp_path, capsys):
 
 
 def test_unknown_bench_and_no_folder(monkeypatch, capsys):
-    assert measure.main(["measure.py", "noise", "."]) == 2
+    assert measure.main(["measure.py", "absent", "."]) == 2
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "power"]) == 1
     assert capsys.readouterr().out == ""

@@ -216,3 +216,69 @@ def test_missing_run_folder_fails_the_script(tmp_path, capsys):
     assert plots.main([str(tmp_path / "absent"), str(tmp_path / "png"), "--only", "gm,offset"]) == 1
     error = capsys.readouterr().err
     assert "plots.py gm:" in error and "plots.py offset:" in error
+
+
+# noise and supply rejection
+
+def spectrum_text(names, frequency, *columns):
+    lines = [" ".join(f"{name:<17}" for name in names)]
+    for row in zip(frequency, *columns):
+        values = []
+        for value in row:
+            values += [value.real, value.imag] if isinstance(value, complex) else [value]
+        lines.append(" ".join(f"{value: .10e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def noise_runs(root, corners=plots.CORNERS):
+    frequency = 10 * 10 ** (np.arange(251) / 50)
+    for number, corner in enumerate(corners):
+        # white floor of 300 to 400 nV/rtHz, 1/f corner at 2 kHz
+        floor = (300 + 25 * number) * 1e-9
+        density = floor * np.sqrt(1 + 2e3 / frequency)
+        write_run(root / f"noise-{corner}" / "spec" / "noise" / corner, "noise.txt",
+                  spectrum_text(["frequency", "inoise_spectrum"], frequency, density), corner=corner)
+
+
+def psrr_runs(root, corners=plots.CORNERS):
+    frequency = 10 * 10 ** (np.arange(101) / 20)
+    for number, corner in enumerate(corners):
+        # 60 to 80 dB, falling from a 3 kHz zero
+        out = [10 ** (-(60 + 5 * number) / 20) * complex(1, f / 3e3) for f in frequency]
+        names = ["frequency", "v(out)", "v(out)", "v(vdd)", "v(vdd)"]
+        write_run(root / f"psrr-{corner}" / "spec" / "psrr" / corner, "psrr.txt",
+                  spectrum_text(names, frequency, out, [complex(1, 0)] * len(frequency)), corner=corner)
+
+
+def test_noise_and_psrr_plots_written(tmp_path, capsys):
+    noise_runs(tmp_path / "runs")
+    psrr_runs(tmp_path / "runs")
+    (tmp_path / "png").mkdir()
+    assert plots.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--only", "noise,psrr"]) == 0
+    for name in ("noise.png", "psrr.png"):
+        assert (tmp_path / "png" / name).stat().st_size > 5000
+    out = capsys.readouterr().out
+    # 300 nV * sqrt(3) at 1 kHz; 300 nV * sqrt(99990 + 2000 ln 1e4) over the band
+    assert "tt 520 nV/rtHz at 1 kHz, 103.2 uV rms" in out
+    assert "fs 693 nV/rtHz at 1 kHz, 137.6 uV rms" in out
+    # 60 dB less 10 log10(1 + 1/9) at 1 kHz
+    assert "tt 59.5 dB at 1 kHz" in out
+    assert "fs 79.5 dB at 1 kHz" in out
+
+
+def test_noise_plot_needs_every_corner(tmp_path, capsys):
+    noise_runs(tmp_path / "runs", corners=("tt", "ss", "ff", "sf"))
+    (tmp_path / "png").mkdir()
+    assert plots.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--only", "noise"]) == 1
+    assert "no run of noise at fs" in capsys.readouterr().err
+    assert not (tmp_path / "png" / "noise.png").exists()
+
+
+def test_short_psrr_sweep_fails_the_script(tmp_path, capsys):
+    psrr_runs(tmp_path / "runs")
+    path = tmp_path / "runs" / "psrr-ff" / "spec" / "psrr" / "ff" / "psrr.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:82]) + "\n")
+    (tmp_path / "png").mkdir()
+    assert plots.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--only", "psrr"]) == 1
+    assert "plots.py psrr: psrr: sweep covers 10 to 1e+05 Hz" in capsys.readouterr().err
+    assert not (tmp_path / "png" / "psrr.png").exists()

@@ -1,0 +1,2 @@
+rload out mid 1meg
+cload out mid 10p
