@@ -30,6 +30,16 @@ OVERDRIVE_LIMIT = 1e-6
 CIN_FREQUENCY = 10e3
 CIN_FREQUENCIES = (1e3, 10e3, 100e3)
 CIN_BAND = 0.030
+SLEW_EDGES = (10e-6, 60e-6)
+SLEW_STOP = 110e-6
+SLEW_LEVELS = (0.1, 0.9)
+SLEW_BANDS = (0.01, 0.001)
+SLEW_HOLD = 20e-6
+GAIN2_RESISTANCES = (100e3, 220e3, 470e3, 680e3, 1e6, 2.2e6, 4.7e6, 10e6)
+GAIN2_GAIN = 2
+GAIN2_AT = 10e-6
+GAIN2_STOP = 160e-6
+GAIN2_OVERSHOOT_LIMIT = 10
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -528,6 +538,199 @@ def thd(folder):
             ("source_thd_db", thd_db(trace["time"], trace["v(vinp)"]))]
 
 
+# large steps
+
+def first_time_at(time, values, level, start):
+    """First time after start at which values reach level, interpolated."""
+    after = np.nonzero((time >= start) & (values >= level))[0]
+    if len(after) == 0:
+        return None
+    index = after[0]
+    if index == 0 or time[index - 1] < start:
+        return float(time[index])
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def large_step(time, out, source, event, end):
+    """Slew rate in V/s, overshoot in percent and the settling time to each of SLEW_BANDS of one edge.
+
+    The edge runs from the output's value at event to its value at end, the next edge or the stop.
+    The slew rate is the change between the SLEW_LEVELS fractions of that step over the time between
+    their first crossings, and each settling time is the last exit from its band, a fraction of the
+    step around the final value. A band the output is not inside over the last SLEW_HOLD fails.
+    """
+    require_span(time, event - STEP_LEAD, end, "slew")
+    applied = np.interp(end, time, source) - np.interp(event, time, source)
+    if applied == 0:
+        raise MeasureError("no input step")
+    initial = np.interp(event, time, out)
+    final = np.interp(end, time, out)
+    step = final - initial
+    if not 0.5 < step / applied < 1.5:
+        raise MeasureError(
+            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV")
+
+    lead = (time >= event - STEP_LEAD) & (time <= event)
+    if np.ptp(out[lead]) > min(SLEW_BANDS) * abs(step):
+        raise MeasureError("output still moves before the step")
+
+    inside = (time >= event) & (time <= end)
+    t = time[inside]
+    response = (out[inside] - initial) / step
+    low, high = (first_time_at(t, response, level, event) for level in SLEW_LEVELS)
+    if low is None or high is None or high <= low:
+        raise MeasureError("output does not cross the slew levels")
+    slew = (SLEW_LEVELS[1] - SLEW_LEVELS[0]) * step / (high - low)
+    overshoot = 100 * max(0.0, float(np.max(response)) - 1)
+
+    settles = []
+    for band in SLEW_BANDS:
+        settle = settle_time(t, response - 1, band, event, end)
+        if settle > end - event - SLEW_HOLD:
+            raise MeasureError(f"output does not settle to {100 * band:.3g} % within {1e6 * (end - event):.4g} us")
+        settles.append(settle)
+    return slew, overshoot, settles
+
+
+def band_name(band):
+    """1 % as 1pct, 0.1 % as 0p1pct."""
+    return f"{100 * band:g}".replace(".", "p") + "pct"
+
+
+def slew(folder):
+    trace = read_wrdata(os.path.join(folder, "slew.txt"), ["time", "v(out)", "v(vinp)"])
+    time = trace["time"]
+    ends = SLEW_EDGES[1:] + (SLEW_STOP,)
+    edges = {}
+    for name, event, end in zip(("rise", "fall"), SLEW_EDGES, ends):
+        try:
+            edges[name] = large_step(time, trace["v(out)"], trace["v(vinp)"], event, end)
+        except MeasureError as error:
+            raise MeasureError(f"{name} at {1e6 * event:.4g} us: {error}") from None
+    if edges["rise"][0] <= 0 or edges["fall"][0] >= 0:
+        raise MeasureError("slew: the first edge must rise and the second fall")
+
+    figures = []
+    for name, (rate, overshoot, settles) in edges.items():
+        figures.append((f"sr_{name}_v_us", 1e-6 * abs(rate)))
+        figures.append((f"overshoot_{name}_pct", overshoot))
+        figures += [(f"settle_{name}_{band_name(band)}_us", 1e6 * value)
+                    for band, value in zip(SLEW_BANDS, settles)]
+    return figures
+
+
+# gain of 2
+
+def ring_frequency(time, error, band):
+    """Frequency of the ringing of error about zero, or None if it does not ring.
+
+    The trace rings when at least two whole half-cycles after its first zero crossing go outside
+    +-band. The frequency comes from the crossings that bound the leading run of such half-cycles.
+    """
+    sign = np.sign(error)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    crossings = time[changes] - error[changes] * (time[changes + 1] - time[changes]) / (
+        error[changes + 1] - error[changes])
+    count = 0
+    for first, second in zip(crossings[:-1], crossings[1:]):
+        between = (time > first) & (time < second)
+        if not np.any(between) or np.max(np.abs(error[between])) <= band:
+            break
+        count += 1
+    if count < 2:
+        return None
+    return count / (2 * (crossings[count] - crossings[0]))
+
+
+def closed_loop_step(time, out, source, event, end, gain):
+    """Overshoot in percent, settling time, whether it settled and the ringing frequency (or None)
+    of a closed-loop step of the given gain at event, the window ending at end.
+
+    The final value is the output's mean over the last STEP_HOLD, near the centre of a trace that
+    still rings there. A trace not inside +-STEP_BAND of the step over that time has not settled and
+    gets the window's length.
+    """
+    require_span(time, event - STEP_LEAD, end, "step")
+    applied = np.interp(end, time, source) - np.interp(event, time, source)
+    if applied == 0:
+        raise MeasureError("no input step")
+    initial = np.interp(event, time, out)
+    final = window_mean(time, out, end - STEP_HOLD, end)
+    step = final - initial
+    if not 0.5 < step / (gain * applied) < 1.5:
+        raise MeasureError(
+            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV at a gain of {gain:g}")
+
+    lead = (time >= event - STEP_LEAD) & (time <= event)
+    if np.ptp(out[lead]) > STEP_BAND * abs(step):
+        raise MeasureError("output still moves before the step")
+
+    after = (time >= event) & (time <= end)
+    response = (out[after] - initial) / step
+    overshoot = 100 * max(0.0, float(np.max(response)) - 1)
+    settle = settle_time(time[after], response - 1, STEP_BAND, event, end)
+    settled = settle <= end - event - STEP_HOLD
+    if not settled:
+        settle = end - event
+    return overshoot, settle, settled, ring_frequency(time[after], response - 1, STEP_BAND)
+
+
+def largest_resistance(resistances, overshoots, limit):
+    """Largest feedback resistance whose overshoot stays within limit, interpolated in log-log
+    between the runs about the first crossing."""
+    order = np.argsort(resistances)
+    crossing = first_crossing(np.log(np.asarray(resistances)[order]), np.asarray(overshoots)[order], limit)
+    if crossing is None:
+        raise MeasureError(f"overshoot stays within {limit:g} % over the whole sweep")
+    return float(np.exp(crossing))
+
+
+def gain2(folder):
+    runs = []
+    for index in range(len(GAIN2_RESISTANCES) + 1):
+        name = f"gain2_{index}.txt"
+        trace = read_wrdata(os.path.join(folder, name), ["time", "v(out)", "v(vinp)", "rf", "cf"])
+        resistance = float(trace["rf"][0])
+        capacitance = float(trace["cf"][0])
+        try:
+            result = closed_loop_step(trace["time"], trace["v(out)"], trace["v(vinp)"],
+                                      GAIN2_AT, GAIN2_STOP, GAIN2_GAIN)
+        except MeasureError as error:
+            raise MeasureError(f"{name}, Rf {1e-3 * resistance:.4g} kohm: {error}") from None
+        runs.append((resistance, capacitance, result))
+
+    # every resistance of the sweep once without Cf, and the largest once more with it
+    plain = sorted((run for run in runs if run[1] == 0), key=lambda run: run[0])
+    compensated = [run for run in runs if run[1] > 0]
+    swept = np.array([run[0] for run in plain])
+    if len(swept) != len(GAIN2_RESISTANCES) or np.any(np.abs(swept / GAIN2_RESISTANCES - 1) > 1e-6):
+        raise MeasureError(f"gain2: runs without Cf at {', '.join(f'{1e-3 * r:g}' for r in swept)} kohm")
+    if len(compensated) != 1 or abs(compensated[0][0] / GAIN2_RESISTANCES[-1] - 1) > 1e-6:
+        raise MeasureError("gain2: no single run with Cf at the largest resistance")
+
+    def report(label, run):
+        overshoot, settle, settled, ring = run[2]
+        figures = [(f"overshoot_{label}_pct", overshoot), (f"settle_{label}_us", 1e6 * settle),
+                   (f"settled_{label}", float(settled))]
+        if ring is not None:
+            figures.append((f"ring_{label}_khz", 1e-3 * ring))
+        return figures
+
+    by_resistance = {run[0]: run for run in plain}
+    figures = report("1meg", by_resistance[1e6]) + report("10meg", by_resistance[10e6])
+    figures.append(("cf_ff", 1e15 * compensated[0][1]))
+    figures += report("10meg_cf", compensated[0])
+    figures.append(("rmax_kohm", 1e-3 * largest_resistance(
+        swept, [run[2][0] for run in plain], GAIN2_OVERSHOOT_LIMIT)))
+    figures += [("rf_kohm", 1e-3 * run[0]) for run in plain]
+    figures += [("overshoot_pct", run[2][0]) for run in plain]
+    figures += [("settle_us", 1e6 * run[2][1]) for run in plain]
+    figures += [("settled", float(run[2][2])) for run in plain]
+    return figures
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -540,6 +743,8 @@ BENCHES = {
     "overdrive": overdrive,
     "thd": thd,
     "cin": cin,
+    "slew": slew,
+    "gain2": gain2,
 }
 
 
