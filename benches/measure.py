@@ -13,6 +13,8 @@ SETTLE_BAND = 0.030
 GM_POINTS = 25
 OPENLOOP_LEVELS = 9
 OPENLOOP_POINTS_PER_DECADE = 20
+OPENLOOP_START = 0.1
+OPENLOOP_STOP = 100e6
 IBIAS_POINTS = 41
 STEP_LEVELS = 5
 STEP_AT = 10e-6
@@ -30,6 +32,18 @@ OVERDRIVE_LIMIT = 1e-6
 CIN_FREQUENCY = 10e3
 CIN_FREQUENCIES = (1e3, 10e3, 100e3)
 CIN_BAND = 0.030
+CMRR_POINTS = 41
+CMRR_EDGE = 0.05
+CMRR_FREQUENCY = 1e3
+CMRR_BAND = 0.030
+CMRR_CEILING_DB = 180
+CLOAD_LOADS_PF = (10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 120, 150, 180, 220)
+CLOAD_START = 10
+CLOAD_STOP = 100e6
+CLOAD_MARGIN = 45
+
+# a swept level may sit this far from the one asked for
+LEVEL_SLACK = 1e-4
 
 # a time axis may end this far short of the requested stop
 TIME_SLACK = 1e-9
@@ -304,30 +318,37 @@ def gm(folder):
     ]
 
 
-def openloop_loops(folder):
-    """Common-mode levels, ascending, with the loop gain's frequency and value at each."""
-    ac = read_wrdata(os.path.join(folder, "openloop_ac.txt"),
-                     ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], OPENLOOP_LEVELS * 2)
+def level_loops(ac, start, stop, what):
+    """Common-mode levels, ascending, with the loop gain's frequency and value at each, from one
+    set of nine sweeps, each from start to stop.
+    """
     frequency = np.real(ac["frequency"])
     vcm = np.real(ac["vcm"])
     levels = np.unique(vcm)
     if len(levels) != OPENLOOP_LEVELS:
-        raise MeasureError(f"openloop: {len(levels)} input levels, {OPENLOOP_LEVELS} needed")
+        raise MeasureError(f"{what}: {len(levels)} input levels, {OPENLOOP_LEVELS} needed")
     steps = np.diff(levels)
     if np.ptp(steps) > 1e-3 * np.mean(steps):
-        raise MeasureError("openloop: input levels are not evenly spaced")
+        raise MeasureError(f"{what}: input levels are not evenly spaced")
 
     loops = []
     for level in levels:
         mine = vcm == level
         f = frequency[mine]
         decades = np.log10(f[-1] / f[0]) if f[0] > 0 else 0
-        if f[0] > 0.1 * 1.001 or f[-1] < 100e6 * 0.999 or len(f) < OPENLOOP_POINTS_PER_DECADE * decades:
-            raise MeasureError(f"openloop: sweep at {level:.4g} V is short ({len(f)} points)")
+        if f[0] > start * 1.001 or f[-1] < stop * 0.999 or len(f) < OPENLOOP_POINTS_PER_DECADE * decades:
+            raise MeasureError(f"{what}: sweep at {level:.4g} V is short ({len(f)} points)")
         if np.any(np.diff(f) <= 0):
-            raise MeasureError(f"openloop: sweep at {level:.4g} V is out of order")
+            raise MeasureError(f"{what}: sweep at {level:.4g} V is out of order")
         loops.append((f, gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine])))
     return levels, loops
+
+
+def openloop_loops(folder):
+    """Common-mode levels, ascending, with the loop gain's frequency and value at each."""
+    ac = read_wrdata(os.path.join(folder, "openloop_ac.txt"),
+                     ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"], OPENLOOP_LEVELS * 2)
+    return level_loops(ac, OPENLOOP_START, OPENLOOP_STOP, "openloop")
 
 
 def openloop(folder):
@@ -528,6 +549,129 @@ def thd(folder):
             ("source_thd_db", thd_db(trace["time"], trace["v(vinp)"]))]
 
 
+# common-mode rejection
+
+def common_mode_range(vcm, middle):
+    """Check that a common-mode sweep rises from CMRR_EDGE to twice middle less CMRR_EDGE."""
+    if np.any(np.diff(vcm) <= 0):
+        raise MeasureError("cmrr: common mode does not rise through the sweep")
+    low, high = CMRR_EDGE, 2 * middle - CMRR_EDGE
+    if abs(vcm[0] - low) > LEVEL_SLACK or abs(vcm[-1] - high) > LEVEL_SLACK:
+        raise MeasureError(
+            f"cmrr: common mode covers {vcm[0]:.4g} to {vcm[-1]:.4g} V, needs {low:.4g} to {high:.4g} V")
+
+
+def rejection_db(span, change):
+    """20 log10 of a common-mode span over the input-referred change it causes."""
+    if change <= 0 or span / change > 10 ** (CMRR_CEILING_DB / 20):
+        raise MeasureError(f"cmrr: offset changes by {change:.3g} V for {span:.3g} V of common mode, "
+                           f"over {CMRR_CEILING_DB:.4g} dB, past the simulator's resolution")
+    return 20 * float(np.log10(span / change))
+
+
+def cmrr(folder):
+    dc = read_wrdata(os.path.join(folder, "cmrr_dc.txt"), ["v(inp)", "v(inn)", "v(out)", "v(mid)"],
+                     CMRR_POINTS)
+    vcm = dc["scale"]
+    mid = dc["v(mid)"]
+    if np.ptp(mid) > LEVEL_SLACK:
+        raise MeasureError("cmrr: mid-supply moves through the sweep")
+    middle = float(mid[0])
+    common_mode_range(vcm, middle)
+
+    # a run whose servo lost hold leaves OUT on a rail
+    drift = dc["v(out)"] - mid
+    worst = int(np.argmax(np.abs(drift)))
+    if abs(drift[worst]) > CMRR_BAND:
+        raise MeasureError(
+            f"cmrr: output {1e3 * drift[worst]:.4g} mV from mid-supply at {vcm[worst]:.4g} V")
+
+    offset = dc["v(inn)"] - dc["v(inp)"]
+    span = vcm[-1] - vcm[0]
+    change = float(np.ptp(offset))
+    figures = [
+        ("vos_mid_mv", 1e3 * float(np.interp(middle, vcm, offset))),
+        ("vos_ptp_mv", 1e3 * change),
+        ("cmrr_dc_db", rejection_db(span, change)),
+    ]
+
+    ac = read_wrdata(os.path.join(folder, "cmrr_ac.txt"), ["frequency", "vcm", "v(inp)", "v(inn)"],
+                     OPENLOOP_LEVELS)
+    frequency = np.real(ac["frequency"])
+    if np.any(np.abs(frequency / CMRR_FREQUENCY - 1) > 1e-6):
+        raise MeasureError(f"cmrr: ac points not all at {CMRR_FREQUENCY:.4g} Hz")
+    levels = np.real(ac["vcm"])
+    order = np.argsort(levels)
+    levels = levels[order]
+    wanted = np.linspace(CMRR_EDGE, 2 * middle - CMRR_EDGE, OPENLOOP_LEVELS)
+    if len(levels) != OPENLOOP_LEVELS or np.max(np.abs(levels - wanted)) > LEVEL_SLACK:
+        raise MeasureError(f"cmrr: ac levels are not the {OPENLOOP_LEVELS} levels of openloop")
+
+    common = ac["v(inp)"][order]
+    difference = ac["v(inn)"][order] - common
+    silent = np.nonzero(np.abs(difference) == 0)[0]
+    if len(silent):
+        raise MeasureError(f"cmrr: no differential signal at {levels[silent[0]]:.4g} V")
+    rejections = [rejection_db(abs(c), abs(d)) for c, d in zip(common, difference)]
+    figures += [
+        ("cmrr_1k_db", rejections[OPENLOOP_LEVELS // 2]),
+        ("cmrr_1k_min_db", min(rejections)),
+    ]
+    figures += [("vcm_level_mv", 1e3 * level) for level in levels]
+    figures += [("cmrr_1k_level_db", value) for value in rejections]
+    return figures
+
+
+# capacitive load
+
+def crossing_load(loads, margins, limit):
+    """Load at which the margin first falls under limit, interpolated in log(load) between the last
+    load that holds and the first that does not.
+    """
+    under = np.nonzero(margins < limit)[0]
+    if len(under) == 0:
+        raise MeasureError(
+            f"cload: margin holds {limit:.4g} deg up to {1e12 * loads[-1]:.4g} pF, the last load of the list")
+    index = under[0]
+    if index == 0:
+        raise MeasureError(
+            f"cload: margin {margins[0]:.4g} deg already under {limit:.4g} deg at {1e12 * loads[0]:.4g} pF")
+    x0, x1 = np.log(loads[index - 1]), np.log(loads[index])
+    m0, m1 = margins[index - 1], margins[index]
+    return float(np.exp(x0 + (limit - m0) * (x1 - x0) / (m1 - m0)))
+
+
+def cload(folder):
+    ac = read_wrdata(os.path.join(folder, "cload_ac.txt"),
+                     ["frequency", "load", "vcm", "v(out)", "v(inp)", "v(inn)"], OPENLOOP_LEVELS * 2)
+    load = np.real(ac["load"])
+    loads = np.unique(load)
+    listed = 1e-12 * np.array(CLOAD_LOADS_PF)
+    if len(loads) != len(listed) or np.max(np.abs(loads / listed - 1)) > 1e-6:
+        raise MeasureError(f"cload: loads {', '.join(f'{1e12 * c:.4g}' for c in loads)} pF, "
+                           f"not the list {', '.join(str(c) for c in CLOAD_LOADS_PF)} pF")
+
+    least = []
+    for value in loads:
+        mine = load == value
+        what = f"cload at {1e12 * value:.4g} pF"
+        levels, loops = level_loops({name: vector[mine] for name, vector in ac.items()},
+                                    CLOAD_START, CLOAD_STOP, what)
+        margins = []
+        for level, (f, loop) in zip(levels, loops):
+            try:
+                margins.append(phase_margin_deg(f, loop))
+            except MeasureError as error:
+                raise MeasureError(f"{what}, {level:.4g} V: {error}") from None
+        least.append(min(margins))
+    least = np.array(least)
+
+    figures = [("load_pf", 1e12 * value) for value in loads]
+    figures += [("pm_min_deg", value) for value in least]
+    figures.append(("cload_max_pf", 1e12 * crossing_load(loads, least, CLOAD_MARGIN)))
+    return figures
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -540,6 +684,8 @@ BENCHES = {
     "overdrive": overdrive,
     "thd": thd,
     "cin": cin,
+    "cmrr": cmrr,
+    "cload": cload,
 }
 
 
