@@ -5,7 +5,8 @@ Each finding of the design reviews is listed with its failing case, its severity
 reason for none) and the test or run that covers it, with that run's result and status. The plan
 was reviewed before any circuit was drawn (DR1 to DR11, L1 to L6), the first cut of the whole
 circuit as it landed (R1 to R8), the plan for the drawn core and the model (D1 to D5), and
-release 1 as signed off (C1 to C5, R9, and P1 for the power at every corner).
+release 1 as signed off (C1 to C5, R9, P1 for the power at every corner, and the model's gaps M1 to
+M5).
 
 Unless a row says otherwise, a result comes from ``signoff run signoff/lowba.toml`` or
 ``signoff sim signoff/lowba.toml BENCH --corner C`` on the circuits of the commit that carries this
@@ -391,3 +392,52 @@ and the cin bench on the first drawing of the core.
      - power_all row at the five corners
      - 6.07 to 7.47 µW (ff); both stretch rows still met
      - closed
+   * - M1
+     - The model's inputs have no capacitance: a gain-of-2 stage with 1 MΩ feedback resistors
+       overshoots 15 % on the transistors and under 1 % on the model, and with 10 MΩ rings near
+       94 kHz where the model settles.
+     - serious
+     - on the transistors, the datasheet gives the pins' capacitance, the largest feedback
+       resistance for 10 % overshoot and the feedback capacitor that restores a larger one. The
+       model's pin capacitances are not built yet (signoff/pending, model_pins)
+     - gain2 bench at the five corners (``make datasheet``); cin bench
+     - transistors: 9.4 to 18.0 % overshoot with 1 MΩ, 123 to 145 % and ringing at 85 to 102 kHz
+       with 10 MΩ, under 4 % with 600 fF across Rf; at most 10 % up to 620 kΩ (ff). Model: not run
+     - open (model)
+   * - M2
+     - The model makes no noise; the transistors make 540 to 660 nV/√Hz at 1 kHz.
+     - serious
+     - the datasheet gives the transistors' input-referred noise from .noise. The model's noise is
+       not built yet (model_noise)
+     - noise bench at the five corners (``make datasheet``), which first checks that the kit's
+       res_high_po makes 4kTR noise in .noise
+     - transistors: 508 to 611 nV/√Hz at 1 kHz, 104 to 136 µV rms from 10 Hz to 100 kHz; the
+       resistor check reads 1.000 at every corner. Model: not run
+     - open (model)
+   * - M3
+     - The model's supply rejection is 28 dB optimistic at 1 kHz (−56 to −58 dB on the
+       transistors against −84 to −86 dB).
+     - serious
+     - the datasheet gives the transistors' rejection from 100 Hz to 100 kHz. The model's supply
+       paths are not built yet (model_supply)
+     - psrr bench at the five corners (``make datasheet``): AC on the supply, the load returned to a
+       quiet mid-supply, the reference's 1 pF from VDD kept
+     - transistors: 64.1 to 66.9 dB at 1 kHz, 17.4 to 23.5 dB at 100 kHz. The review's −56 to
+       −58 dB came from a deck the project does not hold, so the 7 to 9 dB between them is not
+       explained. Model: not run
+     - open (model)
+   * - M4
+     - The model wakes 4 to 17 times too fast after EN.
+     - serious
+     - not built yet (model_enable)
+     - startup bench
+     - transistors 26.4 to 27.8 µs to 30 mV (sign-off). Model: not run
+     - open
+   * - M5
+     - The model's pin current ignores a differential input, its junction law reaches a bound
+       unflagged, and it has no temperature law.
+     - serious
+     - not built yet (model_pin_current)
+     - overdrive bench
+     - transistors 35 nA at 27 °C and 87 nA at 70 °C at most (tt, datasheet). Model: not run
+     - open

@@ -57,6 +57,24 @@ its Gm and input-capacitance rows, the area goal and the layout fault passing).
 | Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.73 nA, met | fs | extracted core |
 | Unity-gain bandwidth (stretch) | ≥ 250 kHz | 289.8 kHz, met | fs | extracted core |
 
+The datasheet's characterisation benches give the figures below, from `make datasheet` on 2026-12-24
+(`signoff sim signoff/lowba.toml BENCH --corner C` at the same five corners, core extracted as above).
+Every figure at every corner is in runs/characterisation.md, which tools/characterise.py writes from
+those runs. No row of the sign-off reads them.
+
+| Figure | Typical (tt) | Worst over the corners | Where |
+|---|---|---|---|
+| Input-referred noise, 1 kHz | 555 nV/√Hz | 611 nV/√Hz | ff |
+| Input-referred noise, 10 Hz to 100 kHz | 118 µV rms | 136 µV rms | ff |
+| Supply rejection, 1 kHz | 64.9 dB | 64.1 dB | ff |
+| Supply rejection, 100 kHz | 21.3 dB | 17.4 dB | fs |
+| Common-mode rejection, dc, over the input range | 77.0 dB | 58.7 dB | fs |
+| Common-mode rejection, 1 kHz, mid-supply | 76.4 dB | 71.9 dB | fs |
+| Slew rate, rising | 0.216 V/µs | 0.209 V/µs | ss |
+| Slew rate, falling | 0.433 V/µs | 0.347 V/µs | fs |
+| Largest load capacitance for 45° of phase margin | 22.6 pF | 17.2 pF | ff |
+| Largest Rf = Rg for 10 % overshoot at a gain of 2 | 734 kΩ | 620 kΩ | ff |
+
 Each input pin carries 553 to 641 fF at mid-supply (the cin bench, both pins driven together, 10 kHz,
 at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN 1.5 to 1.7 fF apart.
 That figure counts the vertical bipolars' base-emitter capacitance, which repeats the MOS source
@@ -68,7 +86,7 @@ signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switc
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
 signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending holds no row of
 release 1; it lists, under keys of the project's own, the parts of the specification and its plan not
-built yet: the datasheet's missing figures, the model's mends, release 2 and the drawn blocks and macros.
+built yet: the model's mends, release 2 and the drawn blocks and macros.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
@@ -158,7 +176,7 @@ junctions' dc currents, which the extraction does not give.
 
 ```
 make typ      # follower error and the Gm-versus-common-mode table at typical
-make test     # pytest: measurement code, the model fit, the tail sizing, the crossings record and the plots
+make test     # pytest: measurement code, the model fit, the tail sizing, the crossings and characterisation records, the plots
 make sweep CORNER=ss VDD=1.1 TEMP=0   # every bench at one corner
 make layout   # draw the core, then DRC and LVS
 make extract  # extract the core, then follower, gm and openloop at tt on it
@@ -167,7 +185,7 @@ make review   # design-review runs: branch currents, mirror body biases, bias li
 make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
 make model CORNER=ss  # fit the Verilog-A model at a corner (tt by default) and compile it
 make thd      # distortion against common mode on the model, written to runs/thd.csv and runs/thd.md
-make datasheet  # the datasheet's runs and plots (runs make thd first)
+make datasheet  # the datasheet's runs, plots and runs/characterisation.md (runs make thd first)
 ```
 
 Each of these builds what it needs on a fresh machine: a Python environment in build/venv (numpy,

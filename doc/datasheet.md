@@ -22,7 +22,7 @@ or the model:
 | Run | What it is |
 |---|---|
 | sign-off | `signoff run signoff/lowba.toml` at the five corners below, 2026-12-24, on the redrawn core. lowba_core is the netlist extracted from its layout (capacitance only); lowba_stage2, lowba_bias and lowba_wells are schematics. Offset uses 50 fixed-seed mismatch samples at tt. |
-| datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, offset and overdrive benches with the same netlists, and the plots in this document. |
+| datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, cin, noise, psrr, cmrr, slew, cload and gain2 benches at the five corners and of the offset and overdrive benches at tt, with the same netlists, and the plots in this document. Its figures at each corner are in runs/characterisation.md, written by tools/characterise.py. |
 | model | the model bench of the sign-off (and of `make model` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner. |
 | thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and one level on the transistors. Its record is runs/thd.csv. |
 | core | `signoff run signoff/lowba_core.toml` at the same corners, 2026-12-24: DRC, LVS, the Gm row and the cin bench on the extracted core. |
@@ -76,6 +76,9 @@ load above; a source resistance of 10 kΩ feeds each input.
 | Untrimmed offset | tt, 50 samples: mean 1.68 mV, σ 4.77 mV | | | 16.0 | mV, \|mean\| + 3σ | sign-off, extracted core |
 | Input capacitance, each pin | mid-supply, both pins driven together, 10 kHz, amplifier enabled | 553 | 597 | 641 | fF | core (cin bench), extracted core |
 | Input capacitance, INP against INN | same | 0.26 | 0.29 | 0.31 | % | core (cin bench), extracted core |
+| Input-referred noise density | follower at mid-supply, 1 kHz | 508 | 555 | 611 | nV/√Hz | datasheet (noise), extracted core |
+| Input-referred noise density | same, 10 kHz | 330 | 371 | 425 | nV/√Hz | datasheet (noise), extracted core |
+| Input-referred noise | same, 10 Hz to 100 kHz | 104 | 118 | 136 | µV rms | datasheet (noise), extracted core |
 | Input transconductance at mid-supply | 2π f \|A\| times the Miller capacitance, at 10 kHz | 2.56 | 2.94 | 3.27 | µS | model bench's fit, extracted core |
 | Gm deviation from mid-supply | over the input range | 3.1 | 9.2 | 13.7 | % | sign-off, extracted core |
 | Largest forward body bias | over the input range | 221 | 283 | 420 | mV | sign-off, extracted core |
@@ -92,6 +95,24 @@ load above; a source resistance of 10 kΩ feeds each input.
 | THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −75.7 | | dB | thd, model |
 | THD, 1 kHz follower | same, on the transistors | | −76.5 | | dB | thd, extracted core |
 | THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −62.1 | dB | thd, model |
+| Supply rejection | follower at mid-supply, ripple at the VDD pin, 100 Hz | 68.3 | 71.1 | 80.6 | dB | datasheet (psrr), extracted core |
+| Supply rejection | same, 1 kHz | 64.1 | 64.9 | 66.9 | dB | datasheet (psrr), extracted core |
+| Supply rejection | same, 10 kHz | 44.5 | 46.1 | 47.5 | dB | datasheet (psrr), extracted core |
+| Supply rejection | same, 100 kHz | 17.4 | 21.3 | 23.5 | dB | datasheet (psrr), extracted core |
+| Common-mode rejection, dc | 0.05 V to VDD − 0.05 V, OUT held at mid-supply, no mismatch | 58.7 | 77.0 | 77.0 | dB | datasheet (cmrr), extracted core |
+| Offset change over the input range | same | 0.16 | 0.16 | 1.16 | mV | datasheet (cmrr), extracted core |
+| Common-mode rejection, 1 kHz | mid-supply | 71.9 | 76.4 | 80.7 | dB | datasheet (cmrr), extracted core |
+| Common-mode rejection, 1 kHz | least of nine levels over the input range | 43.1 | 71.2 | 71.2 | dB | datasheet (cmrr), extracted core |
+| Slew rate, rising | follower, input stepped 0.1 V to VDD − 0.1 V, 10 to 90 % | 0.209 | 0.216 | 0.223 | V/µs | datasheet (slew), extracted core |
+| Slew rate, falling | same step back | 0.347 | 0.433 | 0.492 | V/µs | datasheet (slew), extracted core |
+| Large-step settling, rising | to 1 % / 0.1 % of the step, from the input edge | 7.9 / 10.6 | 8.3 / 10.9 | 8.4 / 11.6 | µs | datasheet (slew), extracted core |
+| Large-step settling, falling | same | 2.5 / 5.2 | 2.5 / 5.4 | 3.4 / 7.1 | µs | datasheet (slew), extracted core |
+| Large-step overshoot, rising | same | 7.5 | 8.8 | 10.2 | % | datasheet (slew), extracted core |
+| Largest load capacitance | phase margin ≥ 45° at nine levels, with 1 MΩ | 17.2 | 22.6 | 30.5 | pF | datasheet (cload), extracted core |
+| Gain-of-2 overshoot, 10 mV step | Rf = Rg = 1 MΩ | 9.4 | 15.9 | 18.0 | % | datasheet (gain2), extracted core |
+| Gain-of-2 overshoot, 10 mV step | Rf = Rg = 10 MΩ, rings at 85 to 102 kHz | 122.7 | 144.4 | 145.2 | % | datasheet (gain2), extracted core |
+| Gain-of-2 overshoot, 10 mV step | Rf = Rg = 10 MΩ, 600 fF across Rf | 0.0 | 1.8 | 4.0 | % | datasheet (gain2), extracted core |
+| Largest feedback resistance for 10 % overshoot | gain of 2, Rf = Rg | 620 | 734 | 1044 | kΩ | datasheet (gain2), extracted core |
 
 The input capacitance counts the vertical bipolars' base-emitter capacitance, which repeats the MOS
 source junction between each input and the pair's source, so it reads a little high. A source
@@ -101,6 +122,33 @@ The specification's power limit of 8 µW applies at 1.2 V, 27 °C and tt, and th
 same limit at every corner. The most is drawn at ff (1.3 V, 70 °C): 5.75 µA, or 7.47 µW. The disabled
 current is leakage, 28.6 nA at fs and 7.9 nA at ff, both at 70 °C, and under 0.2 nA at the other
 corners.
+
+Noise comes from ngspice's .noise of the follower, referred to the input source, and includes the two
+10 kΩ source resistors (0.1 % of the power at 1 kHz). Up to about 10 kHz it is the flicker noise of
+the input devices, referred to the input through their body transconductance, and it reaches 3.2 to
+3.7 µV/√Hz at 10 Hz. ngspice's devices are silent in transient, so no transient figure here carries
+noise. The same bench checks at each corner that the kit's res_high_po, the zero resistor's device,
+makes its thermal noise in .noise: its noise against 4kTR reads 1.000 at every corner.
+
+Supply rejection is the ripple at the VDD pin over the ripple at OUT, with the follower at mid-supply
+and the load returned to a quiet mid-supply. The reference current comes from the benches' source,
+100 nA with 1 GΩ and 1 pF from VDD, and near 100 kHz the ripple that this 1 pF carries into IREF
+sets the figure. A reference source with less capacitance to VDD gives more rejection there.
+
+Common-mode rejection is measured with OUT held at mid-supply by the testbench, so the fall of the
+open-loop gain at the ends of the range does not enter it: the offset across the pins is read as
+the common mode sweeps the whole range in 41 points, without mismatch. At fs (n slow, 70 °C) the
+offset rises from 1.28 mV at mid-supply to 2.35 mV at 0.05 V, where the transconductance rolls off,
+and this sets the least figures at dc and at 1 kHz.
+
+A rising output is slewed by the class-A pull-up (2.6 µA at tt) into the load and the Miller
+capacitor, and a falling one by the first stage's current into the Miller capacitor, so the falling
+rate is 1.6 to 2.2 times the rising one. After the large rising step the output overshoots by 7.5 to
+10.2 % while O1 recovers from near VSS.
+
+The phase margin falls as the load capacitance grows, because the output pole moves down while the
+zero resistor is placed for 10 pF. It reaches 45° at 17.2 pF at ff. At every load run, the least margin is at the
+level one step below the top of the range.
 
 ## Typical curves
 
@@ -124,6 +172,16 @@ Follower error over the 1 kHz full-range sweep (datasheet, extracted core). The 
 loop's lag at 1 kHz, so the two edges of the sweep differ.
 
 ![Follower error](follower.png)
+
+Input-referred noise of the follower at mid-supply at the five corners (datasheet, noise bench,
+extracted core). Flicker noise of the input devices dominates up to about 10 kHz.
+
+![Input-referred noise](noise.png)
+
+Supply rejection of the follower at mid-supply against frequency at the five corners (datasheet, psrr
+bench, extracted core).
+
+![Supply rejection](psrr.png)
 
 Distortion of a 1 kHz follower against common mode, each level with the largest swing that stays
 inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −76.5 dB against
@@ -157,6 +215,28 @@ overdrive bench, extracted core), far under the stated pin-current limit of 1 µ
 differential input is the full supply and the series resistance needed to hold that limit is zero. A fast edge still charges the capacitance of the input
 wells, so a step of ΔV through a source resistance R draws up to ΔV/R for the length of the edge.
 
+## Feedback resistance
+
+In a non-inverting stage the capacitance of the inverting pin and the resistance Rf ∥ Rg of the
+feedback network put a pole in the loop at 1/(2π (Rf ∥ Rg) Cin), 530 kHz for Rf = Rg = 1 MΩ at tt,
+close to the loop's unity-gain frequency. The gain2 bench runs a gain of 2 (Rf = Rg, ideal resistors,
+a 10 mV step at INP at mid-supply), and its overshoot grows with the resistance:
+
+| Rf = Rg | 100 kΩ | 220 kΩ | 470 kΩ | 680 kΩ | 1 MΩ | 2.2 MΩ | 4.7 MΩ | 10 MΩ |
+|---|---|---|---|---|---|---|---|---|
+| tt, % | 1.7 | 2.4 | 5.1 | 8.9 | 15.9 | 41.2 | 82.3 | 144.4 |
+| ss, % | 1.3 | 1.8 | 3.5 | 6.8 | 13.6 | 39.5 | 81.5 | 145.2 |
+| ff, % | 2.2 | 3.6 | 7.2 | 11.2 | 18.0 | 42.3 | 81.6 | 141.3 |
+| sf, % | 1.0 | 1.4 | 2.5 | 4.9 | 10.8 | 34.8 | 74.4 | 134.9 |
+| fs, % | 1.1 | 1.5 | 2.7 | 4.6 | 9.4 | 30.4 | 66.8 | 122.7 |
+
+The overshoot stays at or under 10 % at every corner for Rf = Rg up to 620 kΩ (ff), that is Rf ∥ Rg up
+to 310 kΩ. A larger resistance needs a capacitor Cf across Rf with Cf · Rf ≥ Cin · Rg, which cancels
+the pole, so Cf ≈ Cin ≈ 0.6 pF for a gain of 2. With 600 fF across 10 MΩ the overshoot is at most
+4.0 % and the output settles to 1 % in 2.7 to 9.8 µs, against 123 to 145 % and ringing at 85 to
+102 kHz without it (datasheet, gain2 bench, extracted core). At other gains the pole is set by
+Rf ∥ Rg in the same way, but only the gain of 2 was run.
+
 ## Model
 
 model/lowba.va is a two-stage macromodel for system simulation, compiled by OpenVAF. Its parameters
@@ -188,15 +268,14 @@ Agreement with the transistors (model bench, the sign-off's model rows):
 The model's least phase margin reads 2.3 to 3.2° below the transistors'. The roll-off term follows the
 fall of Gm at the bottom of the range at ff and fs; at tt, ss and sf the fitted Vroll sits 0.5 V or
 more under the range. The model does not cover
-noise, the input capacitance, mismatch, the settling of the bias lines at power-up, or anything
+noise, the input capacitance, supply rejection, mismatch, the settling of the bias lines at power-up, or anything
 outside 1.1 to 1.3 V and 0 to 70 °C.
 
 ## Not characterised
 
-Noise is not characterised: ngspice's devices are silent in transient, and an estimate would come from
-.noise alone, which was not run. Slew rate, common-mode and supply rejection, and
-operation with resistive loads under 1 MΩ are not characterised either. A class-AB output for loads
-down to 10 kΩ belongs to a later release.
+Operation with resistive loads under 1 MΩ is not characterised, and a class-AB output for loads down
+to 10 kΩ belongs to a later release. Common-mode rejection with mismatch, noise in the time domain
+and supply rejection with the reference source on a quiet node are not characterised either.
 
 ## Deviations
 
