@@ -178,6 +178,30 @@ def settle_time(time, error, band, event, end):
     return float(t0 + (edge - e0) * (t1 - t0) / (e1 - e0) - event)
 
 
+def step_edges(time, out, source, event, end, gain, band, what, final=None):
+    """Output start and output step of a step at event, checked against a gain.
+
+    final is the output's settled value, its value at end unless given. The output must move by
+    about gain times the input step and stay inside band of it over STEP_LEAD before the edge.
+    """
+    require_span(time, event - STEP_LEAD, end, what)
+    applied = np.interp(end, time, source) - np.interp(event, time, source)
+    if applied == 0:
+        raise MeasureError("no input step")
+    initial = np.interp(event, time, out)
+    final = np.interp(end, time, out) if final is None else final
+    step = final - initial
+    if not 0.5 < step / (gain * applied) < 1.5:
+        at_gain = "" if gain == 1 else f" at a gain of {gain:g}"
+        raise MeasureError(
+            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV{at_gain}")
+
+    lead = (time >= event - STEP_LEAD) & (time <= event)
+    if np.ptp(out[lead]) > band * abs(step):
+        raise MeasureError("output still moves before the step")
+    return initial, step
+
+
 def step_response(time, out, source, event, end):
     """Overshoot in percent and settling time of a follower step at event, with end the window's end.
 
@@ -185,20 +209,7 @@ def step_response(time, out, source, event, end):
     Settling is the last exit from +-STEP_BAND of the step around the final value, and a trace that
     is not inside that band over the last STEP_HOLD of the window has not settled and fails.
     """
-    require_span(time, event - STEP_LEAD, end, "step")
-    applied = np.interp(end, time, source) - np.interp(event, time, source)
-    if applied == 0:
-        raise MeasureError("no input step")
-    initial = np.interp(event, time, out)
-    final = np.interp(end, time, out)
-    step = final - initial
-    if not 0.5 < step / applied < 1.5:
-        raise MeasureError(
-            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV")
-
-    lead = (time >= event - STEP_LEAD) & (time <= event)
-    if np.ptp(out[lead]) > STEP_BAND * abs(step):
-        raise MeasureError("output still moves before the step")
+    initial, step = step_edges(time, out, source, event, end, 1, STEP_BAND, "step")
 
     after = (time >= event) & (time <= end)
     response = (out[after] - initial) / step
@@ -722,20 +733,7 @@ def large_step(time, out, source, event, end):
     their first crossings, and each settling time is the last exit from its band, a fraction of the
     step around the final value. A band the output is not inside over the last SLEW_HOLD fails.
     """
-    require_span(time, event - STEP_LEAD, end, "slew")
-    applied = np.interp(end, time, source) - np.interp(event, time, source)
-    if applied == 0:
-        raise MeasureError("no input step")
-    initial = np.interp(event, time, out)
-    final = np.interp(end, time, out)
-    step = final - initial
-    if not 0.5 < step / applied < 1.5:
-        raise MeasureError(
-            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV")
-
-    lead = (time >= event - STEP_LEAD) & (time <= event)
-    if np.ptp(out[lead]) > min(SLEW_BANDS) * abs(step):
-        raise MeasureError("output still moves before the step")
+    initial, step = step_edges(time, out, source, event, end, 1, min(SLEW_BANDS), "slew")
 
     inside = (time >= event) & (time <= end)
     t = time[inside]
@@ -814,19 +812,8 @@ def closed_loop_step(time, out, source, event, end, gain):
     gets the window's length.
     """
     require_span(time, event - STEP_LEAD, end, "step")
-    applied = np.interp(end, time, source) - np.interp(event, time, source)
-    if applied == 0:
-        raise MeasureError("no input step")
-    initial = np.interp(event, time, out)
     final = window_mean(time, out, end - STEP_HOLD, end)
-    step = final - initial
-    if not 0.5 < step / (gain * applied) < 1.5:
-        raise MeasureError(
-            f"output moves {1e3 * step:.4g} mV for an input step of {1e3 * applied:.4g} mV at a gain of {gain:g}")
-
-    lead = (time >= event - STEP_LEAD) & (time <= event)
-    if np.ptp(out[lead]) > STEP_BAND * abs(step):
-        raise MeasureError("output still moves before the step")
+    initial, step = step_edges(time, out, source, event, end, gain, STEP_BAND, "step", final)
 
     after = (time >= event) & (time <= end)
     response = (out[after] - initial) / step

@@ -1,43 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
-
-
-def write_wrdata(path, columns):
-    """columns: (name, values) pairs, the first the scale; complex values take two columns."""
-    names = []
-    data = []
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    for row in np.array(data).T:
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
+import benchtools
+from benchtools import CASES, write_wrdata
 
 
 def run_main(folder, capsys):
-    code = measure.main(["measure.py", "cmrr", str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return code, figures, captured.err
+    return benchtools.run_main("cmrr", folder, capsys)
 
 
 def failure(folder, capsys):

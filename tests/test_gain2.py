@@ -1,45 +1,16 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 import scipy.optimize
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
-
-
-def write_wrdata(path, columns):
-    names = [name for name, _ in columns]
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    for row in np.array([values for _, values in columns]).T:
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
+import benchtools
+from benchtools import CASES, measure, second_order_step, write_wrdata
 
 
 def run_main(folder, capsys):
-    code = measure.main(["measure.py", "gain2", str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return code, figures, captured.err
+    return benchtools.run_main("gain2", folder, capsys)
 
 
 # second-order loop
-
-def second_order_step(time, zeta, natural):
-    omega = 2 * np.pi * natural
-    damped = omega * np.sqrt(1 - zeta ** 2)
-    t = np.maximum(time, 0)
-    response = 1 - np.exp(-zeta * omega * t) / np.sqrt(1 - zeta ** 2) * np.sin(damped * t + np.arccos(zeta))
-    return np.where(time > 0, response, 0.0)
-
 
 def settle_answer(zeta, natural, band=0.01):
     """Last exit from +-band, solved on the closed form."""

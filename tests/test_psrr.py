@@ -1,48 +1,19 @@
-import importlib.util
 import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+import benchtools
+from benchtools import CASES, measure, write_wrdata
 
 # 70 dB of rejection at low frequency, falling 20 dB a decade from a 3 kHz zero
 FLAT_DB = 70.0
 ZERO = 3e3
 
 
-def write_wrdata(path, columns):
-    """columns: (name, values) pairs, the first the scale; complex values take two columns."""
-    names = []
-    data = []
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    for row in np.array(data).T:
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_main(folder, capsys):
-    code = measure.main(["measure.py", "psrr", str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    code, figures, error = benchtools.run_main("psrr", folder, capsys)
+    return code, {name: values[-1] for name, values in figures.items()}, error
 
 
 def sweep(per_decade=20, start=10.0, stop=1e6):

@@ -1,33 +1,13 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
-
-
-def write_wrdata(path, columns):
-    names = [name for name, _ in columns]
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    for row in np.array([values for _, values in columns]).T:
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
+import benchtools
+from benchtools import CASES, measure, write_wrdata
 
 
 def run_main(folder, capsys):
-    code = measure.main(["measure.py", "slew", str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    code, figures, error = benchtools.run_main("slew", folder, capsys)
+    return code, {name: values[-1] for name, values in figures.items()}, error
 
 
 # synthetic edges
