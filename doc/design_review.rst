@@ -431,7 +431,8 @@ and the cin bench on the first drawing of the core.
      - serious
      - not built yet (model_enable)
      - startup bench
-     - transistors 26.4 to 27.8 µs to 30 mV (sign-off). Model: not run
+     - transistors: 26.4 to 27.8 µs to 30 mV, the later of power-up and enable (sign-off,
+       startup row). Model: not run
      - open
    * - M5
      - The model's pin current ignores a differential input, its junction law reaches a bound
