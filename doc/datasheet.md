@@ -147,8 +147,8 @@ rate is 1.6 to 2.2 times the rising one. After the large rising step the output 
 10.2 % while O1 recovers from near VSS.
 
 The phase margin falls as the load capacitance grows, because the output pole moves down while the
-zero resistor is placed for 10 pF. It reaches 45° at 17.2 pF at ff. At every load run, the least margin is at the
-level one step below the top of the range.
+zero resistor is placed for 10 pF. It reaches 45° at 17.2 pF at ff. At every load in the run, the least
+margin is at the level one step below the top of the range.
 
 ## Typical curves
 
