@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import shutil
@@ -19,6 +20,11 @@ CELLS = ("lowba_core", "lowba_stage2", "lowba_bias", "lowba_wells")
 TOP = ".include circuits/lowba.spice"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 MILLER = ("XCC", "XRZ")
+
+# benches run on the transistors and on the model, with the files each writes
+SHARED_BENCHES = {
+    "openloop": ["openloop_dc.txt", "openloop_ac.txt"],
+}
 
 
 class BenchError(Exception):
@@ -153,8 +159,8 @@ def block_runs(folder, header, netlist):
     ngspice(folder, "stage1", own("stage1.sp"),
             ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
              "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
-    for bench, outputs in (("gm", ["gm_dc.txt", "gm_ac.txt"]), ("ibias", ["ibias.txt"]),
-                           ("openloop", ["openloop_dc.txt", "openloop_ac.txt"])):
+    benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], "ibias": ["ibias.txt"], **SHARED_BENCHES}
+    for bench, outputs in benches.items():
         text = read(os.path.join(ROOT, "benches", bench + ".sp"))
         ngspice(folder, bench, transistor_deck(text, header, netlist), outputs)
 
@@ -187,45 +193,74 @@ def ugb_error_pct(model_khz, transistor_khz):
     return 100 * abs(model_khz - transistor_khz) / transistor_khz
 
 
+def loop_agreement(transistors, model):
+    """The model's own loop figures and its agreement with the transistors at mid-supply."""
+    measured = figures(transistors)
+    modelled = figures(model)
+    rows = [("ugb_err_pct", ugb_error_pct(modelled["ugb_khz"], measured["ugb_khz"])),
+            ("ugb_khz", modelled["ugb_khz"])]
+    rows += [("pm_deg", margin) for margin in modelled["pm_deg"]]
+    rows += [("transistor_ugb_khz", measured["ugb_khz"]),
+             ("transistor_pm_min_deg", min(measured["pm_deg"]))]
+    return rows
+
+
+def agreement(transistors, model):
+    """Every figure of the model against the transistors, from the shared benches' runs."""
+    return loop_agreement(transistors, model)
+
+
+def corner_settings(folder, reuse):
+    """The corner's settings from signoff's environment, kept in the run folder for a later --reuse."""
+    saved = os.path.join(folder, "corner.json")
+    if reuse:
+        with open(saved) as handle:
+            return json.load(handle)
+    settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"])}
+    os.makedirs(folder, exist_ok=True)
+    with open(saved, "w") as handle:
+        json.dump(settings, handle)
+    return settings
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="refit and rerun the model on the transistor runs already in the folder")
     args = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"model bench: no signoff corner in the environment ({error})", file=sys.stderr)
-        return 2
     if not args.folder:
         print("model bench: no run folder", file=sys.stderr)
         return 2
+    try:
+        settings = corner_settings(args.folder, args.reuse)
+    except (KeyError, ValueError, OSError) as error:
+        print(f"model bench: no signoff corner ({error})", file=sys.stderr)
+        return 2
+    header, netlist, corner = settings["header"], settings["netlist"], settings["corner"]
+    vdd, temp = settings["vdd"], settings["temp"]
 
     transistors = os.path.join(args.folder, "transistors")
     model = os.path.join(args.folder, "model")
     params = os.path.join(args.folder, "lowba_params.spice")
     osdi = os.path.join(args.folder, "lowba.osdi")
     try:
-        block_runs(transistors, header, netlist)
+        if not args.reuse:
+            block_runs(transistors, header, netlist)
         values = fit.fit_corner(transistors, vdd, temp)
         fit.write_params(params, values, corner, f"the model bench's block runs in {args.folder}")
         compile_model(osdi)
-        model_run(model, "openloop", ["openloop_dc.txt", "openloop_ac.txt"], params, osdi, vdd, temp)
-        measured = figures(transistors)
-        modelled = figures(model)
+        for bench, outputs in SHARED_BENCHES.items():
+            model_run(model, bench, outputs, params, osdi, vdd, temp)
+        rows = agreement(transistors, model)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"ugb_err_pct = {ugb_error_pct(modelled['ugb_khz'], measured['ugb_khz']):.4g}")
-    print(f"ugb_khz = {modelled['ugb_khz']:.6g}")
-    for margin in modelled["pm_deg"]:
-        print(f"pm_deg = {margin:.6g}")
-    print(f"transistor_ugb_khz = {measured['ugb_khz']:.6g}")
-    print(f"transistor_pm_min_deg = {min(measured['pm_deg']):.6g}")
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
     print(f"gm_mid_us = {1e6 * float(fit.gm_pairs(values['vmid'], values['vmid'], values['gmn'], values['kn'], values['gmp'], values['kp'], values['vroll'], values['wroll'])):.5g}")
     print(f"gm_held_us = {1e6 * values['gm_mid_held']:.5g}")
     print(f"cc_pf = {1e12 * values['cc']:.5g}")
