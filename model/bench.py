@@ -158,7 +158,7 @@ def block_runs(folder, header, netlist):
         handle.write(f".param vo1q = {fit.stage2_balance(folder):.6f}\n")
     ngspice(folder, "stage1", own("stage1.sp"),
             ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
-             "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
+             "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt", "stage1_gmp.txt", "stage1_gmn.txt"])
     benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], "ibias": ["ibias.txt"], **SHARED_BENCHES}
     for bench, outputs in benches.items():
         text = read(os.path.join(ROOT, "benches", bench + ".sp"))
@@ -179,12 +179,24 @@ def model_run(folder, bench, outputs, params, osdi, vdd, temp):
 
 
 def figures(folder):
-    """UGB at mid-supply and the phase margin at each level, from an openloop run."""
+    """UGB at mid-supply, and the UGB and phase margin at each level, from an openloop run."""
     printed = measure.openloop(folder)
     bandwidth = [value for name, value in printed if name == "ugb_khz"]
     if len(bandwidth) != 1:
         raise BenchError(f"openloop: {len(bandwidth)} values of ugb_khz, one expected")
-    return {"ugb_khz": bandwidth[0], "pm_deg": [value for name, value in printed if name == "pm_deg"]}
+    return {"ugb_khz": bandwidth[0],
+            "ugb_level_khz": [value for name, value in printed if name == "ugb_level_khz"],
+            "pm_deg": [value for name, value in printed if name == "pm_deg"]}
+
+
+def worst_level_errors(transistor, model):
+    """The largest UGB error (percent) and phase-margin difference (degrees) over the levels, each
+    from (ugb_khz, pm_deg) pairs of the transistors and the model at the same levels."""
+    if len(transistor) != len(model) or not transistor:
+        raise BenchError(f"{len(transistor)} transistor levels against {len(model)} of the model")
+    ugb = max(ugb_error_pct(m[0], t[0]) for t, m in zip(transistor, model))
+    margin = max(abs(m[1] - t[1]) for t, m in zip(transistor, model))
+    return ugb, margin
 
 
 def ugb_error_pct(model_khz, transistor_khz):
@@ -194,7 +206,8 @@ def ugb_error_pct(model_khz, transistor_khz):
 
 
 def loop_agreement(transistors, model):
-    """The model's own loop figures and its agreement with the transistors at mid-supply."""
+    """The model's own loop figures and its agreement with the transistors, at mid-supply and at
+    the worst of the nine levels."""
     measured = figures(transistors)
     modelled = figures(model)
     rows = [("ugb_err_pct", ugb_error_pct(modelled["ugb_khz"], measured["ugb_khz"])),
@@ -202,6 +215,9 @@ def loop_agreement(transistors, model):
     rows += [("pm_deg", margin) for margin in modelled["pm_deg"]]
     rows += [("transistor_ugb_khz", measured["ugb_khz"]),
              ("transistor_pm_min_deg", min(measured["pm_deg"]))]
+    ugb, margin = worst_level_errors(list(zip(measured["ugb_level_khz"], measured["pm_deg"])),
+                                     list(zip(modelled["ugb_level_khz"], modelled["pm_deg"])))
+    rows += [("ugb_levels_err_pct", ugb), ("pm_levels_err_deg", margin)]
     return rows
 
 

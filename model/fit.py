@@ -56,6 +56,14 @@ def require(condition, message):
         raise FitError(message)
 
 
+def at_bound(result, names, lower, upper):
+    """Fails when a least-squares fit ends on one of its bounds."""
+    for name, value, low, high in zip(names, result.x, lower, upper):
+        span = high - low
+        require(value - low > 1e-6 * span and high - value > 1e-6 * span,
+                f"{name} ends at its bound ({value:.4g} in [{low:.4g}, {high:.4g}])")
+
+
 # input stage
 
 def gm_pairs(vcm, vmid, gmn, kn, gmp, kp, vroll, wroll):
@@ -197,28 +205,27 @@ def fit_pull_down(vo1, current, ipull, vt):
     return 10.0 ** result.x[0], float(result.x[1]), float(result.x[2])
 
 
-def fit_output(vout, current, ipull, isink_balance, vdd):
-    """vsatp, vsatn and rout2 from the current into the held output at the balance point:
-    current = ipull tanh((vdd - vout)/vsatp) - isink_balance tanh(vout/vsatn) - (vout - vdd/2)/rout2."""
-    vout = np.asarray(vout, float)
-    current = np.asarray(current, float)
-    mid = 0.5 * vdd
-    rout0 = -1 / slope_at(vout, current, mid)
-    require(rout0 > 0, "output stage: output conductance is negative")
+def pull_up(vsd, ipull, vpinch, vt):
+    """The pull-up pfet's current against its source-drain voltage: its forward current less its
+    reverse one, with the forward current ipull."""
+    softplus = np.logaddexp(0, (vpinch - np.asarray(vsd, float)) / (2 * vt)) / np.logaddexp(0, vpinch / (2 * vt))
+    return ipull * (1 - softplus ** 2)
 
-    def model(p):
-        vsatp, vsatn, conductance = p
-        return (ipull * np.tanh((vdd - vout) / vsatp) - isink_balance * np.tanh(vout / vsatn)
-                - conductance * (vout - mid))
+
+def fit_pull_up(vout, current, ipull, vdd, vt):
+    """vpinch and the channel-length modulation about mid-supply of the pull-up alone."""
+    vsd = vdd - np.asarray(vout, float)
+    current = np.asarray(current, float)
+    require(np.count_nonzero(vsd < 0.2) >= 6, "pull-up: too few points near the rail")
 
     def residual(p):
-        return (model(p) - current) / ipull
+        return (pull_up(vsd, ipull, p[0], vt) * (1 + p[1] * (vsd - 0.5 * vdd)) - current) / ipull
 
-    result = least_squares(residual, [0.05, 0.05, 1 / rout0],
-                           bounds=([1e-3, 1e-3, 0], [0.5, 0.5, 1e-3]), xtol=1e-14, ftol=1e-14)
-    vsatp, vsatn, conductance = result.x
-    require(conductance > 0, "output stage: no output conductance")
-    return float(vsatp), float(vsatn), float(1 / conductance)
+    result = least_squares(residual, [0.05, 0.0], bounds=([-0.3, -5], [0.6, 5]), xtol=1e-14, ftol=1e-14)
+    at_bound(result, ["vpinch", "lamp"], [-0.3, -5], [0.6, 5])
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    require(rms < 0.02, f"pull-up: law misses by {100 * rms:.2g} % rms")
+    return float(result.x[0]), float(result.x[1])
 
 
 # input pins
@@ -305,8 +312,10 @@ def fit_corner(folder, vdd, temp):
     vd = load(folder, "stage1_vd.txt", ["i(vo1c)"], 50)
     gm_mid, p["vlinsink"], p["vlinsource"], p["vos"] = fit_tanh(np.real(vd["scale"]) - mid,
                                                                  np.real(vd["i(vo1c)"]))
-    response = load(folder, "stage1_gm.txt", ["i(vo1c)"], 20)
-    p["wslow"], p["fslow"], p["ffast"] = fit_lags(np.real(response["scale"]), response["i(vo1c)"])
+    for pin in ("p", "n"):
+        response = load(folder, f"stage1_gm{pin}.txt", ["i(vo1c)"], 20)
+        p[f"wslow{pin}"], p[f"fslow{pin}"], p[f"ffast{pin}"] = fit_lags(np.real(response["scale"]),
+                                                                      response["i(vo1c)"])
     balanced = load(folder, "stage1_o1.txt", ["i(vo1c)"], 50)
     vo1c = np.real(balanced["scale"])
     p["rout1"] = -1 / slope_at(vo1c, np.real(balanced["i(vo1c)"]), p["vo1q"])
@@ -320,8 +329,12 @@ def fit_corner(folder, vdd, temp):
 
     # output stage around the balance point
     out = load(folder, "stage2_out.txt", ["i(vout)"], 50)
-    p["vsatp"], p["vsatn"], p["rout2"] = fit_output(np.real(out["scale"]), np.real(out["i(vout)"]),
-                                                    p["ipull"], p["ipull"], vdd)
+    p["vpinch"], p["lamp"] = fit_pull_up(np.real(pullup["scale"]), np.real(pullup["i(vout)"]), p["ipull"], vdd, vt)
+    require(p["lamp"] >= 0, "pull-up: current falls with its source-drain voltage")
+    # at the balance point both devices carry ipull, so the stage's output conductance is ipull (lamp + lamn)
+    conductance = -slope_at(np.real(out["scale"]), np.real(out["i(vout)"]), mid)
+    p["lamn"] = conductance / p["ipull"] - p["lamp"]
+    require(p["lamn"] >= 0, "output stage: the pull-down's share of the output conductance is negative")
 
     # capacitances and the miller branch
     first = load(folder, "stage1_ac.txt", ["frequency", "i(vo1c)", "i(vpz)"], 3)
@@ -368,8 +381,9 @@ def fit_corner(folder, vdd, temp):
     return p
 
 
-MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
-              "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
+MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslowp", "fslowp", "ffastp",
+              "wslown", "fslown", "ffastn", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
+              "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "vpinch", "lamp", "lamn",
               "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
 
 

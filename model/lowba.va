@@ -3,10 +3,13 @@
 
 module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     inout inp, inn, out, en, iref, vdd, vss, o1;
-    electrical inp, inn, out, en, iref, vdd, vss, o1, cz, lagslow, lagfast;
+    electrical inp, inn, out, en, iref, vdd, vss, o1, cz, pslow, pfast, nslow, nfast;
 
-    // scale of the lag nodes, volts per ampere
-    localparam real rlag = 1e6;
+    // conductance of the lag nodes
+    localparam real glag = 1e-6;
+
+    // rounding of the output devices' drain voltages at zero, so their length modulation keeps its sign
+    localparam real vround = 0.01;
 
     // input stage, gm(vcm) = (gmn exp(kn (vcm - vmid)) + gmp exp(-kp (vcm - vmid))) / (1 + exp(-(vcm - vroll) / wroll))
     parameter real gmn = 1.5e-6 from [0:inf);
@@ -19,9 +22,14 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real vlinsink = 0.1 from (0:inf);
     parameter real vlinsource = 0.1 from (0:inf);
     parameter real vos = 0.0;
-    parameter real wslow = 0.1 from [0:0.5];
-    parameter real fslow = 100e3 from (0:inf);
-    parameter real ffast = 1e6 from (0:inf);
+
+    // each input's path to O1, a small share through a slow pole and the rest through a fast one
+    parameter real wslowp = 0.1 from [0:0.5];
+    parameter real fslowp = 100e3 from (0:inf);
+    parameter real ffastp = 1e6 from (0:inf);
+    parameter real wslown = 0.1 from [0:0.5];
+    parameter real fslown = 100e3 from (0:inf);
+    parameter real ffastn = 1e6 from (0:inf);
 
     // first-stage node and its window
     parameter real rout1 = 100e6 from (0:inf);
@@ -43,9 +51,9 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real n2 = 1.3 from (0:inf);
     parameter real ipull = 2e-6 from (0:inf);
     parameter real isink = 20e-6 from (0:inf);
-    parameter real rout2 = 5e6 from (0:inf);
-    parameter real vsatp = 0.05 from (0:inf);
-    parameter real vsatn = 0.05 from (0:inf);
+    parameter real vpinch = 0.05;
+    parameter real lamp = 0.1 from [0:inf);
+    parameter real lamn = 0.1 from [0:inf);
     parameter real cout = 0.1e-12 from [0:inf);   // not fitted, small beside the 10 pF load
 
     // input pins, forward source junctions
@@ -66,7 +74,7 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real venw = 0.02 from (0:inf);
 
     real vt, vcm, vd, vhigh, vlow, enable, iin_ref, scale;
-    real gm, i1, inom, in, ip, sn, sp;
+    real gm, i1, vpd, vdsn, vsdp, inom, in, ip, sn, sp;
 
     analog function real softplus;
         input x;
@@ -88,21 +96,23 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / venw));
         scale = enable * max(iin_ref, 0) / iref0;
 
+        // each input through its own path
+        I(pslow, vss) <+ glag * (V(pslow, vss) - wslowp * V(inp, vss)) + glag * ddt(V(pslow, vss)) / (2 * `M_PI * fslowp);
+        I(pfast, vss) <+ glag * (V(pfast, vss) - (1 - wslowp) * V(inp, vss)) + glag * ddt(V(pfast, vss)) / (2 * `M_PI * ffastp);
+        I(nslow, vss) <+ glag * (V(nslow, vss) - wslown * V(inn, vss)) + glag * ddt(V(nslow, vss)) / (2 * `M_PI * fslown);
+        I(nfast, vss) <+ glag * (V(nfast, vss) - (1 - wslown) * V(inn, vss)) + glag * ddt(V(nfast, vss)) / (2 * `M_PI * ffastn);
+
         // input stage
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
-        vd = V(inp, inn) + vos;
+        vd = V(pslow, vss) + V(pfast, vss) - V(nslow, vss) - V(nfast, vss) + vos;
         gm = (gmn * exp(kn * (vcm - vmid)) + gmp * exp(-kp * (vcm - vmid))) / (1 + limexp(-(vcm - vroll) / wroll));
         if (vd > 0)
             i1 = scale * gm * vlinsink * tanh(vd / vlinsink);
         else
             i1 = scale * gm * vlinsource * tanh(vd / vlinsource);
 
-        // the stage current through its slow and fast paths
-        I(lagslow, vss) <+ V(lagslow, vss) / rlag - wslow * i1 + ddt(V(lagslow, vss)) / (2 * `M_PI * fslow * rlag);
-        I(lagfast, vss) <+ V(lagfast, vss) / rlag - (1 - wslow) * i1 + ddt(V(lagfast, vss)) / (2 * `M_PI * ffast * rlag);
-
         // first-stage node, window by clamp
-        I(o1, vss) <+ (V(lagslow, vss) + V(lagfast, vss)) / rlag;
+        I(o1, vss) <+ i1;
         I(o1, vss) <+ (V(o1, vss) - vo1q) / rout1 + c1 * ddt(V(o1, vss));
         I(o1, vss) <+ gclamp * vclamp * (softplus((V(o1, vss) - vo1hi) / vclamp)
                                          - softplus((vo1lo - V(o1, vss)) / vclamp));
@@ -112,13 +122,19 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         I(cz, out) <+ cc * ddt(V(cz, out));
         I(o1, out) <+ cgd * ddt(V(o1, out));
 
-        // output stage, pull-down from weak to strong inversion, held under its limit
-        inom = scale * ispec * pow(softplus((V(o1, vss) - v0) / (2 * n2 * vt)), 2);
-        in = inom * scale * isink / (inom + scale * isink + 1e-30);
-        ip = scale * ipull * tanh(max(V(vdd, out), 0) / vsatp);
+        // output stage: each device's forward less its reverse current, weak to strong inversion,
+        // the pull-down held under its limit
+        vpd = (V(o1, vss) - v0) / n2;
+        vdsn = vround * softplus(V(out, vss) / vround);
+        vsdp = vround * softplus(V(vdd, out) / vround);
+        inom = scale * ispec * (pow(softplus(vpd / (2 * vt)), 2) - pow(softplus((vpd - V(out, vss)) / (2 * vt)), 2))
+               * (1 + lamn * (vdsn - 0.5 * V(vdd, vss)));
+        in = inom * scale * isink / (abs(inom) + scale * isink + 1e-30);
+        ip = scale * ipull * (1 - pow(softplus((vpinch - V(vdd, out)) / (2 * vt)) / softplus(vpinch / (2 * vt)), 2))
+             * (1 + lamp * (vsdp - 0.5 * V(vdd, vss)));
         I(vdd, out) <+ ip;
-        I(out, vss) <+ in * tanh(max(V(out, vss), 0) / vsatn);
-        I(out, vss) <+ scale * (V(out, vss) - 0.5 * V(vdd, vss)) / rout2 + cout * ddt(V(out, vss));
+        I(out, vss) <+ in;
+        I(out, vss) <+ cout * ddt(V(out, vss));
 
         // input pins
         vhigh = 0.5 * (V(inp, vss) + V(inn, vss) + sqrt(V(inp, inn) * V(inp, inn) + vsmooth * vsmooth));

@@ -44,10 +44,14 @@ alter @vo1s[acmag] = 1
 ac lin 3 1k 1meg
 wrdata stage2_ac.txt i(vo1s) i(vout)
 
-* first-stage transconductance against frequency
+* first-stage transconductance against frequency, from each input
 alter @vo1s[acmag] = 0
 alter @vinp[acmag] = 1
 ac dec 10 1k 100meg
-wrdata stage1_gm.txt i(vo1c)
+wrdata stage1_gmp.txt i(vo1c)
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 1
+ac dec 10 1k 100meg
+wrdata stage1_gmn.txt i(vo1c)
 .endc
 .end

@@ -19,10 +19,11 @@ TEMP = 27.0
 
 KNOWN = {
     "gmn": 1.4e-6, "kn": 0.9, "gmp": 1.1e-6, "kp": 1.6, "vroll": -0.15, "wroll": 0.08,
-    "vlinsink": 0.45, "vlinsource": 0.18, "vos": 2.5e-3, "wslow": 0.08, "fslow": 1.0e5, "ffast": 1.2e6,
+    "vlinsink": 0.45, "vlinsource": 0.18, "vos": 2.5e-3,
+    "wslowp": 0.08, "fslowp": 1.0e5, "ffastp": 1.2e6, "wslown": 0.16, "fslown": 1.4e5, "ffastn": 1.6e6,
     "rout1": 1.0e8, "vo1q": 0.52, "vo1lo": 0.08, "vo1hi": 1.05,
     "cc": 2.4e-12, "rz": 65e3, "core_cap": 60e-15, "gate_cap": 110e-15, "cgd": 25e-15,
-    "ispec": 0.8e-6, "v0": 0.5, "n2": 1.4, "ipull": 1.5e-6, "rout2": 3e6, "vsatp": 0.06, "vsatn": 0.035,
+    "ispec": 0.8e-6, "v0": 0.5, "n2": 1.4, "ipull": 1.5e-6, "vpinch": 0.08, "lamp": 0.07, "lamn": 0.15,
     "sn0": 0.59, "sn1": 0.19, "sp0": 0.33, "sp1": 0.2, "isn": 6e-14, "isp": 1.2e-14, "nj": 1.4,
     "vref0": 0.547, "iq": 2.9e-6,
 }
@@ -59,11 +60,10 @@ def synthetic_folder(folder, p=KNOWN):
     vt = fit.thermal_voltage(TEMP)
     pulldown = fit.pull_down(sweep, p["ispec"], p["v0"], p["n2"], vt)
     write(folder, "stage2_o1.txt", ["v-sweep", "i(vout)"], [sweep, p["ipull"] - pulldown])
-    write(folder, "stage2_pullup.txt", ["v-sweep", "i(vout)"],
-          [sweep, p["ipull"] * np.tanh((VDD - sweep) / p["vsatp"])])
+    pullup = fit.pull_up(VDD - sweep, p["ipull"], p["vpinch"], vt) * (1 + p["lamp"] * (VDD - sweep - MID))
+    write(folder, "stage2_pullup.txt", ["v-sweep", "i(vout)"], [sweep, pullup])
     write(folder, "stage2_out.txt", ["v-sweep", "i(vout)"],
-          [sweep, p["ipull"] * np.tanh((VDD - sweep) / p["vsatp"]) - p["ipull"] * np.tanh(sweep / p["vsatn"])
-           - (sweep - MID) / p["rout2"]])
+          [sweep, pullup - p["ipull"] * np.tanh(sweep / 0.03) * (1 + p["lamn"] * (sweep - MID))])
 
     # first stage
     write(folder, "stage1_op.txt", ["vout#branch", "v(iref)", "i(vsup)", "i(vo1c)", "i(vout)"],
@@ -87,8 +87,10 @@ def synthetic_folder(folder, p=KNOWN):
     write(folder, "stage2_ac.txt", ["frequency", "i(vo1s)", "i(vout)"],
           [frequency, -(1j * omega * p["gate_cap"] + branch), -35e-6 + 1j * omega * p["cgd"] + branch])
     response = np.logspace(3, 8, 51)
-    write(folder, "stage1_gm.txt", ["frequency", "i(vo1c)"],
-          [response, -gm_mid * fit.lags(response, p["wslow"], p["fslow"], p["ffast"]) + 0j])
+    write(folder, "stage1_gmp.txt", ["frequency", "i(vo1c)"],
+          [response, -gm_mid * fit.lags(response, p["wslowp"], p["fslowp"], p["ffastp"]) + 0j])
+    write(folder, "stage1_gmn.txt", ["frequency", "i(vo1c)"],
+          [response, gm_mid * fit.lags(response, p["wslown"], p["fslown"], p["ffastn"]) + 0j])
 
     # gm bench: f |A| is gm over 2 pi times the whole miller capacitance
     vcm = np.linspace(0.05, VDD - 0.05, 25)
@@ -116,14 +118,15 @@ def close(value, target, tolerance):
 def test_fit_recovers_known_amplifier(tmp_path):
     synthetic_folder(str(tmp_path))
     p = fit.fit_corner(str(tmp_path), VDD, TEMP)
-    for key in ("ispec", "n2", "ipull", "rout1", "rz", "cc", "vsatp", "vsatn", "rout2", "fslow", "ffast", "vref0", "iq"):
+    for key in ("ispec", "n2", "ipull", "rout1", "rz", "cc", "vpinch", "lamp", "lamn", "fslowp", "ffastp",
+                "fslown", "ffastn", "vref0", "iq"):
         assert close(p[key], KNOWN[key], 0.02), key
     for key in ("v0", "vo1q", "vo1lo", "vo1hi", "sn0", "sn1", "sp0", "sp1"):
         assert abs(p[key] - KNOWN[key]) < 5e-3, key
     assert close(p["c1"], KNOWN["core_cap"] + KNOWN["gate_cap"] - KNOWN["cgd"], 0.02)
     assert close(p["cgd"], KNOWN["cgd"], 0.02)
     assert abs(p["vos"] - KNOWN["vos"]) < 2e-4
-    assert abs(p["wslow"] - KNOWN["wslow"]) < 2e-3
+    assert abs(p["wslowp"] - KNOWN["wslowp"]) < 2e-3 and abs(p["wslown"] - KNOWN["wslown"]) < 2e-3
     assert close(p["vlinsink"], KNOWN["vlinsink"], 0.02)
     assert close(p["vlinsource"], KNOWN["vlinsource"], 0.02)
     gm = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, p["gmn"], p["kn"], p["gmp"], p["kp"], p["vroll"], p["wroll"])
@@ -206,11 +209,28 @@ def test_series_branch_and_capacitance():
     assert close(fit.capacitance(1e3, 1e-8 + 1j * 2 * math.pi * 1e3 * 150e-15), 150e-15, 1e-9)
 
 
-def test_output_stage():
+def test_pull_up():
     v = np.linspace(0, 1.2, 121)
-    current = 2e-6 * np.tanh((1.2 - v) / 0.08) - 2e-6 * np.tanh(v / 0.03) - (v - 0.6) / 4e6
-    vsatp, vsatn, rout2 = fit.fit_output(v, current, 2e-6, 2e-6, 1.2)
-    assert close(vsatp, 0.08, 0.02) and close(vsatn, 0.03, 0.02) and close(rout2, 4e6, 0.02)
+    vt = fit.thermal_voltage(TEMP)
+    for vpinch, lamp in ((0.08, 0.07), (0.15, 0.02)):
+        current = fit.pull_up(1.2 - v, 2e-6, vpinch, vt) * (1 + lamp * (0.6 - v))
+        found = fit.fit_pull_up(v, current, 2e-6, 1.2, vt)
+        assert close(found[0], vpinch, 0.01) and close(found[1], lamp, 0.02)
+    # a pull-up that reaches its current only far from the rail ends the fit on its bound
+    with pytest.raises(fit.FitError, match="bound"):
+        fit.fit_pull_up(v, fit.pull_up(1.2 - v, 2e-6, 0.9, vt), 2e-6, 1.2, vt)
+
+
+def test_a_fit_on_its_bound_fails():
+    class Result:
+        x = np.array([0.3, 1.0])
+    fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
+    Result.x = np.array([1.0, 1.0])
+    with pytest.raises(fit.FitError, match="a ends at its bound"):
+        fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
+    Result.x = np.array([0.3, 0.0])
+    with pytest.raises(fit.FitError, match="b ends at its bound"):
+        fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
 
 
 def test_crossing_needs_exactly_one():
@@ -226,7 +246,7 @@ def test_crossing_needs_exactly_one():
 
 def test_missing_run_fails(tmp_path):
     synthetic_folder(str(tmp_path))
-    os.remove(os.path.join(str(tmp_path), "stage1_gm.txt"))
+    os.remove(os.path.join(str(tmp_path), "stage1_gmn.txt"))
     with pytest.raises(fit.FitError):
         fit.fit_corner(str(tmp_path), VDD, TEMP)
 
@@ -258,6 +278,17 @@ def test_parameter_file_needs_every_key(tmp_path):
 
 
 # the bench's own pieces
+
+def test_worst_level_errors_in_both_orders():
+    transistor = [(300.0, 70.0), (350.0, 65.0), (200.0, 68.0)]
+    model = [(310.0, 71.0), (350.0, 62.5), (170.0, 68.5)]
+    assert bench.worst_level_errors(transistor, model) == pytest.approx((15.0, 2.5))
+    assert bench.worst_level_errors(transistor[::-1], model[::-1]) == pytest.approx((15.0, 2.5))
+    # the model's margin above the transistors' counts as much as below
+    assert bench.worst_level_errors([(100.0, 60.0)], [(100.0, 64.0)]) == pytest.approx((0.0, 4.0))
+    with pytest.raises(bench.BenchError):
+        bench.worst_level_errors(transistor, model[:2])
+
 
 def test_ugb_error_is_absolute():
     assert bench.ugb_error_pct(90.0, 100.0) == pytest.approx(10.0)
