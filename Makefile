@@ -18,7 +18,7 @@ CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: venv typ sweep test tails tails-check signoff review layout extract wells picture crossings \
-	model thd datasheet
+	model model-agreement thd datasheet
 
 # python environment, built once
 venv: $(VENV)/ready
@@ -99,6 +99,13 @@ model: $(GDS) $(VENV)/ready
 	cp $(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba_params.spice \
 		$(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba.osdi $(MODEL_RUNS)/$(CORNER)/
 	@echo "model at $(CORNER): $(MODEL_RUNS)/$(CORNER)/lowba_params.spice with $(MODEL_RUNS)/$(CORNER)/lowba.osdi"
+
+# the model bench at every corner, and its agreement with the transistors
+model-agreement: $(GDS) $(VENV)/ready
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/run-$$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_agreement.py $(MODEL_RUNS) --record runs/model_agreement.md
 
 # distortion against common mode on the model, every corner
 thd: $(GDS) $(VENV)/ready

@@ -56,7 +56,11 @@ class RecordError(Exception):
 
 def read_figures(folder):
     """Every `name = number` line of a run's post.log, by name, in the order printed."""
-    path = Path(folder) / "post.log"
+    return read_figure_lines(Path(folder) / "post.log")
+
+
+def read_figure_lines(path):
+    """Every `name = number` line of a log, by name, in the order printed."""
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError):
