@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -20,10 +21,14 @@ CELLS = ("lowba_core", "lowba_stage2", "lowba_bias", "lowba_wells")
 TOP = ".include circuits/lowba.spice"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 MILLER = ("XCC", "XRZ")
+GAIN2_RUN = measure.GAIN2_RESISTANCES.index(1e6)
 
 # benches run on the transistors and on the model, with the files each writes
 SHARED_BENCHES = {
     "openloop": ["openloop_dc.txt", "openloop_ac.txt"],
+    "cin": ["cin_op.txt", "cin.txt"],
+    "gain2": [f"gain2_{GAIN2_RUN}.txt"],
+    "noise": ["noise_op.txt", "noise_resistor_ac.txt", "noise_resistor.txt", "noise.txt", "noise_total.txt"],
 }
 
 
@@ -62,14 +67,14 @@ def transistor_deck(text, header, netlist, extra=()):
     return swap_includes(text, cell_includes(), [f".include {header}", f".include {netlist}", *extra])
 
 
-def model_deck(text, params, vdd, temp):
+def model_deck(text, params, vdd, temp, extra=()):
     """The deck on the model. Sparse's default pivoting garbles the openloop deck's ac solution on
     the model (its 1 F and 1e12 H loop parts beside the model's few large entries), so the decks
     on the model pivot for accuracy."""
     model = os.path.join(HERE, "lowba.spice")
     return swap_includes(text, cell_includes() + [TOP],
                          [f".include {model}", f".include {params}", f".param vdd={vdd}", f".temp {temp}",
-                          ".options pivrel=0.1"])
+                          ".options pivrel=0.1", *extra])
 
 
 def split_amplifier(top_text, netlist_text):
@@ -159,9 +164,10 @@ def block_runs(folder, header, netlist):
     ngspice(folder, "stage1", own("stage1.sp"),
             ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
              "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
+    ngspice(folder, "pins", own("pins.sp"), ["pins_inp.txt", "pins_inn.txt", "pins_vdd.txt"])
     benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], "ibias": ["ibias.txt"], **SHARED_BENCHES}
     for bench, outputs in benches.items():
-        text = read(os.path.join(ROOT, "benches", bench + ".sp"))
+        text = shared_text(bench)
         ngspice(folder, bench, transistor_deck(text, header, netlist), outputs)
 
 
@@ -172,10 +178,10 @@ def compile_model(osdi):
         raise BenchError(f"openvaf failed: {status.stdout.strip()[-400:]}")
 
 
-def model_run(folder, bench, outputs, params, osdi, vdd, temp):
+def model_run(folder, bench, outputs, params, osdi, vdd, temp, extra=()):
     prepare(folder, osdi)
-    text = read(os.path.join(ROOT, "benches", bench + ".sp"))
-    ngspice(folder, bench, model_deck(text, params, vdd, temp), outputs)
+    text = shared_text(bench)
+    ngspice(folder, bench, model_deck(text, params, vdd, temp, extra), outputs)
 
 
 def figures(folder):
@@ -205,9 +211,83 @@ def loop_agreement(transistors, model):
     return rows
 
 
+# pin capacitance, gain of 2 and input noise
+
+def shared_text(bench):
+    """A shared deck as the model bench runs it. The gain2 deck is cut to its 1 meg run to keep
+    the transistor run short."""
+    text = read(os.path.join(ROOT, "benches", bench + ".sp"))
+    return gain2_one_run(text) if bench == "gain2" else text
+
+
+def gain2_one_run(text):
+    lines = text.splitlines()
+    for old, new in (("set k = 0", f"set k = {GAIN2_RUN}"), ("repeat 9", "repeat 1")):
+        rows = [i for i, line in enumerate(lines) if line.strip() == old]
+        if len(rows) != 1:
+            raise BenchError(f"gain2 deck has {len(rows)} lines '{old}', one expected")
+        lines[rows[0]] = lines[rows[0]].replace(old, new)
+    return "\n".join(lines) + "\n"
+
+
+def model_extra(bench, header):
+    """The noise deck's check resistor is a kit part, so on the model that deck loads the corner's
+    models as well."""
+    return [f".include {header}"] if bench == "noise" else []
+
+
+def worse_pin_pct(model, transistors):
+    """The larger of |model - transistors| / transistors over the pins, in percent."""
+    if min(transistors) <= 0:
+        raise BenchError("transistor pin capacitance is not positive")
+    return max(100 * abs(m - t) / t for m, t in zip(model, transistors))
+
+
+def noise_error_db(model, transistors):
+    if model <= 0 or transistors <= 0:
+        raise BenchError("noise density is not positive")
+    return abs(20 * math.log10(model / transistors))
+
+
+def gain2_overshoot(folder):
+    """Overshoot of the gain2 deck's 1 meg run, in percent."""
+    name = f"gain2_{GAIN2_RUN}.txt"
+    trace = measure.read_wrdata(os.path.join(folder, name), ["time", "v(out)", "v(vinp)", "rf", "cf"])
+    resistance, capacitance = float(trace["rf"][0]), float(trace["cf"][0])
+    if abs(resistance / 1e6 - 1) > 1e-6 or capacitance != 0:
+        raise BenchError(f"{name}: rf {resistance:.4g} ohm and cf {capacitance:.4g} F, not the 1 meg run")
+    return measure.closed_loop_step(trace["time"], trace["v(out)"], trace["v(vinp)"],
+                                    measure.GAIN2_AT, measure.GAIN2_STOP, measure.GAIN2_GAIN)[0]
+
+
+def cin_rows(model, transistors):
+    """Agreement rows from the cin bench's figures on the model and on the transistors."""
+    pins = ("cinp_ff", "cinn_ff")
+    return [("cin_err_pct", worse_pin_pct([model[pin] for pin in pins], [transistors[pin] for pin in pins])),
+            ("cin_ff", max(model[pin] for pin in pins)),
+            ("transistor_cin_ff", max(transistors[pin] for pin in pins))]
+
+
+def pin_agreement(transistors, model):
+    """Pin capacitance, the 1 meg gain of 2 and the input noise, model against transistors."""
+    rows = cin_rows(dict(measure.cin(model)), dict(measure.cin(transistors)))
+
+    overshoot = gain2_overshoot(model)
+    transistor_overshoot = gain2_overshoot(transistors)
+    rows += [("overshoot_err_pts", abs(overshoot - transistor_overshoot)), ("overshoot_pct", overshoot),
+             ("transistor_overshoot_pct", transistor_overshoot)]
+
+    measured = dict(measure.noise(transistors))
+    modelled = dict(measure.noise(model))
+    rows += [("noise_err_db", noise_error_db(modelled["en_1k_nv"], measured["en_1k_nv"])),
+             ("en_1k_nv", modelled["en_1k_nv"]), ("transistor_en_1k_nv", measured["en_1k_nv"]),
+             ("en_int_uv", modelled["en_int_uv"]), ("transistor_en_int_uv", measured["en_int_uv"])]
+    return rows
+
+
 def agreement(transistors, model):
     """Every figure of the model against the transistors, from the shared benches' runs."""
-    return loop_agreement(transistors, model)
+    return loop_agreement(transistors, model) + pin_agreement(transistors, model)
 
 
 def corner_settings(folder, reuse):
@@ -253,7 +333,7 @@ def main():
         fit.write_params(params, values, corner, f"the model bench's block runs in {args.folder}")
         compile_model(osdi)
         for bench, outputs in SHARED_BENCHES.items():
-            model_run(model, bench, outputs, params, osdi, vdd, temp)
+            model_run(model, bench, outputs, params, osdi, vdd, temp, model_extra(bench, header))
         rows = agreement(transistors, model)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

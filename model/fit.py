@@ -8,6 +8,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import MeasureError, gm_curve, read_wrdata  # noqa: E402
+import measure  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 GM_FREQUENCY = 10e3
@@ -17,6 +18,10 @@ HALF = 0.5
 IREF = 100e-9
 POLE_TOP = 1e6
 PULL_DOWN_SPAN = (0.05, 20)
+NOISE_MISS_DB = 1.0
+
+# the fixture's rinp and rinn, both in the noise bench's input-referred figure
+SOURCE_RESISTANCE = 2 * 10e3
 
 
 class FitError(Exception):
@@ -268,6 +273,91 @@ def series_rc(frequency, admittance):
     return resistance, cap
 
 
+# pin capacitance and input noise
+
+def at_bound(values, lower, upper, names, what):
+    """Fails naming the first parameter that ended at its bound."""
+    for value, low, high, name in zip(values, lower, upper, names):
+        if value <= low + 1e-6 * (high - low) or value >= high - 1e-6 * (high - low):
+            raise FitError(f"{what}: {name} ended at its bound ({value:.4g})")
+
+
+def pin_capacitances(frequency, inp_drive, inn_drive, vdd_drive, vdd):
+    """cinp_vdd, cinp_vss, cinn_vdd, cinn_vss and cin_diff at frequency, from the currents of the
+    held sources vinp and vinn (a pair for each drive) with INP, INN and the supply driven alone.
+    vdd is the supply's ac voltage at its pin.
+
+    The pair is not quite reciprocal (at tt INN reads 30 fF with INP driven, INP 17 fF with INN
+    driven), so cin_diff is the mean of the two, and each pin's capacitance to VSS takes the rest of
+    what that pin reads with both pins driven together, the cin bench's figure."""
+    # a source's current flows into its positive node, so the current into a pin is its negative
+    def reading(current, drive=1.0):
+        return capacitance(frequency, -current / drive)
+
+    self_p = reading(inp_drive[0])
+    self_n = reading(inn_drive[1])
+    cross_p = -reading(inn_drive[0])
+    cross_n = -reading(inp_drive[1])
+    p = {"cinp_vdd": -reading(vdd_drive[0], vdd), "cinn_vdd": -reading(vdd_drive[1], vdd),
+         "cin_diff": 0.5 * (cross_p + cross_n)}
+    p["cinp_vss"] = self_p - cross_p - p["cinp_vdd"]
+    p["cinn_vss"] = self_n - cross_n - p["cinn_vdd"]
+    for key in ("cinp_vdd", "cinp_vss", "cinn_vdd", "cinn_vss", "cin_diff"):
+        require(p[key] > 0, f"input pins: {key} is not positive ({1e15 * p[key]:.4g} fF)")
+    return p
+
+
+def fit_pins(folder):
+    """The pins' capacitances from the pins deck, at the cin bench's frequency."""
+    wanted = measure.CIN_FREQUENCY
+    points = []
+    for name in ("pins_inp.txt", "pins_inn.txt", "pins_vdd.txt"):
+        run = load(folder, name, ["frequency", "i(vinp)", "i(vinn)"], len(measure.CIN_FREQUENCIES))
+        frequency = np.real(run["frequency"])
+        index = int(np.argmin(np.abs(frequency - wanted)))
+        require(abs(frequency[index] / wanted - 1) < 1e-6, f"input pins: {name} has no point at {wanted:.4g} Hz")
+        points.append((run["i(vinp)"][index], run["i(vinn)"][index]))
+    supply = load(folder, "pins_vdd.txt", ["v(vdd)"], len(measure.CIN_FREQUENCIES))
+    vdd = supply["v(vdd)"][int(np.argmin(np.abs(np.real(supply["frequency"]) - wanted)))]
+    return pin_capacitances(wanted, *points, vdd)
+
+
+def input_noise(frequency, white, corner, slope):
+    """Input-referred noise power density, white with a flicker part below its corner."""
+    return white ** 2 * (1 + (corner / np.asarray(frequency, float)) ** slope)
+
+
+def fit_input_noise(frequency, density, temp):
+    """en_white, en_corner and en_slope from the noise bench's input-referred density over its
+    band, less the fixture's two source resistors, which the bench adds again on the model."""
+    frequency = np.asarray(frequency, float)
+    used = (frequency >= measure.NOISE_BAND[0] * (1 - 1e-6)) & (frequency <= measure.NOISE_BAND[1] * (1 + 1e-6))
+    require(np.count_nonzero(used) >= 10, "input noise: too few points in the band")
+    resistors = 4 * measure.BOLTZMANN * (temp + measure.ZERO_CELSIUS) * SOURCE_RESISTANCE
+    power = np.asarray(density, float)[used] ** 2 - resistors
+    require(np.all(power > 0), "input noise: under the source resistors' own")
+    frequency = frequency[used]
+
+    def residual(x):
+        return np.log(input_noise(frequency, 10.0 ** x[0], 10.0 ** x[1], x[2]) / power)
+
+    lower, upper = [-10, 0, 0.2], [-5, 7, 2.5]
+    start = [0.5 * np.log10(np.min(power)), np.log10(np.sqrt(frequency[0] * frequency[-1])), 1.0]
+    result = least_squares(residual, start, bounds=(lower, upper), xtol=1e-14, ftol=1e-14)
+    at_bound(result.x, lower, upper, ("en_white", "en_corner", "en_slope"), "input noise")
+    miss = float(np.sqrt(np.mean(result.fun ** 2))) * 10 / math.log(10)
+    require(miss < NOISE_MISS_DB, f"input noise: fit misses by {miss:.2g} dB rms")
+    return {"en_white": 10.0 ** result.x[0], "en_corner": 10.0 ** result.x[1], "en_slope": float(result.x[2])}
+
+
+def fit_noise(folder, temp):
+    try:
+        frequency, density = measure.noise_spectrum(folder)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    return fit_input_noise(frequency, density, temp)
+
+
 # the whole fit from one run folder
 
 def load(folder, name, needed, min_rows=2):
@@ -365,11 +455,16 @@ def fit_corner(folder, vdd, temp):
     p["iq"] = float(-np.real(operating["i(vsup)"][0])) - p["ipull"] - IREF
     require(p["iq"] > 0, "supply: the pull-up alone exceeds the supply current")
     p["gm_mid_held"] = gm_mid
+
+    # pin capacitance and input noise
+    p.update(fit_pins(folder))
+    p.update(fit_noise(folder, temp))
     return p
 
 
 MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
               "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
+              "cinp_vdd", "cinp_vss", "cinn_vdd", "cinn_vss", "cin_diff", "en_white", "en_corner", "en_slope",
               "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
 
 

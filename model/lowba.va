@@ -65,6 +65,17 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real iq = 2e-6 from [0:inf);
     parameter real venw = 0.02 from (0:inf);
 
+    // pin capacitance and input noise
+    parameter real cinp_vdd = 0 from [0:inf);
+    parameter real cinp_vss = 0 from [0:inf);
+    parameter real cinn_vdd = 0 from [0:inf);
+    parameter real cinn_vss = 0 from [0:inf);
+    parameter real cin_diff = 0 from [0:inf);
+    parameter real en_white = 0 from [0:inf);
+    parameter real en_corner = 1e3 from (0:inf);
+    parameter real en_slope = 1.0 from (0:3);
+    electrical noise_in;
+
     real vt, vcm, vd, vhigh, vlow, enable, iin_ref, scale;
     real gm, i1, inom, in, ip, sn, sp;
 
@@ -90,7 +101,7 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
 
         // input stage
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
-        vd = V(inp, inn) + vos;
+        vd = V(inp, inn) + vos + V(noise_in, vss);
         gm = (gmn * exp(kn * (vcm - vmid)) + gmp * exp(-kp * (vcm - vmid))) / (1 + limexp(-(vcm - vroll) / wroll));
         if (vd > 0)
             i1 = scale * gm * vlinsink * tanh(vd / vlinsink);
@@ -132,5 +143,18 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
 
         // supply, the rest of the branches
         I(vdd, vss) <+ scale * iq;
+
+        // pin capacitance
+        I(inp, vdd) <+ cinp_vdd * ddt(V(inp, vdd));
+        I(inp, vss) <+ cinp_vss * ddt(V(inp, vss));
+        I(inn, vdd) <+ cinn_vdd * ddt(V(inn, vdd));
+        I(inn, vss) <+ cinn_vss * ddt(V(inn, vss));
+        I(inp, inn) <+ cin_diff * ddt(V(inp, inn));
+
+        // input-referred noise, made in rlag and added to vd beside the input
+        I(noise_in, vss) <+ V(noise_in, vss) / rlag;
+        I(noise_in, vss) <+ white_noise(en_white * en_white / (rlag * rlag), "white");
+        I(noise_in, vss) <+ flicker_noise(en_white * en_white * pow(en_corner, en_slope) / (rlag * rlag),
+                                          en_slope, "flicker");
     end
 endmodule
