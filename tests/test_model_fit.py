@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
+from test_model_pins import write_noise_run, write_pin_runs  # noqa: E402
 
 # a roll-off far under the range, so the curve is the two pairs' alone
 NO_ROLL = (-5.0, 0.05)
@@ -107,6 +108,10 @@ def synthetic_folder(folder, p=KNOWN):
                                    p["isn"], p["isp"], p["nj"], fit.thermal_voltage(TEMP))
     write(folder, "ibias.txt", ["v-sweep", "v(vinp)", "v(out)", "i(vin)", "i(vfb)"],
           [pins, pins, pins, -current, current])
+
+    # pin capacitance and input noise
+    write_pin_runs(folder)
+    write_noise_run(folder)
 
 
 def close(value, target, tolerance):
@@ -222,15 +227,11 @@ def test_pull_up():
 
 
 def test_a_fit_on_its_bound_fails():
-    class Result:
-        x = np.array([0.3, 1.0])
-    fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
-    Result.x = np.array([1.0, 1.0])
-    with pytest.raises(fit.FitError, match="a ends at its bound"):
-        fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
-    Result.x = np.array([0.3, 0.0])
-    with pytest.raises(fit.FitError, match="b ends at its bound"):
-        fit.at_bound(Result, ["a", "b"], [0.0, 0.0], [1.0, 2.0])
+    fit.at_bound([0.3, 1.0], [0.0, 0.0], [1.0, 2.0], ["a", "b"], "test")
+    with pytest.raises(fit.FitError, match="a ended at its bound"):
+        fit.at_bound([1.0, 1.0], [0.0, 0.0], [1.0, 2.0], ["a", "b"], "test")
+    with pytest.raises(fit.FitError, match="b ended at its bound"):
+        fit.at_bound([0.3, 0.0], [0.0, 0.0], [1.0, 2.0], ["a", "b"], "test")
 
 
 def test_crossing_needs_exactly_one():

@@ -20,7 +20,7 @@ AGREEMENT = [
     ("UGB, worst of nine levels", None, None, "ugb_levels_err_pct", "%", "model_ugb_levels"),
     ("Phase margin, worst of nine levels", None, None, "pm_levels_err_deg", "°", "model_pm_levels"),
     ("Input capacitance, fF", "transistor_cin_ff", "cin_ff", "cin_err_pct", "%", "model_cin"),
-    ("Noise at 1 kHz, nV/√Hz", "transistor_en_1k_nv", "en_1k_nv", "noise_err_db", "dB", "model_noise"),
+    ("Noise at 1 kHz, nV/√Hz", "transistor_en_1k_nv", "en_1k_nv", "noise_err_db", "dB", "model_en"),
     ("Supply rejection at 1 kHz, dB", "transistor_psrr_1k_db", "psrr_1k_db", "psrr_err_db", "dB", "model_psrr"),
     ("Wake time after EN, µs", "transistor_wake_us", "wake_us", "wake_err_pct", "%", "model_wake"),
     ("Pin current at 0.9 V differential, nA", "transistor_iin_na", "iin_na", "iin_ratio", "×", "model_iin"),
