@@ -330,6 +330,7 @@ def main():
     if not args.folder:
         print("model bench: no run folder", file=sys.stderr)
         return 2
+    args.folder = os.path.abspath(args.folder)
     try:
         settings = corner_settings(args.folder, args.reuse)
     except (KeyError, ValueError, OSError) as error:
