@@ -24,6 +24,8 @@ MILLER = ("XCC", "XRZ")
 # benches run on the transistors and on the model, with the files each writes
 SHARED_BENCHES = {
     "openloop": ["openloop_dc.txt", "openloop_ac.txt"],
+    "psrr": ["psrr_op.txt", "psrr.txt"],
+    "startup": ["startup_low.txt", "startup_high.txt"],
 }
 
 
@@ -159,6 +161,8 @@ def block_runs(folder, header, netlist):
     ngspice(folder, "stage1", own("stage1.sp"),
             ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
              "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
+    ngspice(folder, "supply", own("supply.sp"), ["supply_ac.txt", "supply_ref.txt"])
+    ngspice(folder, "wake", own("wake.sp"), ["wake.txt"])
     benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], "ibias": ["ibias.txt"], **SHARED_BENCHES}
     for bench, outputs in benches.items():
         text = read(os.path.join(ROOT, "benches", bench + ".sp"))
@@ -205,9 +209,45 @@ def loop_agreement(transistors, model):
     return rows
 
 
+def startup_settling(folder):
+    """Settling after power-up and after enable, each the later of the two sides, in us."""
+    power_up, disable, enable, end = measure.STARTUP_EVENTS
+    after_power_up = []
+    after_enable = []
+    for side in ("low", "high"):
+        trace = measure.read_wrdata(os.path.join(folder, f"startup_{side}.txt"), ["time", "v(out)", "v(vinp)"])
+        error = trace["v(out)"] - trace["v(vinp)"]
+        after_power_up.append(measure.settle_time(trace["time"], error, measure.SETTLE_BAND, power_up, disable))
+        after_enable.append(measure.settle_time(trace["time"], error, measure.SETTLE_BAND, enable, end))
+    return 1e6 * max(after_power_up), 1e6 * max(after_enable)
+
+
+def relative_error_pct(model, transistors, what):
+    if transistors <= 0:
+        raise BenchError(f"transistor {what} is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+def supply_agreement(transistors, model):
+    """Supply rejection at the datasheet's frequencies and settling after power-up and after enable."""
+    measured = dict(measure.psrr(transistors))
+    modelled = dict(measure.psrr(model))
+    rows = [("psrr_err_db", abs(modelled["psrr_1k_db"] - measured["psrr_1k_db"]))]
+    for name, _ in measure.PSRR_SPOTS:
+        rows += [(name, modelled[name]), ("transistor_" + name, measured[name])]
+
+    powerup, wake = startup_settling(model)
+    transistor_powerup, transistor_wake = startup_settling(transistors)
+    rows += [("wake_err_pct", relative_error_pct(wake, transistor_wake, "settling after enable")),
+             ("wake_us", wake), ("transistor_wake_us", transistor_wake),
+             ("powerup_err_pct", relative_error_pct(powerup, transistor_powerup, "settling after power-up")),
+             ("powerup_us", powerup), ("transistor_powerup_us", transistor_powerup)]
+    return rows
+
+
 def agreement(transistors, model):
     """Every figure of the model against the transistors, from the shared benches' runs."""
-    return loop_agreement(transistors, model)
+    return loop_agreement(transistors, model) + supply_agreement(transistors, model)
 
 
 def corner_settings(folder, reuse):

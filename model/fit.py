@@ -4,7 +4,8 @@ import os
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq, least_squares
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import MeasureError, gm_curve, read_wrdata  # noqa: E402
@@ -17,6 +18,14 @@ HALF = 0.5
 IREF = 100e-9
 POLE_TOP = 1e6
 PULL_DOWN_SPAN = (0.05, 20)
+SUPPLY_TOP = 30e3
+REFERENCE_TOP = 300e3
+SUPPLY_POLE_SPAN = (1e3, 1e8)
+REFERENCE_SLOPE_SPAN = (1.0, 4.0)
+WAKE_TIME_SPAN = (1e-9, 1e-4)
+WAKE_SPAN = (0.01, 40.0)
+WAKE_WINDOW = (0.1, 0.5)
+WAKE_SETTLED = 5e-6
 
 
 class FitError(Exception):
@@ -365,12 +374,256 @@ def fit_corner(folder, vdd, temp):
     p["iq"] = float(-np.real(operating["i(vsup)"][0])) - p["ipull"] - IREF
     require(p["iq"] > 0, "supply: the pull-up alone exceeds the supply current")
     p["gm_mid_held"] = gm_mid
+
+    # supply paths and wake-up, from the held supply, reference and enable runs
+    p.update(fit_supply(folder, p["vref0"], p["rout2"], vdd, vt))
+    return p
+
+
+# supply paths and wake-up
+
+def split_supply(ripple, reference, node, driver="i(vsref)"):
+    """A held node's current per volt of VDD and per unit of the reference's driver (the current into
+    IREF or the voltage on it), from a run with ripple on the supply and one with ripple on the
+    reference source alone, solved at each frequency."""
+    frequency = np.real(ripple["frequency"])
+    require(len(frequency) == len(reference["frequency"])
+            and np.allclose(frequency, np.real(reference["frequency"]), rtol=1e-9),
+            "supply: the two ripple runs have different sweeps")
+    supply_a, pin_a, supply_b, pin_b = ripple["v(vdd)"], ripple[driver], reference["v(vdd)"], reference[driver]
+    determinant = supply_a * pin_b - supply_b * pin_a
+    require(np.all(np.abs(determinant) > 0.5 * np.abs(supply_a * pin_b)),
+            "supply: the ripple runs do not drive the supply and the reference apart")
+    current_a, current_b = ripple[node], reference[node]
+    per_volt = (current_a * pin_b - current_b * pin_a) / determinant
+    per_driver = (supply_a * current_b - supply_b * current_a) / determinant
+    return frequency, per_volt, per_driver
+
+
+def supply_path(frequency, conductance, capacitance, pole):
+    """A conductance beside a capacitance whose current passes a first-order lag."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    return conductance + capacitance * s / (1 + s / (2 * math.pi * pole))
+
+
+def best_pole(frequency, response, shape, span, what):
+    """The pole in span, searched in log steps and then refined, that best fits response with a
+    linear combination of the columns shape(frequency, pole) returns; the pole and the weights.
+    The fit is relative to |response|, and a pole at either end of span fails."""
+    weight = 1 / np.abs(response)
+
+    def solve(log_pole):
+        columns = shape(frequency, 10.0 ** log_pole) * weight[:, None]
+        target = response * weight
+        system = np.vstack([columns.real, columns.imag])
+        values = np.concatenate([target.real, target.imag])
+        coefficients = np.linalg.lstsq(system, values, rcond=None)[0]
+        return float(np.sum((system @ coefficients - values) ** 2)), coefficients
+
+    low, high = np.log10(span[0]), np.log10(span[1])
+    grid = np.linspace(low, high, int(round(40 * (high - low))) + 1)
+    costs = [solve(value)[0] for value in grid]
+    k = int(np.argmin(costs))
+    require(0 < k < len(grid) - 1, f"{what}: pole at the bound of {span[0]:.3g} to {span[1]:.3g} Hz")
+    left, right = grid[k - 1], grid[k + 1]
+    for _ in range(60):
+        middle_left, middle_right = left + (right - left) / 3, right - (right - left) / 3
+        if solve(middle_left)[0] < solve(middle_right)[0]:
+            right = middle_right
+        else:
+            left = middle_left
+    log_pole = 0.5 * (left + right)
+    cost, coefficients = solve(log_pole)
+    rms = math.sqrt(cost / (2 * len(frequency)))
+    require(rms < 0.1, f"{what}: fit misses by {100 * rms:.2g} % rms")
+    return 10.0 ** log_pole, coefficients
+
+
+def fit_supply_path(frequency, admittance, top=SUPPLY_TOP):
+    """conductance, capacitance and pole of supply_path from an admittance up to top."""
+    used = np.asarray(frequency) <= top
+    require(np.count_nonzero(used) >= 8, "supply path: too few points")
+
+    def shape(f, pole):
+        s = 2j * math.pi * f
+        return np.column_stack([np.ones_like(s), s / (1 + s / (2 * math.pi * pole))])
+
+    pole, (conductance, capacitance) = best_pole(np.asarray(frequency)[used], np.asarray(admittance)[used],
+                                                 shape, SUPPLY_POLE_SPAN, "supply path to the first-stage node")
+    return float(conductance), float(capacitance), float(pole)
+
+
+def fit_output_path(frequency, admittance, top=SUPPLY_TOP):
+    """conductance and capacitance of the supply's path to the held output below top."""
+    frequency = np.asarray(frequency, float)
+    used = frequency <= top
+    require(np.count_nonzero(used) >= 4, "supply path to the output: too few points")
+    omega = 2 * math.pi * frequency[used]
+    conductance = float(np.mean(np.real(admittance)[used]))
+    capacitance = float(np.polyfit(omega, np.imag(admittance)[used], 1)[0])
+    return conductance, capacitance
+
+
+def reference_law(voltage, vref0, nref, vt, iref0=IREF):
+    """The model's reference pin current against its voltage."""
+    return iref0 * (np.exp((np.asarray(voltage, float) - vref0) / (nref * vt)) - math.exp(-vref0 / (nref * vt)))
+
+
+def fit_reference_lag(frequency, transfer, top=REFERENCE_TOP):
+    """twake and the gain of the pull-up's current per volt on the reference line, one lag of the
+    bias lines between them."""
+    used = np.asarray(frequency) <= top
+    require(np.count_nonzero(used) >= 8, "reference transfer: too few points")
+
+    def shape(f, pole):
+        return (1 / (1 + 2j * math.pi * f / (2 * math.pi * pole)))[:, None]
+
+    pole, (gain,) = best_pole(np.asarray(frequency)[used], np.asarray(transfer)[used], shape,
+                              (1 / (2 * math.pi * WAKE_TIME_SPAN[1]), 1 / (2 * math.pi * WAKE_TIME_SPAN[0])),
+                              "reference transfer to the output")
+    require(gain > 0, "reference transfer: the pull-up does not rise with the reference line")
+    return float(1 / (2 * math.pi * pole)), float(gain)
+
+
+def reference_slope(conductance, current, vt):
+    """nref of the reference law from the pin's conductance at its operating current."""
+    require(conductance > 0, "reference pin: no conductance")
+    nref = current / (conductance * vt)
+    require(REFERENCE_SLOPE_SPAN[0] <= nref <= REFERENCE_SLOPE_SPAN[1],
+            f"reference pin: slope factor {nref:.3g} outside {REFERENCE_SLOPE_SPAN[0]:g} to {REFERENCE_SLOPE_SPAN[1]:g}")
+    return float(nref)
+
+
+def wake_line(time, voltage, current, enable_at):
+    """roff, cline and the source's current and total capacitance from the reference pin before and
+    after enable: the pin sits on its switch while disabled, then its source charges the line."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    before = time < enable_at
+    require(np.count_nonzero(before) >= 3, "wake-up: no trace before enable")
+    v_off, source = float(np.mean(voltage[before])), float(np.mean(current[before]))
+    require(v_off > 0 and source > 0, "wake-up: reference pin not held above ground while disabled")
+    settled = time >= time[-1] - WAKE_SETTLED
+    v_on = float(np.mean(voltage[settled]))
+    require(v_on > 10 * v_off, "wake-up: reference line does not rise after enable")
+    after = np.nonzero(time > enable_at)[0]
+    start = after[np.argmax(voltage[after] >= WAKE_WINDOW[0] * v_on)]
+    stop = after[np.argmax(voltage[after] >= WAKE_WINDOW[1] * v_on)]
+    window = slice(start, stop + 1)
+    require(stop - start >= 4, "wake-up: too few points while the line charges")
+    slope = float(np.polyfit(time[window], voltage[window], 1)[0])
+    require(slope > 0, "wake-up: reference line does not charge")
+    cline = float(np.mean(current[window])) / slope
+    total = source / slope
+    require(0 < cline < total, "wake-up: line capacitance out of range")
+    return {"roff": v_off / source, "cline": cline, "total": total, "source": source, "v_off": v_off}
+
+
+def line_current(time, line, vref0, nref, vt):
+    """The reference law's current, relative to IREF, while the source charges the reference line
+    from enable at time 0."""
+    time = np.asarray(time, float)
+
+    def pin(_, v):
+        return [(line["source"] - reference_law(v[0], vref0, nref, vt)) / line["total"]]
+
+    voltage = solve_ivp(pin, (0.0, float(time[-1])), [line["v_off"]], method="LSODA", t_eval=time,
+                        max_step=time[-1] / 2000, rtol=1e-8, atol=1e-9).y[0]
+    return np.maximum(reference_law(voltage, vref0, nref, vt), 0) / IREF
+
+
+def wake_scale(time, awake, twake, wspan):
+    """The model's bias scale while the wake node slews on the line current awake, from its rail at
+    time 0, until its share takes that current."""
+    time = np.asarray(time, float)
+    rail = math.exp(-wspan)
+    slew = twake / (1 - rail)
+
+    def share(x):
+        return (np.exp(np.minimum(x - wspan, 40.0)) - rail) / (1 - rail)
+
+    def node(t, x):
+        return [(np.interp(t, time, awake) - share(x[0])) / slew]
+
+    state = solve_ivp(node, (0.0, float(time[-1])), [0.0], method="LSODA", t_eval=time,
+                      max_step=min(twake, time[-1] / 2000), rtol=1e-8, atol=1e-9).y[0]
+    return share(state)
+
+
+def rising_time(time, values, level):
+    """The last time values rise through level."""
+    above = np.asarray(values) >= level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    require(len(rises) > 0 and above[-1], f"wake-up: never rises through {level:.3g} to stay")
+    k = rises[-1]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def fit_wake_span(time, current, enable_at, line, twake, vref0, nref, vt):
+    """wspan so that the model's bias scale reaches half its final value when the transistors'
+    supply current (the reference pin's taken out) reaches half its rise after enable."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    before = current[time < enable_at]
+    settled = current[time >= time[-1] - WAKE_SETTLED]
+    rise = float(np.mean(settled)) - float(np.mean(before))
+    require(rise > 0, "wake-up: supply current does not rise after enable")
+    after = time >= enable_at
+    relative = (current[after] - float(np.mean(before))) / rise
+    target = rising_time(time[after] - enable_at, relative, HALF)
+    grid = np.linspace(0, time[-1] - enable_at, 4001)
+    awake = line_current(grid, line, vref0, nref, vt)
+
+    def late(wspan):
+        return rising_time(grid, wake_scale(grid, awake, twake, wspan) / awake[-1], HALF) - target
+
+    low, high = WAKE_SPAN
+    require(late(low) < 0, f"wake-up: wspan at its bound of {low:g}, the reference line and twake alone "
+                           "wake later than the transistors")
+    require(late(high) > 0, f"wake-up: wspan at its bound of {high:g}, the transistors wake later still")
+    return float(brentq(late, low, high, xtol=1e-6)), target
+
+
+def fit_supply(folder, vref0, rout2, vdd, vt):
+    """The supply's paths to the first-stage node and the output, and the wake-up lag."""
+    p = {"vdd0": vdd}
+    wake = load(folder, "wake.txt", ["time", "v(en)", "v(iref)", "i(vsref)", "i(vsup)"], 50)
+    time = np.real(wake["time"])
+    enable_at = rising_time(time, np.real(wake["v(en)"]), HALF * vdd)
+    line = wake_line(time, np.real(wake["v(iref)"]), np.real(wake["i(vsref)"]), enable_at)
+    p["roff"], p["cline"] = line["roff"], line["cline"]
+
+    needed = ["frequency", "v(vdd)", "v(iref)", "i(vsref)", "i(vo1c)", "i(vo1s)", "i(vout)"]
+    ripple = load(folder, "supply_ac.txt", needed, 20)
+    reference = load(folder, "supply_ref.txt", needed, 20)
+    for held in (ripple, reference):
+        held["o1"] = held["i(vo1c)"] + held["i(vo1s)"]
+    frequency, to_o1, _ = split_supply(ripple, reference, "o1")
+    p["gsup1"], p["csup1"], p["fsup1"] = fit_supply_path(frequency, to_o1)
+    _, to_out, _ = split_supply(ripple, reference, "i(vout)")
+    conductance, p["csup2"] = fit_output_path(frequency, to_out)
+    # the output resistance already ties half its conductance to VDD
+    p["gsup2"] = conductance - 0.5 / rout2
+
+    # the bias lines' lag from the output's current per volt on the reference line, and the
+    # reference law's slope from the pin's own conductance there
+    _, _, from_line = split_supply(ripple, reference, "i(vout)", "v(iref)")
+    p["twake"], p["reference_gain"] = fit_reference_lag(frequency, from_line)
+    _, _, pin = split_supply(ripple, reference, "i(vsref)", "v(iref)")
+    low = int(np.argmin(frequency))
+    on = float(np.mean(np.real(wake["i(vsref)"])[time >= time[-1] - WAKE_SETTLED]))
+    p["nref"] = reference_slope(float(np.real(pin[low])), on, vt)
+
+    supply = -np.real(wake["i(vsup)"]) - np.real(wake["i(vsref)"])
+    p["wspan"], p["wake_half_s"] = fit_wake_span(time, supply, enable_at, line, p["twake"], vref0, p["nref"], vt)
     return p
 
 
 MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
               "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
-              "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
+              "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq",
+              "vdd0", "gsup1", "csup1", "fsup1", "gsup2", "csup2", "nref", "cline", "roff", "twake", "wspan")
 
 
 def write_params(path, params, corner, source):

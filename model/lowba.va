@@ -4,6 +4,7 @@
 module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     inout inp, inn, out, en, iref, vdd, vss, o1;
     electrical inp, inn, out, en, iref, vdd, vss, o1, cz, lagslow, lagfast;
+    electrical lagsupply, wake;
 
     // scale of the lag nodes, volts per ampere
     localparam real rlag = 1e6;
@@ -65,6 +66,19 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real iq = 2e-6 from [0:inf);
     parameter real venw = 0.02 from (0:inf);
 
+    // supply paths and wake-up
+    parameter real vdd0 = 1.2 from (0:inf);
+    parameter real gsup1 = 0.0;
+    parameter real csup1 = 0.0;
+    parameter real fsup1 = 100e3 from (0:inf);
+    parameter real gsup2 = 0.0;
+    parameter real csup2 = 0.0;
+    parameter real cline = 0.3e-12 from [0:inf);
+    parameter real roff = 10e3 from (0:inf);
+    parameter real twake = 1e-6 from (0:inf);
+    parameter real wspan = 5.0 from (0:inf);
+    real awake, share;
+
     real vt, vcm, vd, vhigh, vlow, enable, iin_ref, scale;
     real gm, i1, inom, in, ip, sn, sp;
 
@@ -86,7 +100,10 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         iin_ref = iref0 * (limexp((V(iref, vss) - vref0) / (nref * vt)) - exp(-vref0 / (nref * vt)));
         I(iref, vss) <+ iin_ref;
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / venw));
-        scale = enable * max(iin_ref, 0) / iref0;
+        awake = enable * max(iin_ref, 0) / iref0;
+        // plain exp, because OpenVAF drops the supply paths' ddt(V(vdd, vss)) from the ac matrix when this is limexp
+        share = (exp(min(V(wake, vss) - wspan, 40)) - exp(-wspan)) / (1 - exp(-wspan));
+        scale = enable * share;
 
         // input stage
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
@@ -113,8 +130,8 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         I(o1, out) <+ cgd * ddt(V(o1, out));
 
         // output stage, pull-down from weak to strong inversion, held under its limit
-        inom = scale * ispec * pow(softplus((V(o1, vss) - v0) / (2 * n2 * vt)), 2);
-        in = inom * scale * isink / (inom + scale * isink + 1e-30);
+        inom = ispec * pow(softplus((V(o1, vss) - v0) / (2 * n2 * vt)), 2);
+        in = inom * isink / (inom + isink + 1e-30);
         ip = scale * ipull * tanh(max(V(vdd, out), 0) / vsatp);
         I(vdd, out) <+ ip;
         I(out, vss) <+ in * tanh(max(V(out, vss), 0) / vsatn);
@@ -132,5 +149,21 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
 
         // supply, the rest of the branches
         I(vdd, vss) <+ scale * iq;
+
+        // wake-up: the tail gate line on IREF and the switches that hold it and O1 low while disabled
+        I(iref, vss) <+ cline * ddt(V(iref, vss)) + (1 - enable) * V(iref, vss) / roff;
+        I(o1, vss) <+ (1 - enable) * V(o1, vss) / roff;
+
+        // the bias lines it feeds, slewing from their rails across wspan thermal voltages until their
+        // diodes take the unit current, then lagging by twake; the scale is the diodes' current above
+        // its value at the rails
+        I(wake, vss) <+ (share - awake + (1 - enable) * V(wake, vss)) / rlag
+                        + twake / (1 - exp(-wspan)) * ddt(V(wake, vss)) / rlag;
+
+        // supply paths into the first-stage node and the output
+        I(lagsupply, vss) <+ V(lagsupply, vss) / rlag - scale * csup1 * ddt(V(vdd, vss))
+                             + ddt(V(lagsupply, vss)) / (2 * `M_PI * fsup1 * rlag);
+        I(vdd, o1) <+ scale * gsup1 * (V(vdd, vss) - vdd0) + V(lagsupply, vss) / rlag;
+        I(vdd, out) <+ scale * gsup2 * (V(vdd, vss) - vdd0) + csup2 * ddt(V(vdd, vss));
     end
 endmodule

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
+from test_model_supply import write_runs as write_supply_runs  # noqa: E402
 
 # a roll-off far under the range, so the curve is the two pairs' alone
 NO_ROLL = (-5.0, 0.05)
@@ -105,6 +106,9 @@ def synthetic_folder(folder, p=KNOWN):
                                    p["isn"], p["isp"], p["nj"], fit.thermal_voltage(TEMP))
     write(folder, "ibias.txt", ["v-sweep", "v(vinp)", "v(out)", "i(vin)", "i(vfb)"],
           [pins, pins, pins, -current, current])
+
+    # supply ripple and enable runs
+    write_supply_runs(folder)
 
 
 def close(value, target, tolerance):
