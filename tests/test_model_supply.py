@@ -1,9 +1,12 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
+
+from benchtools import write_wrdata
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
@@ -23,21 +26,7 @@ ENABLE_AT = 10e-6
 
 
 def write(folder, name, columns, rows):
-    """A wrdata file: complex columns are written as two columns of one name."""
-    names = []
-    data = []
-    for column, values in zip(columns, rows):
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [column, column]
-            data += [np.real(values), np.imag(values)]
-        else:
-            names.append(column)
-            data.append(values)
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
-        for row in np.column_stack(data):
-            handle.write(" " + " ".join(f"{v: .10e}" for v in row) + "\n")
+    write_wrdata(Path(folder) / name, list(zip(columns, rows)))
 
 
 def line_transfer(frequency, twake=SUPPLY["twake"], gain=SUPPLY["gain"]):
