@@ -4,9 +4,10 @@
 module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     inout inp, inn, out, en, iref, vdd, vss, o1;
     electrical inp, inn, out, en, iref, vdd, vss, o1, cz, pslow, pfast, nslow, nfast;
+    electrical lagsupply, wake;
 
-    // conductance of the lag nodes
-    localparam real glag = 1e-6;
+    // scale of the lag nodes, volts per ampere
+    localparam real rlag = 1e6;
 
     // rounding of the output devices' drain voltages at zero, so their length modulation keeps its sign
     localparam real vround = 0.01;
@@ -84,6 +85,19 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real en_slope = 1.0 from (0:3);
     electrical noise_in;
 
+    // supply paths and wake-up
+    parameter real vdd0 = 1.2 from (0:inf);
+    parameter real gsup1 = 0.0;
+    parameter real csup1 = 0.0;
+    parameter real fsup1 = 100e3 from (0:inf);
+    parameter real gsup2 = 0.0;
+    parameter real csup2 = 0.0;
+    parameter real cline = 0.3e-12 from [0:inf);
+    parameter real roff = 10e3 from (0:inf);
+    parameter real twake = 1e-6 from (0:inf);
+    parameter real wspan = 5.0 from (0:inf);
+    real awake, share;
+
     real vt, vcm, vd, vhigh, vlow, enable, iin_ref, scale;
     real gm, i1, vpd, vdsn, vsdp, inom, in, ip, sn, sp;
 
@@ -105,13 +119,16 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         iin_ref = iref0 * (limexp((V(iref, vss) - vref0) / (nref * vt)) - exp(-vref0 / (nref * vt)));
         I(iref, vss) <+ iin_ref;
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / venw));
-        scale = enable * max(iin_ref, 0) / iref0;
+        awake = enable * max(iin_ref, 0) / iref0;
+        // plain exp, because OpenVAF drops the supply paths' ddt(V(vdd, vss)) from the ac matrix when this is limexp
+        share = (exp(min(V(wake, vss) - wspan, 40)) - exp(-wspan)) / (1 - exp(-wspan));
+        scale = enable * share;
 
         // each input through its own path
-        I(pslow, vss) <+ glag * (V(pslow, vss) - wslowp * V(inp, vss)) + glag * ddt(V(pslow, vss)) / (2 * `M_PI * fslowp);
-        I(pfast, vss) <+ glag * (V(pfast, vss) - (1 - wslowp) * V(inp, vss)) + glag * ddt(V(pfast, vss)) / (2 * `M_PI * ffastp);
-        I(nslow, vss) <+ glag * (V(nslow, vss) - wslown * V(inn, vss)) + glag * ddt(V(nslow, vss)) / (2 * `M_PI * fslown);
-        I(nfast, vss) <+ glag * (V(nfast, vss) - (1 - wslown) * V(inn, vss)) + glag * ddt(V(nfast, vss)) / (2 * `M_PI * ffastn);
+        I(pslow, vss) <+ (V(pslow, vss) - wslowp * V(inp, vss)) / rlag + ddt(V(pslow, vss)) / (2 * `M_PI * fslowp * rlag);
+        I(pfast, vss) <+ (V(pfast, vss) - (1 - wslowp) * V(inp, vss)) / rlag + ddt(V(pfast, vss)) / (2 * `M_PI * ffastp * rlag);
+        I(nslow, vss) <+ (V(nslow, vss) - wslown * V(inn, vss)) / rlag + ddt(V(nslow, vss)) / (2 * `M_PI * fslown * rlag);
+        I(nfast, vss) <+ (V(nfast, vss) - (1 - wslown) * V(inn, vss)) / rlag + ddt(V(nfast, vss)) / (2 * `M_PI * ffastn * rlag);
 
         // input stage
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
@@ -134,13 +151,13 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         I(o1, out) <+ cgd * ddt(V(o1, out));
 
         // output stage: each device's forward less its reverse current, weak to strong inversion,
-        // the pull-down held under its limit
+        // the pull-down following O1 alone and held under its limit
         vpd = (V(o1, vss) - v0) / n2;
         vdsn = vround * softplus(V(out, vss) / vround);
         vsdp = vround * softplus(V(vdd, out) / vround);
-        inom = scale * ispec * (pow(softplus(vpd / (2 * vt)), 2) - pow(softplus((vpd - V(out, vss)) / (2 * vt)), 2))
+        inom = ispec * (pow(softplus(vpd / (2 * vt)), 2) - pow(softplus((vpd - V(out, vss)) / (2 * vt)), 2))
                * (1 + lamn * (vdsn - 0.5 * V(vdd, vss)));
-        in = inom * scale * isink / (abs(inom) + scale * isink + 1e-30);
+        in = inom * isink / (abs(inom) + isink + 1e-30);
         ip = scale * ipull * (1 - pow(softplus((vpinch - V(vdd, out)) / (2 * vt)) / softplus(vpinch / (2 * vt)), 2))
              * (1 + lamp * (vsdp - 0.5 * V(vdd, vss)));
         I(vdd, out) <+ ip;
@@ -168,9 +185,25 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         I(inp, inn) <+ cin_diff * ddt(V(inp, inn));
 
         // input-referred noise, the voltage of its own node, added to vd
-        I(noise_in, vss) <+ V(noise_in, vss) * glag;
-        I(noise_in, vss) <+ white_noise(en_white * en_white * glag * glag, "white");
-        I(noise_in, vss) <+ flicker_noise(en_white * en_white * pow(en_corner, en_slope) * glag * glag,
+        I(noise_in, vss) <+ V(noise_in, vss) / rlag;
+        I(noise_in, vss) <+ white_noise(en_white * en_white / (rlag * rlag), "white");
+        I(noise_in, vss) <+ flicker_noise(en_white * en_white * pow(en_corner, en_slope) / (rlag * rlag),
                                           en_slope, "flicker");
+
+        // wake-up: the tail gate line on IREF and the switches that hold it and O1 low while disabled
+        I(iref, vss) <+ cline * ddt(V(iref, vss)) + (1 - enable) * V(iref, vss) / roff;
+        I(o1, vss) <+ (1 - enable) * V(o1, vss) / roff;
+
+        // the bias lines it feeds, slewing from their rails across wspan thermal voltages until their
+        // diodes take the unit current, then lagging by twake; the scale is the diodes' current above
+        // its value at the rails
+        I(wake, vss) <+ (share - awake + (1 - enable) * V(wake, vss)) / rlag
+                        + twake / (1 - exp(-wspan)) * ddt(V(wake, vss)) / rlag;
+
+        // supply paths into the first-stage node and the output
+        I(lagsupply, vss) <+ V(lagsupply, vss) / rlag - scale * csup1 * ddt(V(vdd, vss))
+                             + ddt(V(lagsupply, vss)) / (2 * `M_PI * fsup1 * rlag);
+        I(vdd, o1) <+ scale * gsup1 * (V(vdd, vss) - vdd0) + V(lagsupply, vss) / rlag;
+        I(vdd, out) <+ scale * gsup2 * (V(vdd, vss) - vdd0) + csup2 * ddt(V(vdd, vss));
     end
 endmodule

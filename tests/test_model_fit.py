@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 from test_model_pins import write_noise_run, write_pin_runs  # noqa: E402
+from test_model_supply import write_runs as write_supply_runs  # noqa: E402
 
 # a roll-off far under the range, so the curve is the two pairs' alone
 NO_ROLL = (-5.0, 0.05)
@@ -112,6 +113,8 @@ def synthetic_folder(folder, p=KNOWN):
     # pin capacitance and input noise
     write_pin_runs(folder)
     write_noise_run(folder)
+    # supply ripple and enable runs
+    write_supply_runs(folder)
 
 
 def close(value, target, tolerance):
