@@ -202,3 +202,32 @@ tt, ss and sf, and shapes the lowest part of the curve at ff and fs (Vroll −0.
 0.15 and 0.17 V). The 2 % bound was not moved. Every locked row is met on the new extraction, and the drawing itself adds nothing to either
 shift. The margin lost to the split was regained by the second stage's new Rz: the sign-off run reads
 56.3° at ff.
+
+## Model: the top of the range 16 to 18 % slow, and phase margin off by up to 3.5°
+With the first stage's lag fitted from INP and the output stage as tanh laws with one output resistance
+to mid-supply, the model's UGB at VDD − 0.05 V read 11 to 18 % under the transistors' and its margin
+drifted by up to 3.5° over the nine levels (model bench, openloop on both). Causes: the follower's loop
+runs through INN, whose path to O1 lags 6 to 7° less at 1 MHz than INP's; and the output resistance
+centred on mid-supply added 0.3 µA of sink at the top of the range that no device carries, so the
+pull-down's current and gm2 there were 25 % low. Fix: each input has its own pair of lags, fitted from
+a held run driven at that input, and each output device has its forward less its reverse current with
+its own length modulation, fitted from the pull-up alone and the stage's slope at mid-supply. UGB now
+agrees within 4.2 % and the margin within 1.1° at every level and corner.
+
+## Model: a second operating point 13 V outside the rails
+At sf the openloop deck on the model settled at OUT = −12.7 V, then at +13.4 V. Causes: the pull-down's
+limit inom · isink / (inom + isink) changes sign when the reverse current makes inom negative, and the
+length-modulation factor 1 + λ (Vds − VDD/2) turns negative far past a rail, so a device sourced
+current the wrong way. Fix: the limit uses |inom|, and each factor takes its drain voltage rounded at
+zero over 10 mV, which changes nothing inside the rails.
+
+## Model: supply rejection through the reference, wake-up and an OpenVAF fault
+The first supply fit read 4 dB optimistic at 100 Hz and the O1 path 40 % small, because the held inputs
+sat off the first stage's balance. Fix: the supply deck moves them to the balance first. The old model
+scaled the pull-down by the reference current, which cancelled the path from IREF ripple to the output
+(27.5 A/A on the transistors); the pull-down now follows O1 alone, as XMS1 does. When the wake node used
+limexp, OpenVAF left every ddt(V(vdd, vss)) term out of the AC matrix; a clamped exp is used there. The
+enable transient's reference current rang under trapezoidal integration, so the wake deck uses Gear.
+The first wake node let 29 % of the bias through at fs the moment EN rose, and the first twake fit,
+taken per ampere into IREF, failed at fs; the scale now starts from zero at the rails and twake is
+fitted per volt on the reference line.
