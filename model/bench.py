@@ -24,7 +24,14 @@ MILLER = ("XCC", "XRZ")
 # benches run on the transistors and on the model, with the files each writes
 SHARED_BENCHES = {
     "openloop": ["openloop_dc.txt", "openloop_ac.txt"],
+    "overdrive": ["overdrive.txt"],
 }
+
+# input bias current at the top of the temperature range, on both
+HOT = fit.TEMPERATURE_RANGE[1]
+
+# differential input of the pin-current figure, in volts
+OVERDRIVE_LEVEL = 0.9
 
 
 class BenchError(Exception):
@@ -140,7 +147,7 @@ def read(path):
         return handle.read()
 
 
-def block_runs(folder, header, netlist):
+def block_runs(folder, header, netlist, temp):
     """The transistor runs the fit reads, all in folder."""
     prepare(folder)
     split = os.path.join(folder, "split.spice")
@@ -159,10 +166,33 @@ def block_runs(folder, header, netlist):
     ngspice(folder, "stage1", own("stage1.sp"),
             ["stage1_op.txt", "stage2_out.txt", "stage1_vd.txt", "stage1_o1.txt", "stage1_o1_pos.txt",
              "stage1_o1_neg.txt", "stage1_ac.txt", "stage2_ac.txt"])
-    benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], "ibias": ["ibias.txt"], **SHARED_BENCHES}
+    benches = {"gm": ["gm_dc.txt", "gm_ac.txt"], **SHARED_BENCHES}
     for bench, outputs in benches.items():
         text = read(os.path.join(ROOT, "benches", bench + ".sp"))
         ngspice(folder, bench, transistor_deck(text, header, netlist), outputs)
+    pins = read(os.path.join(HERE, "pins.sp"))
+    ngspice(folder, "pins", transistor_deck(pins, header, netlist), ["pins.txt"])
+    far = fit.far_end(temp)
+    run_at(os.path.join(folder, "far"), "pins", transistor_deck(pins, header, netlist, [f".temp {far:g}"]),
+           ["pins.txt"], far)
+    ibias = read(os.path.join(ROOT, "benches", "ibias.sp"))
+    run_at(os.path.join(folder, "hot"), "ibias", transistor_deck(ibias, header, netlist, [f".temp {HOT:g}"]),
+           ["ibias.txt"], HOT)
+
+
+def run_at(folder, name, text, outputs, temp, osdi=None):
+    """One deck in folder at temp. Its .temp follows the kit's header and overrides the header's
+    own, and ngspice's log must say so."""
+    prepare(folder, osdi)
+    ngspice(folder, name, text, outputs)
+    with open(os.path.join(folder, name + ".log"), errors="replace") as handle:
+        if f"TEMP = {temp:.6f}" not in handle.read():
+            raise BenchError(f"{name}: ngspice did not run at {temp:g} C")
+
+
+def hot_model_run(model, params, osdi, vdd):
+    text = model_deck(read(os.path.join(ROOT, "benches", "ibias.sp")), params, vdd, HOT)
+    run_at(os.path.join(model, "hot"), "ibias", text, ["ibias.txt"], HOT, osdi)
 
 
 def compile_model(osdi):
@@ -205,9 +235,44 @@ def loop_agreement(transistors, model):
     return rows
 
 
+def larger_ratio(modelled, measured):
+    """modelled over measured or its inverse, whichever is larger."""
+    if modelled <= 0 or measured <= 0:
+        raise BenchError(f"pin current not positive: {modelled:.3g} on the model, "
+                         f"{measured:.3g} on the transistors")
+    return max(modelled / measured, measured / modelled)
+
+
+def overdrive_current(folder, level=OVERDRIVE_LEVEL):
+    """The worst pin current at level volts of differential input, from an overdrive run's 0 ohm
+    amplifier, interpolated in log between its points."""
+    sweep = measure.read_wrdata(os.path.join(folder, "overdrive.txt"), ["vd", "iin_0ohm"],
+                                measure.OVERDRIVE_POINTS)
+    vd, current = np.real(sweep["vd"]), np.real(sweep["iin_0ohm"])
+    if np.any(np.diff(vd) <= 0) or not vd[0] <= level <= vd[-1]:
+        raise BenchError(f"overdrive: vd does not rise through {level:g} V")
+    if np.any(current <= 0):
+        raise BenchError("overdrive: a pin current is not positive")
+    return float(np.exp(np.interp(level, vd, np.log(current))))
+
+
+def pin_agreement(transistors, model):
+    """Pin current at OVERDRIVE_LEVEL of differential input, and the input bias current at HOT,
+    which at the hot corners is the corner's own."""
+    rows = []
+    modelled, measured = overdrive_current(model), overdrive_current(transistors)
+    rows += [("iin_ratio", larger_ratio(modelled, measured)), ("iin_na", 1e9 * modelled),
+             ("transistor_iin_na", 1e9 * measured)]
+    modelled = dict(measure.ibias(os.path.join(model, "hot")))["ib_na"]
+    measured = dict(measure.ibias(os.path.join(transistors, "hot")))["ib_na"]
+    rows += [("ib70_ratio", larger_ratio(modelled, measured)), ("ib70_na", modelled),
+             ("transistor_ib70_na", measured)]
+    return rows
+
+
 def agreement(transistors, model):
     """Every figure of the model against the transistors, from the shared benches' runs."""
-    return loop_agreement(transistors, model)
+    return loop_agreement(transistors, model) + pin_agreement(transistors, model)
 
 
 def corner_settings(folder, reuse):
@@ -248,12 +313,13 @@ def main():
     osdi = os.path.join(args.folder, "lowba.osdi")
     try:
         if not args.reuse:
-            block_runs(transistors, header, netlist)
+            block_runs(transistors, header, netlist, temp)
         values = fit.fit_corner(transistors, vdd, temp)
         fit.write_params(params, values, corner, f"the model bench's block runs in {args.folder}")
         compile_model(osdi)
         for bench, outputs in SHARED_BENCHES.items():
             model_run(model, bench, outputs, params, osdi, vdd, temp)
+        hot_model_run(model, params, osdi, vdd)
         rows = agreement(transistors, model)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -17,6 +17,13 @@ HALF = 0.5
 IREF = 100e-9
 POLE_TOP = 1e6
 PULL_DOWN_SPAN = (0.05, 20)
+PINS_ROWS = 160
+TEMPERATURE_RANGE = (0.0, 70.0)
+LEVEL_MISS = 0.02
+JUNCTION_FLOOR = 30e-12
+JUNCTION_IDEALITY = (0.8, 4.0)
+JUNCTION_MISS = 0.5
+BOUND_SLACK = 1e-3
 
 
 class FitError(Exception):
@@ -221,35 +228,118 @@ def fit_output(vout, current, ipull, isink_balance, vdd):
     return float(vsatp), float(vsatn), float(1 / conductance)
 
 
-# input pins
+# input pins under a differential input
 
-def fit_line(x, y):
-    slope, intercept = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
-    return float(intercept), float(slope)
+def source_levels(inp, inn, sn0, sn1, sn2, sp0, sp1, sp2):
+    """SN and SP against the pins. Each n device can sink no more than its own top-mirror output,
+    so the lower input's device carries the rest of the n tail and SN follows both inputs. INN's p
+    device feeds the bottom mirror's diode and INP's device can pass only what that mirror copies,
+    so SP follows INN whichever input is lower."""
+    inp = np.asarray(inp, float)
+    inn = np.asarray(inn, float)
+    sn = sn0 + sn1 * np.maximum(inp, inn) + sn2 * np.minimum(inp, inn)
+    sp = sp0 + sp1 * inn + sp2 * inp
+    return sn, sp
 
 
-def junction_current(vcm, sn, sp, isn, isp, nj, vt):
-    return isn * np.expm1((vcm - sn) / (nj * vt)) - isp * np.expm1((sp - vcm) / (nj * vt))
+def fit_source_levels(inp, inn, sn, sp):
+    """sn0, sn1, sn2 and sp0, sp1, sp2 by least squares over every point given."""
+    inp = np.asarray(inp, float)
+    inn = np.asarray(inn, float)
+    require(len(inp) >= 6 and np.ptp(inp - inn) > 0.5, "input pins: no differential input in the levels")
+    one = np.ones_like(inp)
+    sn_terms = np.column_stack([one, np.maximum(inp, inn), np.minimum(inp, inn)])
+    sp_terms = np.column_stack([one, inn, inp])
+    sn_fit = np.linalg.lstsq(sn_terms, np.asarray(sn, float), rcond=None)[0]
+    sp_fit = np.linalg.lstsq(sp_terms, np.asarray(sp, float), rcond=None)[0]
+    fitted_sn, fitted_sp = source_levels(inp, inn, *sn_fit, *sp_fit)
+    for name, fitted, measured in (("SN", fitted_sn, sn), ("SP", fitted_sp, sp)):
+        rms = float(np.sqrt(np.mean((fitted - measured) ** 2)))
+        require(rms < LEVEL_MISS, f"input pins: the {name} law misses by {1e3 * rms:.3g} mV rms")
+    return tuple(float(value) for value in sn_fit) + tuple(float(value) for value in sp_fit)
 
 
-def fit_junctions(vcm, pin_current, sn, sp, vt):
-    """isn, isp and nj from one pin's current over the range, with the sources' levels known."""
-    vcm = np.asarray(vcm, float)
-    pin_current = np.asarray(pin_current, float)
-    span = float(np.max(np.abs(pin_current)))
-    require(span > 0, "input pins: no current")
+def pin_current(pin, sn, sp, isn, isp, nj, njp, vt):
+    """Current into a pin: forward into SN through the n device's junctions, out from SP through
+    the p device's."""
+    pin = np.asarray(pin, float)
+    return isn * np.expm1((pin - sn) / (nj * vt)) - isp * np.expm1((sp - pin) / (njp * vt))
+
+
+def fit_pin_junctions(pin, current, sn, sp, vt):
+    """isn, isp, nj and njp from the pins' currents with their sources' levels known.
+
+    The residual is an arcsinh in units of JUNCTION_FLOOR, so it is relative above the floor and
+    absolute under it, where the simulator's gmin across each of a pin's 22 junctions hides them."""
+    pin = np.asarray(pin, float)
+    current = np.asarray(current, float)
+    floor = JUNCTION_FLOOR
+    require(np.count_nonzero(current > 10 * floor) >= 3 and np.count_nonzero(current < -10 * floor) >= 3,
+            "input pins: no forward current through both junctions")
+    lower = [-30, -30, JUNCTION_IDEALITY[0], JUNCTION_IDEALITY[0]]
+    upper = [-6, -6, JUNCTION_IDEALITY[1], JUNCTION_IDEALITY[1]]
 
     def residual(p):
-        isn, isp, nj = 10.0 ** p[0], 10.0 ** p[1], p[2]
-        return (junction_current(vcm, sn, sp, isn, isp, nj, vt) - pin_current) / span
+        modelled = pin_current(pin, sn, sp, 10.0 ** p[0], 10.0 ** p[1], p[2], p[3], vt)
+        return np.arcsinh(modelled / floor) - np.arcsinh(current / floor)
 
     best = None
-    for nj0 in (1.0, 1.5, 2.5):
-        result = least_squares(residual, [-16, -16, nj0], bounds=([-30, -30, 0.8], [-6, -6, 4.0]),
+    for ideality in (1.0, 1.5, 2.5):
+        result = least_squares(residual, [-16, -16, ideality, ideality], bounds=(lower, upper),
                                xtol=1e-14, ftol=1e-14)
         if best is None or result.cost < best.cost:
             best = result
-    return 10.0 ** best.x[0], 10.0 ** best.x[1], float(best.x[2])
+    names = ("isn", "isp", "nj", "njp")
+    for name, value, low, high in zip(names, best.x, lower, upper):
+        require(abs(value - low) > BOUND_SLACK and abs(value - high) > BOUND_SLACK,
+                f"input pins: {name} ends at its bound {10.0 ** value if name.startswith('is') else value:.3g}")
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    require(rms < JUNCTION_MISS, f"input pins: junction law misses by {rms:.2g} rms in arcsinh units")
+    return 10.0 ** best.x[0], 10.0 ** best.x[1], float(best.x[2]), float(best.x[3])
+
+
+def far_end(temp):
+    """The end of the temperature range farther from temp."""
+    low, high = TEMPERATURE_RANGE
+    return high if temp - low <= high - temp else low
+
+
+def source_drifts(near, far, near_temp, far_temp):
+    """SN's and SP's mean drift per kelvin between the pins run at the corner (near) and the same
+    sweep at the far end of the range."""
+    for name in ("v(inp)", "v(inn)"):
+        require(len(near[name]) == len(far[name]) and np.allclose(near[name], far[name], atol=1e-6),
+                "input pins: the run at the far end is not the corner's sweep")
+    span = far_temp - near_temp
+    require(abs(span) > 1, "input pins: the far run is at the corner's own temperature")
+    return tuple(float(np.mean(np.real(far[name]) - np.real(near[name]))) / span
+                 for name in ("v(xdut.sn)", "v(xdut.sp)"))
+
+
+def fit_pins(folder, temp):
+    """The sources' laws from the gm run's common mode and the pins run's differential input, and
+    the junctions from the pins run alone: the common-mode sweep carries well under 0.1 nA below
+    70 C, most of it gmin. The sources' drifts come from the pins run at the far end of the range."""
+    levels = load(folder, "gm_dc.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], 5)
+    pins = load(folder, "pins.txt", ["v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+                PINS_ROWS)
+    inp = np.concatenate([np.real(levels["v(inp)"]), np.real(pins["v(inp)"])])
+    inn = np.concatenate([np.real(levels["v(inn)"]), np.real(pins["v(inn)"])])
+    sn = np.concatenate([np.real(levels["v(xdut.sn)"]), np.real(pins["v(xdut.sn)"])])
+    sp = np.concatenate([np.real(levels["v(xdut.sp)"]), np.real(pins["v(xdut.sp)"])])
+    p = dict(zip(("sn0", "sn1", "sn2", "sp0", "sp1", "sp2"), fit_source_levels(inp, inn, sn, sp)))
+
+    # each pin in turn, its current the negative of its source's, at the laws' levels
+    inp, inn = np.real(pins["v(inp)"]), np.real(pins["v(inn)"])
+    sn, sp = source_levels(inp, inn, *(p[key] for key in ("sn0", "sn1", "sn2", "sp0", "sp1", "sp2")))
+    p["isn"], p["isp"], p["nj"], p["njp"] = fit_pin_junctions(
+        np.concatenate([inp, inn]), -np.concatenate([np.real(pins["i(vinp)"]), np.real(pins["i(vinn)"])]),
+        np.concatenate([sn, sn]), np.concatenate([sp, sp]), thermal_voltage(temp))
+    far = load(os.path.join(folder, "far"), "pins.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+               PINS_ROWS)
+    p["sntc"], p["sptc"] = source_drifts(pins, far, temp, far_end(temp))
+    p["tnom"] = float(temp)
+    return p
 
 
 # capacitances
@@ -350,14 +440,8 @@ def fit_corner(folder, vdd, temp):
     p["vlinsink"] *= ratio
     p["vlinsource"] *= ratio
 
-    # input pins, from the gm run's source levels and the ibias run's pin current
-    levels = load(folder, "gm_dc.txt", ["v(inp)", "v(xdut.sn)", "v(xdut.sp)"], 5)
-    p["sn0"], p["sn1"] = fit_line(levels["v(inp)"], levels["v(xdut.sn)"])
-    p["sp0"], p["sp1"] = fit_line(levels["v(inp)"], levels["v(xdut.sp)"])
-    bias = load(folder, "ibias.txt", ["v(vinp)", "i(vin)"], 5)
-    pins = np.real(bias["v(vinp)"])
-    p["isn"], p["isp"], p["nj"] = fit_junctions(
-        pins, -np.real(bias["i(vin)"]), p["sn0"] + p["sn1"] * pins, p["sp0"] + p["sp1"] * pins, vt)
+    # input pins, common-mode and differential
+    p.update(fit_pins(folder, temp))
 
     # reference and supply
     p["vref0"] = float(np.real(operating["v(iref)"][0]))
@@ -370,7 +454,8 @@ def fit_corner(folder, vdd, temp):
 
 MODEL_KEYS = ("gmn", "kn", "gmp", "kp", "vroll", "wroll", "vmid", "vlinsink", "vlinsource", "vos", "wslow", "fslow", "ffast", "rout1", "c1", "vo1q", "vo1lo", "vo1hi",
               "cc", "rz", "cgd", "ispec", "v0", "n2", "ipull", "isink", "rout2", "vsatp", "vsatn",
-              "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq")
+              "sn0", "sn1", "sp0", "sp1", "isn", "isp", "nj", "iref0", "vref0", "iq",
+              "sn2", "sp2", "njp", "sntc", "sptc", "tnom")
 
 
 def write_params(path, params, corner, source):

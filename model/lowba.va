@@ -58,6 +58,18 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
     parameter real nj = 1.2 from (0:inf);
     parameter real vsmooth = 0.01 from (0:inf);
 
+    // pins under differential input
+    parameter real sn2 = 0.05;
+    parameter real sp2 = 0.0;
+    parameter real njp = 1.2 from (0:inf);
+
+    // pins against temperature
+    parameter real sntc = 0.5e-3;
+    parameter real sptc = -1.5e-3;
+    parameter real tnom = 27.0;
+    parameter real eg = 1.11 from (0:inf);   // gap and exponent of a silicon diode, not fitted
+    parameter real xti = 3.0;
+
     // reference, supply and enable
     parameter real iref0 = 100e-9 from (0:inf);
     parameter real vref0 = 0.5 from (0:inf);
@@ -67,6 +79,7 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
 
     real vt, vcm, vd, vhigh, vlow, enable, iin_ref, scale;
     real gm, i1, inom, in, ip, sn, sp;
+    real tratio, warming, isnt, ispt;
 
     analog function real softplus;
         input x;
@@ -81,6 +94,12 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
 
     analog begin
         vt = $vt;
+
+        // junction saturation currents at the circuit's temperature, fitted at tnom
+        warming = $temperature - (tnom + `P_CELSIUS0);
+        tratio = $temperature / (tnom + `P_CELSIUS0);
+        isnt = isn * pow(tratio, xti / nj) * exp((tratio - 1) * eg / (nj * vt));
+        ispt = isp * pow(tratio, xti / njp) * exp((tratio - 1) * eg / (njp * vt));
 
         // reference pin sinks its current like the bias block's diode
         iin_ref = iref0 * (limexp((V(iref, vss) - vref0) / (nref * vt)) - exp(-vref0 / (nref * vt)));
@@ -123,12 +142,14 @@ module lowba_va(inp, inn, out, en, iref, vdd, vss, o1);
         // input pins
         vhigh = 0.5 * (V(inp, vss) + V(inn, vss) + sqrt(V(inp, inn) * V(inp, inn) + vsmooth * vsmooth));
         vlow = 0.5 * (V(inp, vss) + V(inn, vss) - sqrt(V(inp, inn) * V(inp, inn) + vsmooth * vsmooth));
-        sn = sn0 + sn1 * vhigh;
-        sp = sp0 + sp1 * vlow;
-        I(inp, vss) <+ isn * (limexp((V(inp, vss) - sn) / (nj * vt)) - 1);
-        I(inn, vss) <+ isn * (limexp((V(inn, vss) - sn) / (nj * vt)) - 1);
-        I(vdd, inp) <+ isp * (limexp((sp - V(inp, vss)) / (nj * vt)) - 1);
-        I(vdd, inn) <+ isp * (limexp((sp - V(inn, vss)) / (nj * vt)) - 1);
+        // SP follows INN whichever input is lower: INP's p device drains into the bottom mirror's
+        // output, so it can pass only what INN's device feeds the mirror's diode
+        sn = sn0 + sn1 * vhigh + sn2 * vlow + sntc * warming;
+        sp = sp0 + sp1 * V(inn, vss) + sp2 * V(inp, vss) + sptc * warming;
+        I(inp, vss) <+ isnt * (limexp((V(inp, vss) - sn) / (nj * vt)) - 1);
+        I(inn, vss) <+ isnt * (limexp((V(inn, vss) - sn) / (nj * vt)) - 1);
+        I(vdd, inp) <+ ispt * (limexp((sp - V(inp, vss)) / (njp * vt)) - 1);
+        I(vdd, inn) <+ ispt * (limexp((sp - V(inn, vss)) / (njp * vt)) - 1);
 
         // supply, the rest of the branches
         I(vdd, vss) <+ scale * iq;

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import datetime
+import json
 import os
 import re
 import subprocess
@@ -82,6 +83,43 @@ def transistor_thd(folder):
     return measure.thd(run), trace
 
 
+def transistor_thd_at(folder, fit_run, vcm, amplitude):
+    """One level on the transistors of a model fit's run, with its header and netlist, so that the
+    deck's level can be set."""
+    with open(os.path.join(fit_run, "corner.json")) as handle:
+        settings = json.load(handle)
+    bench.prepare(folder)
+    text = level_deck(bench.read(os.path.join(ROOT, "benches", "thd.sp")), vcm, amplitude)
+    bench.ngspice(folder, "thd", bench.transistor_deck(text, settings["header"], settings["netlist"]), ["thd.txt"])
+    return dict(measure.thd(folder))["thd_db"]
+
+
+def comparison(out, vdd, modelled):
+    """runs/thd.md's table at tt: the thd bench at mid-supply and the lowest level, each on the
+    transistors and on the model (modelled, by level index; None where the model's point failed)."""
+    lines = ["", "At tt the follower's THD with the full swing at a level, on the transistors (core extracted) "
+             "and on the model:", "",
+             "| VCM | Swing | Transistors | Model | Apart |", "|---|---|---|---|---|"]
+    failed = 0
+    for index, name in ((LEVELS // 2, "mid-supply, the thd bench's own"), (0, "the lowest of the nine")):
+        vcm, amplitude = levels(vdd)[index]
+        try:
+            if index == LEVELS // 2:
+                transistor = dict(transistor_thd(os.path.join(out, "transistors"))[0])["thd_db"]
+            else:
+                transistor = transistor_thd_at(os.path.join(out, f"transistors-{index}"),
+                                               os.path.join(out, "fit-tt", "spec", "model", "tt"), vcm, amplitude)
+        except (bench.BenchError, MeasureError, OSError, KeyError) as error:
+            reason = (str(error).splitlines() or [""])[0].replace("|", "/")
+            lines.append(f"| {vcm:.3f} V ({name}) | {amplitude:.3f} V | failed: {reason} | | |")
+            failed += 1
+            continue
+        model = modelled.get(index)
+        lines.append(f"| {vcm:.3f} V ({name}) | {amplitude:.3f} V | {transistor:.1f} dB | "
+                     + (f"{model:.1f} dB | {abs(transistor - model):.1f} dB |" if model is not None else "failed | |"))
+    return lines, failed
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default="tt,ss,ff,sf,fs")
@@ -94,10 +132,13 @@ def main():
     run_name = f"make thd, {today}"
 
     rows = []
-    mid_model = None
+    modelled = {}
+    tt_vdd = None
     for corner in corners(args.corners.split(",")):
         name = corner["name"]
         vdd, temp = corner["vdd"], corner["temp"]
+        if name == "tt":
+            tt_vdd = vdd
         try:
             params, osdi = fit_model(name, os.path.join(out, "fit-" + name))
             failure = None
@@ -113,8 +154,8 @@ def main():
                     figures = dict(model_thd(os.path.join(out, f"{name}-{index}"), params, osdi,
                                              vdd, temp, vcm, amplitude))
                     row["thd_db"] = f"{figures['thd_db']:.2f}"
-                    if name == "tt" and index == LEVELS // 2:
-                        mid_model = figures["thd_db"]
+                    if name == "tt":
+                        modelled[index] = figures["thd_db"]
                 except (bench.BenchError, MeasureError) as error:
                     print(f"thd: {name} level {index}: {error}", file=sys.stderr)
                     row["status"] = "sim failed"
@@ -131,17 +172,10 @@ def main():
              f"Written by model/thd.py ({run_name}).", ""]
     failed = sum(1 for row in rows if row["status"] != "ok")
     lines.append(f"runs/thd.csv holds {len(rows)} points of the model, {failed} of them failed.")
-    if "tt" in args.corners.split(","):
-        try:
-            transistor, _ = transistor_thd(os.path.join(out, "transistors"))
-            transistor = dict(transistor)
-            lines += ["", "At tt, VCM = VDD/2 with the full-range swing, the follower's THD is "
-                      f"{transistor['thd_db']:.1f} dB on the transistors (the thd bench, core extracted) "
-                      + (f"and {mid_model:.1f} dB on the model, {abs(transistor['thd_db'] - mid_model):.1f} dB apart."
-                         if mid_model is not None else "and the model's point failed.")]
-        except (bench.BenchError, MeasureError) as error:
-            lines += ["", f"The transistor check at tt failed: {error}"]
-            failed += 1
+    if tt_vdd is not None:
+        table, missed = comparison(out, tt_vdd, modelled)
+        lines += table
+        failed += missed
     with open(os.path.join(ROOT, args.check), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines[4:]))

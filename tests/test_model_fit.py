@@ -24,6 +24,7 @@ KNOWN = {
     "cc": 2.4e-12, "rz": 65e3, "core_cap": 60e-15, "gate_cap": 110e-15, "cgd": 25e-15,
     "ispec": 0.8e-6, "v0": 0.5, "n2": 1.4, "ipull": 1.5e-6, "rout2": 3e6, "vsatp": 0.06, "vsatn": 0.035,
     "sn0": 0.59, "sn1": 0.19, "sp0": 0.33, "sp1": 0.2, "isn": 6e-14, "isp": 1.2e-14, "nj": 1.4,
+    "sn2": 0.06, "sp2": 0.03, "njp": 1.5, "sntc": 0.6e-3, "sptc": -1.4e-3,
     "vref0": 0.547, "iq": 2.9e-6,
 }
 # the pull-down sinks exactly the pull-up current at the balance point
@@ -96,15 +97,24 @@ def synthetic_folder(folder, p=KNOWN):
     f = np.full_like(vcm, 1e4)
     write(folder, "gm_ac.txt", ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"],
           [f + 0j, vcm, -1j * gm / (2 * math.pi * f * (p["cc"] + p["cgd"])), np.ones_like(vcm) + 0j, np.zeros_like(vcm) + 0j])
+    levels = [p[key] for key in ("sn0", "sn1", "sn2", "sp0", "sp1", "sp2")]
     write(folder, "gm_dc.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)", "v(out)"],
-          [vcm, vcm, vcm, p["sn0"] + p["sn1"] * vcm, p["sp0"] + p["sp1"] * vcm, np.full_like(vcm, MID)])
+          [vcm, vcm, vcm, *fit.source_levels(vcm, vcm, *levels), np.full_like(vcm, MID)])
 
-    # ibias bench: the pin current is the negative of its source's
-    pins = np.linspace(0.05, VDD - 0.05, 41)
-    current = fit.junction_current(pins, p["sn0"] + p["sn1"] * pins, p["sp0"] + p["sp1"] * pins,
-                                   p["isn"], p["isp"], p["nj"], fit.thermal_voltage(TEMP))
-    write(folder, "ibias.txt", ["v-sweep", "v(vinp)", "v(out)", "i(vin)", "i(vfb)"],
-          [pins, pins, pins, -current, current])
+    # pins run: one pin swept, the other held at each rail; a pin's current is the negative of its source's
+    swept = np.linspace(0, VDD, 41)
+    rail = np.zeros_like(swept)
+    inp = np.concatenate([swept, swept, rail, rail + VDD])
+    inn = np.concatenate([rail, rail + VDD, swept, swept])
+    sn, sp = fit.source_levels(inp, inn, *levels)
+    currents = [fit.pin_current(pin, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], fit.thermal_voltage(TEMP))
+                for pin in (inp, inn)]
+    write(folder, "pins.txt", ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+          [np.tile(swept, 4), inp, inn, -currents[0], -currents[1], sn, sp])
+    warming = fit.far_end(TEMP) - TEMP
+    os.makedirs(os.path.join(folder, "far"), exist_ok=True)
+    write(os.path.join(folder, "far"), "pins.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+          [np.tile(swept, 4), inp, inn, sn + p["sntc"] * warming, sp + p["sptc"] * warming])
 
 
 def close(value, target, tolerance):
@@ -118,7 +128,7 @@ def test_fit_recovers_known_amplifier(tmp_path):
     p = fit.fit_corner(str(tmp_path), VDD, TEMP)
     for key in ("ispec", "n2", "ipull", "rout1", "rz", "cc", "vsatp", "vsatn", "rout2", "fslow", "ffast", "vref0", "iq"):
         assert close(p[key], KNOWN[key], 0.02), key
-    for key in ("v0", "vo1q", "vo1lo", "vo1hi", "sn0", "sn1", "sp0", "sp1"):
+    for key in ("v0", "vo1q", "vo1lo", "vo1hi", "sn0", "sn1", "sp0", "sp1", "sn2", "sp2"):
         assert abs(p[key] - KNOWN[key]) < 5e-3, key
     assert close(p["c1"], KNOWN["core_cap"] + KNOWN["gate_cap"] - KNOWN["cgd"], 0.02)
     assert close(p["cgd"], KNOWN["cgd"], 0.02)
@@ -130,7 +140,9 @@ def test_fit_recovers_known_amplifier(tmp_path):
     known = fit.gm_pairs(np.linspace(0.05, 1.15, 12), MID, KNOWN["gmn"], KNOWN["kn"], KNOWN["gmp"], KNOWN["kp"], KNOWN["vroll"], KNOWN["wroll"])
     assert np.max(np.abs(gm / known - 1)) < 0.005
     assert close(p["isn"], KNOWN["isn"], 0.1) and close(p["isp"], KNOWN["isp"], 0.1)
-    assert abs(p["nj"] - KNOWN["nj"]) < 0.02
+    assert abs(p["nj"] - KNOWN["nj"]) < 0.02 and abs(p["njp"] - KNOWN["njp"]) < 0.02
+    assert p["tnom"] == TEMP
+    assert close(p["sntc"], KNOWN["sntc"], 1e-3) and close(p["sptc"], KNOWN["sptc"], 1e-3)
 
 
 def test_fit_tells_the_pairs_apart():
