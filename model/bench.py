@@ -170,11 +170,11 @@ def block_runs(folder, header, netlist, temp):
     for bench, outputs in benches.items():
         text = read(os.path.join(ROOT, "benches", bench + ".sp"))
         ngspice(folder, bench, transistor_deck(text, header, netlist), outputs)
-    pins = read(os.path.join(HERE, "pins.sp"))
-    ngspice(folder, "pins", transistor_deck(pins, header, netlist), ["pins.txt"])
+    pins = read(os.path.join(HERE, "junctions.sp"))
+    ngspice(folder, "junctions", transistor_deck(pins, header, netlist), ["junctions.txt"])
     far = fit.far_end(temp)
-    run_at(os.path.join(folder, "far"), "pins", transistor_deck(pins, header, netlist, [f".temp {far:g}"]),
-           ["pins.txt"], far)
+    run_at(os.path.join(folder, "far"), "junctions", transistor_deck(pins, header, netlist, [f".temp {far:g}"]),
+           ["junctions.txt"], far)
     ibias = read(os.path.join(ROOT, "benches", "ibias.sp"))
     run_at(os.path.join(folder, "hot"), "ibias", transistor_deck(ibias, header, netlist, [f".temp {HOT:g}"]),
            ["ibias.txt"], HOT)

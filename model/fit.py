@@ -316,12 +316,12 @@ def source_drifts(near, far, near_temp, far_temp):
                  for name in ("v(xdut.sn)", "v(xdut.sp)"))
 
 
-def fit_pins(folder, temp):
+def fit_input_pins(folder, temp):
     """The sources' laws from the gm run's common mode and the pins run's differential input, and
     the junctions from the pins run alone: the common-mode sweep carries well under 0.1 nA below
     70 C, most of it gmin. The sources' drifts come from the pins run at the far end of the range."""
     levels = load(folder, "gm_dc.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], 5)
-    pins = load(folder, "pins.txt", ["v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+    pins = load(folder, "junctions.txt", ["v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
                 PINS_ROWS)
     inp = np.concatenate([np.real(levels["v(inp)"]), np.real(pins["v(inp)"])])
     inn = np.concatenate([np.real(levels["v(inn)"]), np.real(pins["v(inn)"])])
@@ -335,7 +335,7 @@ def fit_pins(folder, temp):
     p["isn"], p["isp"], p["nj"], p["njp"] = fit_pin_junctions(
         np.concatenate([inp, inn]), -np.concatenate([np.real(pins["i(vinp)"]), np.real(pins["i(vinn)"])]),
         np.concatenate([sn, sn]), np.concatenate([sp, sp]), thermal_voltage(temp))
-    far = load(os.path.join(folder, "far"), "pins.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    far = load(os.path.join(folder, "far"), "junctions.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
                PINS_ROWS)
     p["sntc"], p["sptc"] = source_drifts(pins, far, temp, far_end(temp))
     p["tnom"] = float(temp)
@@ -441,7 +441,7 @@ def fit_corner(folder, vdd, temp):
     p["vlinsource"] *= ratio
 
     # input pins, common-mode and differential
-    p.update(fit_pins(folder, temp))
+    p.update(fit_input_pins(folder, temp))
 
     # reference and supply
     p["vref0"] = float(np.real(operating["v(iref)"][0]))

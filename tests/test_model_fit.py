@@ -109,11 +109,11 @@ def synthetic_folder(folder, p=KNOWN):
     sn, sp = fit.source_levels(inp, inn, *levels)
     currents = [fit.pin_current(pin, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], fit.thermal_voltage(TEMP))
                 for pin in (inp, inn)]
-    write(folder, "pins.txt", ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(folder, "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
           [np.tile(swept, 4), inp, inn, -currents[0], -currents[1], sn, sp])
     warming = fit.far_end(TEMP) - TEMP
     os.makedirs(os.path.join(folder, "far"), exist_ok=True)
-    write(os.path.join(folder, "far"), "pins.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(os.path.join(folder, "far"), "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
           [np.tile(swept, 4), inp, inn, sn + p["sntc"] * warming, sp + p["sptc"] * warming])
 
 

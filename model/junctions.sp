@@ -37,20 +37,20 @@ set wr_vecnames
 
 * INP swept, INN held at VSS, then at VDD
 dc vinp 0 $vend $vstep
-wrdata pins.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
+wrdata junctions.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
 set appendwrite
 unset wr_vecnames
 alter vinn dc = $vtop
 dc vinp 0 $vend $vstep
-wrdata pins.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
+wrdata junctions.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
 
 * INN swept, INP held at VSS, then at VDD
 alter vinn dc = 0
 alter vinp dc = 0
 dc vinn 0 $vend $vstep
-wrdata pins.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
+wrdata junctions.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
 alter vinp dc = $vtop
 dc vinn 0 $vend $vstep
-wrdata pins.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
+wrdata junctions.txt v(inp) v(inn) i(vinp) i(vinn) v(xdut.sn) v(xdut.sp)
 .endc
 .end

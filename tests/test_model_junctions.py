@@ -38,14 +38,14 @@ def write_pins(folder, p=KNOWN, vdd=VDD, temp=TEMP):
     vt = fit.thermal_voltage(temp)
     into_inp = fit.pin_current(inp, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], vt)
     into_inn = fit.pin_current(inn, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], vt)
-    write(os.path.join(folder, "pins.txt"),
+    write(os.path.join(folder, "junctions.txt"),
           ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
           [np.concatenate([sweep] * 4), inp, inn, -into_inp, -into_inn, sn, sp])
 
     # the same sweep at the far end of the range, its sources drifted; the fit reads no current there
     warming = fit.far_end(temp) - temp
     os.makedirs(os.path.join(folder, "far"), exist_ok=True)
-    write(os.path.join(folder, "far", "pins.txt"), ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(os.path.join(folder, "far", "junctions.txt"), ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
           [np.concatenate([sweep] * 4), inp, inn, sn + p["sntc"] * warming, sp + p["sptc"] * warming])
 
     vcm = np.linspace(0.05, vdd - 0.05, 25)
@@ -71,7 +71,7 @@ def assert_recovers(p, known):
 
 def test_pins_fit_recovers_known_junctions(tmp_path):
     write_pins(str(tmp_path))
-    p = fit.fit_pins(str(tmp_path), TEMP)
+    p = fit.fit_input_pins(str(tmp_path), TEMP)
     assert_recovers(p, KNOWN)
     assert p["tnom"] == TEMP
 
@@ -79,20 +79,20 @@ def test_pins_fit_recovers_known_junctions(tmp_path):
 def test_pins_fit_reads_a_doubled_saturation_current(tmp_path):
     doubled = dict(KNOWN, isn=2 * KNOWN["isn"])
     write_pins(str(tmp_path), doubled)
-    assert_recovers(fit.fit_pins(str(tmp_path), TEMP), doubled)
+    assert_recovers(fit.fit_input_pins(str(tmp_path), TEMP), doubled)
 
 
 def test_pins_fit_tells_the_junctions_apart(tmp_path):
     swapped = dict(KNOWN, nj=KNOWN["njp"], njp=KNOWN["nj"])
     write_pins(str(tmp_path), swapped)
-    assert_recovers(fit.fit_pins(str(tmp_path), TEMP), swapped)
+    assert_recovers(fit.fit_input_pins(str(tmp_path), TEMP), swapped)
 
 
 def test_sp_follows_the_pin_it_is_given(tmp_path):
     # SP following INP rather than INN must come back as such, not as the symmetric law
     swapped = dict(KNOWN, sp1=KNOWN["sp2"], sp2=KNOWN["sp1"])
     write_pins(str(tmp_path), swapped)
-    assert_recovers(fit.fit_pins(str(tmp_path), TEMP), swapped)
+    assert_recovers(fit.fit_input_pins(str(tmp_path), TEMP), swapped)
 
 
 def test_sn_takes_the_higher_input_either_way():
@@ -111,26 +111,26 @@ def test_far_end_of_the_range():
 
 def test_drift_from_a_hot_corner_runs_cold(tmp_path):
     write_pins(str(tmp_path), temp=70.0)
-    p = fit.fit_pins(str(tmp_path), 70.0)
+    p = fit.fit_input_pins(str(tmp_path), 70.0)
     assert close(p["sntc"], KNOWN["sntc"], 1e-6) and close(p["sptc"], KNOWN["sptc"], 1e-6)
     assert p["tnom"] == 70.0
 
 
 def test_far_run_of_another_sweep_fails(tmp_path):
     write_pins(str(tmp_path))
-    path = os.path.join(str(tmp_path), "far", "pins.txt")
+    path = os.path.join(str(tmp_path), "far", "junctions.txt")
     lines = open(path).read().splitlines()
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:1] + lines[2:] + lines[1:2]) + "\n")
     with pytest.raises(fit.FitError, match="far end"):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_missing_far_run_fails(tmp_path):
     write_pins(str(tmp_path))
-    os.remove(os.path.join(str(tmp_path), "far", "pins.txt"))
+    os.remove(os.path.join(str(tmp_path), "far", "junctions.txt"))
     with pytest.raises(fit.FitError):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 # bounds and broken runs
@@ -142,50 +142,50 @@ def test_missing_far_run_fails(tmp_path):
 def test_ideality_at_its_bound_fails(tmp_path, name, changes):
     write_pins(str(tmp_path), dict(KNOWN, **changes))
     with pytest.raises(fit.FitError, match=f"{name} ends at its bound"):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_no_differential_input_fails(tmp_path):
     write_pins(str(tmp_path))
-    path = os.path.join(str(tmp_path), "pins.txt")
+    path = os.path.join(str(tmp_path), "junctions.txt")
     lines = open(path).read().splitlines()
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:1] + [lines[1]] * 170) + "\n")
     with pytest.raises(fit.FitError):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_no_forward_current_fails(tmp_path):
     write_pins(str(tmp_path), dict(KNOWN, isp=1e-40))
     with pytest.raises(fit.FitError, match="both junctions"):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_missing_pins_run_fails(tmp_path):
     write_pins(str(tmp_path))
-    os.remove(os.path.join(str(tmp_path), "pins.txt"))
+    os.remove(os.path.join(str(tmp_path), "junctions.txt"))
     with pytest.raises(fit.FitError):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_garbled_pins_run_fails(tmp_path):
     write_pins(str(tmp_path))
     with open(os.path.join(CASES, "garbled.txt")) as source:
         garbled = source.read()
-    with open(os.path.join(str(tmp_path), "pins.txt"), "w") as handle:
+    with open(os.path.join(str(tmp_path), "junctions.txt"), "w") as handle:
         handle.write(garbled)
     with pytest.raises(fit.FitError):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 def test_short_pins_run_fails(tmp_path):
     write_pins(str(tmp_path))
-    path = os.path.join(str(tmp_path), "pins.txt")
+    path = os.path.join(str(tmp_path), "junctions.txt")
     lines = open(path).read().splitlines()
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:2 * SWEEP + 1]) + "\n")
     with pytest.raises(fit.FitError):
-        fit.fit_pins(str(tmp_path), TEMP)
+        fit.fit_input_pins(str(tmp_path), TEMP)
 
 
 # the bench's agreement rows
