@@ -24,6 +24,7 @@ AGREEMENT = [
     ("Supply rejection at 1 kHz, dB", "transistor_psrr_1k_db", "psrr_1k_db", "psrr_err_db", "dB", "model_psrr"),
     ("Wake time after EN, µs", "transistor_wake_us", "wake_us", "wake_err_pct", "%", "model_wake"),
     ("Pin current at 0.9 V differential, nA", "transistor_iin_na", "iin_na", "iin_ratio", "×", "model_iin"),
+    ("Input bias current at 70 °C, nA", "transistor_ib70_na", "ib70_na", "ib70_ratio", "×", "model_ib70"),
     ("Gain of 2 with 1 MΩ, overshoot %", "transistor_overshoot_pct", "overshoot_pct", "overshoot_err_pts",
      "points", "model_gain2"),
 ]
