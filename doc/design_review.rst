@@ -398,48 +398,59 @@ and the cin bench on the first drawing of the core.
        overshoots 15 % on the transistors and under 1 % on the model, and with 10 MΩ rings near
        94 kHz where the model settles.
      - serious
-     - on the transistors, the datasheet gives the pins' capacitance, the largest feedback
-       resistance for 10 % overshoot and the feedback capacitor that restores a larger one. The
-       model's pin capacitances are not built yet (signoff/pending, model_pins)
-     - gain2 bench at the five corners (``make datasheet``); cin bench
-     - transistors: 9.4 to 18.0 % overshoot with 1 MΩ, 123 to 145 % and ringing at 85 to 102 kHz
-       with 10 MΩ, under 4 % with 600 fF across Rf; at most 10 % up to 620 kΩ (ff). Model: not run
-     - open (model)
+     - each pin's capacitance to VDD and to VSS and one across the pins, fitted from the held block
+       with INP, INN and VDD driven in turn; the datasheet also gives the transistors' largest
+       feedback resistance and the feedback capacitor that restores a larger one
+     - model_cin and model_gain2 rows at the five corners (the cin bench and the gain2 bench's
+       1 MΩ run on both); ``make model-agreement``
+     - pin capacitance within 0.04 %; overshoot 9.4 to 18.0 % on the transistors, the model within
+       0.35 points (ff)
+     - closed
    * - M2
      - The model makes no noise; the transistors make 540 to 660 nV/√Hz at 1 kHz.
      - serious
-     - the datasheet gives the transistors' input-referred noise from .noise. The model's noise is
-       not built yet (model_noise)
-     - noise bench at the five corners (``make datasheet``), which first checks that the kit's
-       res_high_po makes 4kTR noise in .noise
-     - transistors: 508 to 611 nV/√Hz at 1 kHz, 104 to 136 µV rms from 10 Hz to 100 kHz; the
-       resistor check reads 1.000 at every corner. Model: not run
-     - open (model)
+     - input-referred white and flicker noise in series with INP, fitted per corner to the noise
+       bench's spectrum from 10 Hz to 100 kHz less the fixture's two 10 kΩ
+     - model_en row at the five corners (the noise bench on both); ``make model-agreement``
+     - within 0.056 dB at 1 kHz; 10 Hz to 100 kHz rms within 1 %. Above 30 kHz the transistors'
+       noise rises and the model's stays flat
+     - closed
    * - M3
      - The model's supply rejection is 28 dB optimistic at 1 kHz (−56 to −58 dB on the
        transistors against −84 to −86 dB).
      - serious
-     - the datasheet gives the transistors' rejection from 100 Hz to 100 kHz. The model's supply
-       paths are not built yet (model_supply)
-     - psrr bench at the five corners (``make datasheet``): AC on the supply, the load returned to a
-       quiet mid-supply, the reference's 1 pF from VDD kept
-     - transistors: 64.1 to 66.9 dB at 1 kHz, 17.4 to 23.5 dB at 100 kHz. The review's −56 to
-       −58 dB came from a deck the project does not hold, so the 7 to 9 dB between them is not
-       explained. Model: not run
-     - open (model)
+     - paths from VDD into O1 (a conductance and a capacitance through a pole) and into OUT,
+       fitted from the held block with AC on VDD and on the reference source in turn, solved apart
+       so that the reference path is not counted twice; the pull-down follows O1 alone
+     - model_psrr row at the five corners (the psrr bench on both); ``make model-agreement``
+     - transistors 64.1 to 66.9 dB at 1 kHz, the model within 0.32 dB; 100 Hz and 10 kHz within
+       0.25 dB, 100 kHz up to 1.9 dB optimistic (ff, fs). The review's −56 to −58 dB came from a
+       deck the project does not hold
+     - closed
    * - M4
      - The model wakes 4 to 17 times too fast after EN.
      - serious
-     - not built yet (model_enable)
-     - startup bench
-     - transistors: 26.4 to 27.8 µs to 30 mV, the later of power-up and enable (sign-off,
-       startup row). Model: not run
-     - open
+     - the reference line's capacitance and the bias lines' slew and lag after EN and at power-up,
+       with O1 and IREF held low while disabled, fitted to the held block's enable transient and
+       its ripple on the reference line
+     - model_wake row at the five corners (the startup bench on both); ``make model-agreement``
+     - after EN 14.3 to 16.3 µs on the transistors, the model within 17.6 % (fs, 2.8 µs early,
+       where the transistors' first stage swings the wrong way while the mirror lines come up);
+       power-up within 7.5 %
+     - closed
    * - M5
      - The model's pin current ignores a differential input, its junction law reaches a bound
-       unflagged, and it has no temperature law.
+       unflagged, and it has no temperature law. Also UGB 16 % off at VDD − 0.05 V, and
+       distortion at low common mode 5 dB optimistic.
      - serious
-     - not built yet (model_pin_current)
-     - overdrive bench
-     - transistors 35 nA at 27 °C and 87 nA at 70 °C at most (tt, datasheet). Model: not run
-     - open
+     - SN following both inputs and SP following INN, fitted with the junctions to a run with one
+       pin held at each rail; the diodes' Is(T) law and the sources' drift with temperature; a fit
+       that ends on a bound fails with its name. Each input's own lag to O1, and each output device's
+       reverse current and length modulation, so the ends of the range leave saturation as the
+       transistors do
+     - model_iin, model_ib70, model_ugb_levels and model_pm_levels rows at the five corners (the
+       overdrive, ibias at 70 °C and openloop benches on both); ``make model-agreement``; ``make thd``
+     - pin current at 0.9 V within 1.22 ×; bias current at 70 °C from a fit at the corner within
+       1.57 × (ff); UGB within 4.2 % and phase margin within 1.1° at every level; distortion at tt
+       0.5 dB apart at mid-supply and 0.1 dB at the lowest level
+     - closed

@@ -78,3 +78,15 @@ def test_garbled_log_fails(tmp_path):
     write_all(tmp_path, tt="model bench: openloop failed\n")
     with pytest.raises(model_agreement.RecordError, match="not a figure line"):
         model_agreement.collect(tmp_path, AGREEMENT, CORNERS)
+
+
+def test_datasheet_carries_the_recorded_table():
+    def table_of(path):
+        lines = (ROOT / path).read_text().splitlines()
+        start = lines.index(next(line for line in lines if line.startswith("| Figure | Row |")))
+        end = start
+        while end < len(lines) and lines[end].startswith("|"):
+            end += 1
+        return lines[start:end]
+
+    assert table_of("doc/datasheet.md") == table_of("runs/model_agreement.md")

@@ -23,8 +23,9 @@ or the model:
 |---|---|
 | sign-off | `signoff run signoff/lowba.toml` at the five corners below, 2026-12-24, on the redrawn core. lowba_core is the netlist extracted from its layout (capacitance only); lowba_stage2, lowba_bias and lowba_wells are schematics. Offset uses 50 fixed-seed mismatch samples at tt. |
 | datasheet | `make datasheet`, 2026-12-24: `signoff sim` of the gm, openloop, follower, cin, noise, psrr, cmrr, slew, cload and gain2 benches at the five corners and of the offset and overdrive benches at tt, with the same netlists, and the plots in this document. Its figures at each corner are in runs/characterisation.md, written by tools/characterise.py. |
-| model | the model bench of the sign-off (and of `make model` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner. |
-| thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and one level on the transistors. Its record is runs/thd.csv. |
+| model | the model bench of the sign-off (and of `make model`, `make model-agreement` and `make thd`), which fits model/lowba.va to block runs of the whole amplifier at each corner and runs the datasheet's benches on both. |
+| thd | `make thd`, 2026-12-24: a 1 kHz follower on the model at nine input levels and five corners, and the mid-supply and lowest levels on the transistors at tt. Its record is runs/thd.csv and runs/thd.md. |
+| model agreement | `make model-agreement`, 2026-12-24: the model bench at the five corners, core extracted, each shared bench run on the transistors and on the model fitted at that corner. Its record is runs/model_agreement.md, written by tools/model_agreement.py. |
 | core | `signoff run signoff/lowba_core.toml` at the same corners, 2026-12-24: DRC, LVS, the Gm row and the cin bench on the extracted core. |
 | review | `make review`, 2026-12-24: `signoff sim signoff/lowba.toml step` at each corner, core extracted, and the branches bench at tt with every block from its schematic. |
 
@@ -92,9 +93,9 @@ load above; a source resistance of 10 kΩ feeds each input.
 | Phase margin | least of nine levels over the input range | 56.3 | 62.7 | 70.0 | deg | sign-off, extracted core |
 | Step response, 10 mV | overshoot at 0.1 V to VDD − 0.1 V | 1.5 | | 14.8 | % | review (step), extracted core |
 | Step response, 10 mV | settling to 1 % | 2.3 | | 4.1 | µs | review (step), extracted core |
-| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −75.7 | | dB | thd, model |
+| THD, 1 kHz follower | VDD/2, 0.05 V to VDD − 0.05 V swing | | −77.0 | | dB | thd, model |
 | THD, 1 kHz follower | same, on the transistors | | −76.5 | | dB | thd, extracted core |
-| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −62.1 | dB | thd, model |
+| THD, 1 kHz follower | nine levels, largest swing inside the range, worst | | | −63.7 | dB | thd, model |
 | Supply rejection | follower at mid-supply, ripple at the VDD pin, 100 Hz | 68.3 | 71.1 | 80.6 | dB | datasheet (psrr), extracted core |
 | Supply rejection | same, 1 kHz | 64.1 | 64.9 | 66.9 | dB | datasheet (psrr), extracted core |
 | Supply rejection | same, 10 kHz | 44.5 | 46.1 | 47.5 | dB | datasheet (psrr), extracted core |
@@ -185,7 +186,7 @@ bench, extracted core).
 
 Distortion of a 1 kHz follower against common mode, each level with the largest swing that stays
 inside the range (thd, model). The transistor check at tt, VDD/2 and full swing reads −76.5 dB against
-the model's −75.7 dB, 0.8 dB apart.
+the model's −77.0 dB, and at the lowest level (0.16 V, 0.11 V swing) −79.1 dB against −79.2 dB.
 
 ![THD against common mode](thd.png)
 
@@ -243,33 +244,51 @@ model/lowba.va is a two-stage macromodel for system simulation, compiled by Open
 are fitted for each corner by the model bench from block runs of the whole amplifier (core
 extracted), written into a parameter file with a `.model lowba_fit lowba_va` card, and used through
 model/lowba.spice, which keeps the amplifier's pins. `make model CORNER=C` leaves the parameter file and
-the compiled model in build/model/C/.
+the compiled model in build/model/C/. The model is continuous in time and carries its noise into
+ngspice's .noise analysis.
 
 | Part | Equation | Fitted from |
 |---|---|---|
-| input stage | i1 = Gm(VCM) · Vlin · tanh((V(INP) − V(INN) + Vos) / Vlin), one Vlin for each sign; Gm(VCM) = (gmn · exp(kn (VCM − Vmid)) + gmp · exp(−kp (VCM − Vmid))) / (1 + exp(−(VCM − Vroll) / Wroll)) | the gm bench's table over the Miller capacitance; the held first stage's current against differential input |
-| first-stage dynamics | i1 reaches O1 through a slow path (share wslow, pole fslow) and a fast one (pole ffast) | the held first stage's current against frequency, to 1 MHz |
+| input stage | i1 = Gm(VCM) · Vlin · tanh(vd / Vlin), one Vlin for each sign; Gm(VCM) = (gmn · exp(kn (VCM − Vmid)) + gmp · exp(−kp (VCM − Vmid))) / (1 + exp(−(VCM − Vroll) / Wroll)) | the gm bench's table over the Miller capacitance; the held first stage's current against differential input |
+| each input's path | vd = Hp(s) · V(INP) − Hn(s) · V(INN) + Vos + en, each H(s) a share wslow through a pole fslow and the rest through a pole ffast | the held first stage's current against frequency, to 1 MHz, driven at INP and at INN in turn |
 | first-stage node | Rout1 ∥ C1 to VO1q, clamped to its window VO1lo to VO1hi | the held first stage's current against V(O1) |
 | Miller branch | Cc in series with Rz from O1 to OUT, and Cgd of the pull-down | the netlist's own Cc and Rz simulated at the corner; the second stage's admittances |
-| output stage | pull-down ispec · ln²(1 + exp((V(O1) − V0) / (2 n2 VT))) under its limit isink; pull-up ipull · tanh((VDD − OUT) / Vsatp); output conductance 1/Rout2 | the second stage's current against its input and its output |
-| input pins | source junctions as diodes to SN = sn0 + sn1 · max(INP, INN) and SP = sp0 + sp1 · min(INP, INN) | the gm bench's source levels and the ibias bench's pin current |
-| reference, supply, enable | IREF as a diode at the bench's 100 nA; every current scaled by the reference current and by EN | the operating point of the block runs |
+| pull-down | ispec · [F(Vp) − F(Vp − V(OUT))] · (1 + λn (V(OUT) − VDD/2)), F(x) = ln²(1 + exp(x / 2VT)), Vp = (V(O1) − V0) / n2, under its limit isink | the second stage's current against its input; λn from the stage's output conductance at mid-supply |
+| pull-up | ipull · [1 − F(Vpinch − VSD) / F(Vpinch)] · (1 + λp (VSD − VDD/2)), VSD = VDD − V(OUT) | the pull-up alone against its output |
+| pin capacitance | each pin to VDD and to VSS, and one capacitance across the pins | the held block with INP, INN and VDD driven in turn, at 10 kHz |
+| input noise | en² = ew² (1 + (fc / f)^a), in series with INP | the noise bench's input-referred spectrum, 10 Hz to 100 kHz, less the fixture's two 10 kΩ |
+| input pins | source junctions as diodes, Is · (exp(V / n VT) − 1), to SN = sn0 + sn1 · max(INP, INN) + sn2 · min(INP, INN) and from SP = sp0 + sp1 · INN + sp2 · INP | the gm bench's source levels and a differential run with one pin held at each rail |
+| temperature | Is(T) = Is · (T / Tnom)^(3/n) · exp((T / Tnom − 1) · 1.11 eV / n kT); SN and SP drift linearly with T | the differential run at the corner and at the far end of 0 to 70 °C |
+| supply paths | from VDD into O1, a conductance and a capacitance through a pole; into OUT, a conductance and a capacitance | the held block with AC on VDD and on the reference source in turn, solved apart so the reference path is not counted twice |
+| reference, enable, wake-up | IREF as a diode at the bench's 100 nA with its line capacitance; the bias lines slew from their rails and lag by twake after EN and at power-up; O1 and IREF held low while disabled | the held block's enable transient and its ripple on the reference line |
 
-Agreement with the transistors (model bench, the sign-off's model rows):
+Agreement with the transistors, from `make model-agreement` (the model bench at the five corners,
+core extracted; tools/model_agreement.py writes runs/model_agreement.md). Each bench runs unchanged on
+both, and each figure is held by a row of the sign-off at every corner. A cell reads transistors /
+model (difference); where nine levels are compared the worst difference is given.
 
-| Corner | Transistor UGB, kHz | Model UGB, kHz | Difference, % | Least PM, transistors | Least PM, model |
-|---|---|---|---|---|---|
-| tt | 360.2 | 363.4 | 0.88 | 62.7° | 59.8° |
-| ss | 368.0 | 370.8 | 0.75 | 68.8° | 65.6° |
-| ff | 345.8 | 349.1 | 0.97 | 56.3° | 53.9° |
-| sf | 379.8 | 379.9 | 0.04 | 70.0° | 67.1° |
-| fs | 289.8 | 292.3 | 0.87 | 67.8° | 65.5° |
+| Figure | Row | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| UGB at mid-supply, kHz | model_ugb | 360.2 / 350 (2.82 %) | 368 / 355.6 (3.38 %) | 345.8 / 337.5 (2.4 %) | 379.8 / 367.8 (3.16 %) | 289.8 / 278.8 (3.79 %) |
+| UGB, worst of nine levels | model_ugb_levels | 2.95 % | 3.52 % | 2.61 % | 3.29 % | 4.22 % |
+| Phase margin, worst of nine levels | model_pm_levels | 0.775 ° | 0.892 ° | 0.939 ° | 1.13 ° | 1.07 ° |
+| Input capacitance, fF | model_cin | 598 / 598 (6.42e-05 %) | 641.4 / 641.3 (0.0181 %) | 554.3 / 554.5 (0.0208 %) | 581.3 / 581.5 (0.0398 %) | 631.9 / 631.8 (0.0184 %) |
+| Noise at 1 kHz, nV/√Hz | model_en | 554.9 / 551.5 (0.0528 dB) | 512.4 / 509.2 (0.0557 dB) | 610.7 / 607.3 (0.0489 dB) | 508 / 504.9 (0.0532 dB) | 596.4 / 592.9 (0.0512 dB) |
+| Supply rejection at 1 kHz, dB | model_psrr | 64.92 / 65.15 (0.228 dB) | 65.91 / 66.05 (0.147 dB) | 64.08 / 64.4 (0.317 dB) | 66.85 / 67.01 (0.159 dB) | 64.29 / 64.48 (0.19 dB) |
+| Wake time after EN, µs | model_wake | 14.28 / 13.94 (2.38 %) | 16.29 / 16.03 (1.59 %) | 14.62 / 13.55 (7.36 %) | 15.53 / 15.2 (2.11 %) | 15.83 / 13.05 (17.6 %) |
+| Pin current at 0.9 V differential, nA | model_iin | 9.21 / 8.086 (1.14 ×) | 25.79 / 23.92 (1.08 ×) | 18.56 / 15.16 (1.22 ×) | 75.12 / 68.31 (1.1 ×) | 27.16 / 24.59 (1.1 ×) |
+| Input bias current at 70 °C, nA | model_ib70 | 1.538 / 1.518 (1.01 ×) | 2.267 / 3.322 (1.47 ×) | 1.058 / 1.666 (1.57 ×) | 1.457 / 1.771 (1.22 ×) | 2.725 / 3.714 (1.36 ×) |
+| Gain of 2 with 1 MΩ, overshoot % | model_gain2 | 15.88 / 15.77 (0.104 points) | 13.63 / 13.73 (0.0949 points) | 17.98 / 17.63 (0.354 points) | 10.75 / 10.71 (0.0436 points) | 9.38 / 9.501 (0.121 points) |
 
-The model's least phase margin reads 2.3 to 3.2° below the transistors'. The roll-off term follows the
-fall of Gm at the bottom of the range at ff and fs; at tt, ss and sf the fitted Vroll sits 0.5 V or
-more under the range. The model does not cover
-noise, the input capacitance, supply rejection, mismatch, the settling of the bias lines at power-up, or anything
-outside 1.1 to 1.3 V and 0 to 70 °C.
+The largest differences left are the wake time at the hot corners, where the transistors' first stage
+swings the wrong way for about 3 µs while the mirror lines come up and a single bias lag cannot show
+it, and the bias current at 70 °C, where the junctions fitted under differential input read up to
+1.6 times the transistors' common-mode current. The model's supply rejection at 100 kHz is 1.8 dB
+optimistic at ff and fs. Its noise is flat above 30 kHz, where the transistors' rises; its rms from
+10 Hz to 100 kHz is within 1 % of the transistors' at every corner. The pin capacitance and the noise
+are those at mid-supply. `make thd` compares the follower's distortion with the transistors at tt:
+0.5 dB apart at mid-supply and 0.1 dB at the lowest of its nine levels (runs/thd.md). The model does
+not cover mismatch or anything outside 1.1 to 1.3 V and 0 to 70 °C.
 
 ## Not characterised
 

@@ -8,5 +8,5 @@ At tt the follower's THD with the full swing at a level, on the transistors (cor
 
 | VCM | Swing | Transistors | Model | Apart |
 |---|---|---|---|---|
-| 0.600 V (mid-supply, the thd bench's own) | 0.550 V | -76.5 dB | -75.7 dB | 0.8 dB |
-| 0.160 V (the lowest of the nine) | 0.110 V | -79.1 dB | -84.0 dB | 4.9 dB |
+| 0.600 V (mid-supply, the thd bench's own) | 0.550 V | -76.5 dB | -77.0 dB | 0.5 dB |
+| 0.160 V (the lowest of the nine) | 0.110 V | -79.1 dB | -79.2 dB | 0.1 dB |
