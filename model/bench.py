@@ -319,20 +319,22 @@ def cin_rows(model, transistors):
 
 
 def pin_agreement(transistors, model):
-    """Pin capacitance, the 1 meg gain of 2 and the input noise, model against transistors."""
+    """Pin capacitance and the input noise, model against transistors."""
     rows = cin_rows(dict(measure.cin(model)), dict(measure.cin(transistors)))
-
-    overshoot = gain2_overshoot(model)
-    transistor_overshoot = gain2_overshoot(transistors)
-    rows += [("overshoot_err_pts", abs(overshoot - transistor_overshoot)), ("overshoot_pct", overshoot),
-             ("transistor_overshoot_pct", transistor_overshoot)]
-
     measured = dict(measure.noise(transistors))
     modelled = dict(measure.noise(model))
     rows += [("noise_err_db", noise_error_db(modelled["en_1k_nv"], measured["en_1k_nv"])),
              ("en_1k_nv", modelled["en_1k_nv"]), ("transistor_en_1k_nv", measured["en_1k_nv"]),
              ("en_int_uv", modelled["en_int_uv"]), ("transistor_en_int_uv", measured["en_int_uv"])]
     return rows
+
+
+def gain2_agreement(transistors, model):
+    """Overshoot of the gain-of-2 stage with 1 meg, model against transistors."""
+    overshoot = gain2_overshoot(model)
+    transistor_overshoot = gain2_overshoot(transistors)
+    return [("overshoot_err_pts", abs(overshoot - transistor_overshoot)), ("overshoot_pct", overshoot),
+            ("transistor_overshoot_pct", transistor_overshoot)]
 
 
 def startup_settling(folder):
@@ -406,10 +408,21 @@ def junction_agreement(transistors, model):
     return rows
 
 
-def agreement(transistors, model):
-    """Every figure of the model against the transistors, from the shared benches' runs."""
-    return (loop_agreement(transistors, model) + pin_agreement(transistors, model)
-            + supply_agreement(transistors, model) + junction_agreement(transistors, model))
+AGREEMENTS = (loop_agreement, pin_agreement, gain2_agreement, supply_agreement, junction_agreement)
+
+
+def agreement(transistors, model, groups=AGREEMENTS):
+    """Every figure of the model against the transistors, from the shared benches' runs, and what
+    could not be measured. A group whose measurement fails is left out with its reason, so its rows
+    read no value and fail while the others, the model's own loop among them, are still judged."""
+    rows = []
+    missed = []
+    for group in groups:
+        try:
+            rows += group(transistors, model)
+        except (BenchError, measure.MeasureError) as error:
+            missed.append(f"{group.__name__}: {error}")
+    return rows, missed
 
 
 def corner_settings(folder, reuse):
@@ -458,10 +471,14 @@ def main():
         for bench, outputs in SHARED_BENCHES.items():
             model_run(model, bench, outputs, params, osdi, vdd, temp, model_extra(bench, header))
         hot_model_run(model, params, osdi, vdd)
-        rows = agreement(transistors, model)
+        rows, missed = agreement(transistors, model)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+
+    # every simulation ran; a figure that could not be measured is left unprinted for its row to fail
+    for reason in missed:
+        print(f"model bench: no figures from {reason}", file=sys.stderr)
 
     for name, value in rows:
         print(f"{name} = {value:.6g}")

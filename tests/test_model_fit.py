@@ -361,3 +361,21 @@ def test_thd_deck_sets_its_level_once():
     assert ".param vcm = 0.300000" in text and ".param amplitude = 0.250000" in text
     with pytest.raises(bench.BenchError):
         thd.level_deck(deck.replace(".param vcm = {vdd/2}\n", ""), 0.3, 0.25)
+
+
+def test_a_group_that_cannot_be_measured_is_left_out_with_its_reason():
+    def loop(transistors, model):
+        return [("pm_deg", 45.0)]
+
+    def broken(transistors, model):
+        raise bench.measure.MeasureError("output moves 9.9 mV for a 10 mV step at a gain of 2")
+
+    def supply(transistors, model):
+        return [("psrr_err_db", 0.2)]
+
+    for groups in ((loop, broken, supply), (broken, supply, loop)):
+        rows, missed = bench.agreement("t", "m", groups)
+        assert sorted(rows) == [("pm_deg", 45.0), ("psrr_err_db", 0.2)]
+        assert missed == ["broken: output moves 9.9 mV for a 10 mV step at a gain of 2"]
+    rows, missed = bench.agreement("t", "m", (loop, supply))
+    assert missed == []
