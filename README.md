@@ -50,9 +50,18 @@ its Gm and input-capacitance rows, the area goal and the layout fault passing).
 | Supply power, reference included | ≤ 8 µW | 6.74 µW | tt | extracted core |
 | Supply power at every corner (project's row) | ≤ 8 µW | 7.47 µW | ff | extracted core |
 | Settling after power-up and after enable | ≤ 200 µs | 27.8 µs | tt | extracted core |
-| Model unity-gain bandwidth against the transistors | ≤ 15 % | 0.97 % | ff | model and extracted core |
-| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 292.3 kHz | fs | model |
-| Model phase margin, nine levels (project's row) | ≥ 50° | 53.9° | ff | model |
+| Model unity-gain bandwidth against the transistors | ≤ 15 % | 3.79 % | fs | model and extracted core |
+| Model unity-gain bandwidth at mid-supply (project's row) | ≥ 100 kHz | 278.8 kHz | fs | model |
+| Model phase margin, nine levels (project's row) | ≥ 50° | 57.1° | ff | model |
+| Model UGB against the transistors, worst of nine levels (project's row) | ≤ 15 % | 4.22 % | fs | model and extracted core |
+| Model phase margin against the transistors, worst of nine levels (project's row) | ≤ 3° | 1.13° | sf | model and extracted core |
+| Model input capacitance against the transistors (project's row) | ≤ 10 % | 0.04 % | sf | model and extracted core |
+| Model noise at 1 kHz against the transistors (project's row) | ≤ 1.5 dB | 0.056 dB | ss | model and extracted core |
+| Model supply rejection at 1 kHz against the transistors (project's row) | ≤ 3 dB | 0.32 dB | ff | model and extracted core |
+| Model settling after EN against the transistors (project's row) | ≤ 25 % | 17.6 % | fs | model and extracted core |
+| Model pin current at 0.9 V differential against the transistors (project's row) | ≤ 2 × | 1.22 × | ff | model and extracted core |
+| Model bias current at 70 °C against the transistors (project's row) | ≤ 2 × | 1.57 × | ff | model and extracted core |
+| Model gain-of-2 overshoot with 1 MΩ against the transistors (project's row) | ≤ 3 points | 0.35 points | ff | model and extracted core |
 | Input capacitance, INP against INN (project's row, core configuration) | ≤ 5 % | 0.31 % | ff | extracted core |
 | Input bias current at 70 °C (stretch) | ≤ 5 nA | 2.73 nA, met | fs | extracted core |
 | Unity-gain bandwidth (stretch) | ≥ 250 kHz | 289.8 kHz, met | fs | extracted core |
@@ -80,13 +89,16 @@ at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN 1.5 t
 That figure counts the vertical bipolars' base-emitter capacitance, which repeats the MOS source
 junction, so it is a little high.
 
-The three model rows come from the model bench inside that sign-off run; `make model` and `make thd`
-run the same bench to fit the model they use. Three planted faults are caught in
+The model rows come from the model bench inside that sign-off run, which fits the model at each corner
+and then runs the openloop, cin, gain2 (1 MΩ), noise, psrr, startup, overdrive and 70 °C ibias
+benches on both the transistors and the model; `make model`, `make model-agreement` and `make thd` run
+the same bench. Every agreement figure at every corner is in runs/model_agreement.md, written by
+`make model-agreement`, and in the datasheet's Model section. Three planted faults are caught in
 signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
 signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending holds no row of
 release 1; it lists, under keys of the project's own, the parts of the specification and its plan not
-built yet: the model's mends, release 2 and the drawn blocks and macros.
+built yet: release 2 and the drawn blocks and macros.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
@@ -184,6 +196,7 @@ make signoff  # the sign-off runs of the core and of the whole amplifier
 make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps
 make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
 make model CORNER=ss  # fit the Verilog-A model at a corner (tt by default) and compile it
+make model-agreement  # the model bench at every corner, written to runs/model_agreement.md
 make thd      # distortion against common mode on the model, written to runs/thd.csv and runs/thd.md
 make datasheet  # the datasheet's runs, plots and runs/characterisation.md (runs make thd first)
 ```
