@@ -231,3 +231,13 @@ enable transient's reference current rang under trapezoidal integration, so the 
 The first wake node let 29 % of the bias through at fs the moment EN rose, and the first twake fit,
 taken per ampere into IREF, failed at fs; the scale now starts from zero at the rails and twake is
 fitted per volt on the reference line.
+
+## Model bench: the Miller-capacitor fault read as an error, not a failure
+With the agreement benches in the model bench, the planted quarter-size Miller capacitor left the
+faults check without a verdict: at ff the gain-of-2 stage rang so that its step measure failed ("output
+moves 9.876 mV for an input step of 10 mV at a gain of 2"), the bench exited 1, and model_pm had no
+value to go from pass to fail. Cause: one unmeasurable agreement figure aborted the whole bench.
+Fix: each group of agreement figures is measured on its own; a group that cannot be measured is left
+unprinted with its reason on stderr, so its rows read no value and fail, while the model's own loop
+is still judged. Simulation and fit failures still end the bench with exit 1. The faults check then
+reads model_pm 8.9° at ff (transistors 8.5°) and passes.
