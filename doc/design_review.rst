@@ -136,7 +136,8 @@ Plan review
      - 4 min 4 s in all in one run on 2026-12-24 and 2 min 26 s in a later one (commit e9c98ab),
        against 77 s before the model bench; 3 min 49 s on the redrawn core with ``make wells``
        (commit bc28437), 4 min 52 s on commit 26c1fc9 and 4 min 30 s on commit fbce7c6, with the
-       characterisation benches' tests; exit 0 each time
+       characterisation benches' tests, and 9 min 16 s on commit a630508, where the model bench runs
+       eight benches on both the transistors and the model at each corner; exit 0 each time
      - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
