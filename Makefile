@@ -1,7 +1,12 @@
 BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIG := signoff/lowba.toml
+VARIANT ?=
+ifneq ($(filter-out ab,$(VARIANT)),)
+$(error VARIANT=$(VARIANT): the variants are ab, or none for lowba)
+endif
+CONFIG := signoff/lowba$(if $(VARIANT),_$(VARIANT)).toml
+SIM := build/signoff/$(basename $(notdir $(CONFIG))).sim
 CORE_CONFIG := signoff/lowba_core.toml
 GDS := build/layout/lowba_core.gds
 CORNER ?= tt
@@ -13,12 +18,16 @@ CORNERS := tt ss ff sf fs
 MODEL_RUNS := build/model
 DATASHEET_RUNS := build/datasheet
 CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
+SWEEP := follower gm openloop ibias offset power startup$(if $(VARIANT), quiescent)
+
+# the macromodel is lowba's alone
+MODEL_NEEDS := $(if $(VARIANT),no-model,$(GDS) $(VENV)/ready)
 
 # the model bench and the plots run the project's python by name
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: venv typ sweep test tails tails-check signoff review layout extract wells picture crossings \
-	model model-agreement thd datasheet
+	model model-agreement thd datasheet no-model
 
 # python environment, built once
 venv: $(VENV)/ready
@@ -56,10 +65,10 @@ picture: $(GDS)
 typ: $(GDS) $(VENV)/ready
 	signoff sim $(CONFIG) follower --corner tt
 	signoff sim $(CONFIG) gm --corner tt
-	$(PYTHON) benches/measure.py gm-table build/signoff/lowba.sim.gm/spec/gm/tt
+	$(PYTHON) benches/measure.py gm-table $(SIM).gm/spec/gm/tt
 
 sweep: $(GDS)
-	@for bench in follower gm openloop ibias offset power startup; do \
+	@for bench in $(SWEEP); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
 	done
 
@@ -93,22 +102,25 @@ tails-check: $(VENV)/ready
 	$(PYTHON) tools/size_tails.py --check circuits/lowba_tails.inc
 
 # macromodel, fitted to this run's block simulations at one corner
-model: $(GDS) $(VENV)/ready
+model: $(MODEL_NEEDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUNS)/run-$(CORNER)
 	mkdir -p $(MODEL_RUNS)/$(CORNER)
 	cp $(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba_params.spice \
 		$(MODEL_RUNS)/run-$(CORNER)/spec/model/$(CORNER)/lowba.osdi $(MODEL_RUNS)/$(CORNER)/
 	@echo "model at $(CORNER): $(MODEL_RUNS)/$(CORNER)/lowba_params.spice with $(MODEL_RUNS)/$(CORNER)/lowba.osdi"
 
+no-model:
+	$(error VARIANT=$(VARIANT) has no macromodel yet: the class-AB model is not built)
+
 # the model bench at every corner, and its agreement with the transistors
-model-agreement: $(GDS) $(VENV)/ready
+model-agreement: $(MODEL_NEEDS)
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/run-$$corner || exit 1; \
 	done
 	$(PYTHON) tools/model_agreement.py $(MODEL_RUNS) --record runs/model_agreement.md
 
 # distortion against common mode on the model, every corner
-thd: $(GDS) $(VENV)/ready
+thd: $(MODEL_NEEDS)
 	$(PYTHON) model/thd.py --out build/thd --record runs/thd.csv --check runs/thd.md
 
 # datasheet curves; signoff sim empties its --out, so each call has its own folder

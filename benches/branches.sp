@@ -1,7 +1,9 @@
 lowba supply current by branch, follower at mid-supply
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
 .include benches/fixture.inc
@@ -17,10 +19,10 @@ vfb out fb 0
 op
 let total = -i(vsup)
 let iref_pin = i(vsref)
-let p_tail = abs(@m.xdut.xcore.xtail.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp7.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xtail.xmp8.msky130_fd_pr__pfet_01v8_lvt[id])
-let top_outputs = abs(@m.xdut.xcore.xmt1a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt1c.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt1d.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt2a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt2c.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xmt2d.msky130_fd_pr__pfet_01v8_lvt[id])
-let top_reference = abs(@m.xdut.xcore.xmt0.msky130_fd_pr__pfet_01v8_lvt[id])
-let stage2 = abs(@m.xdut.xstage2.xms2.msky130_fd_pr__pfet_01v8_lvt[id])
+let p_tail = abs(@m.xdut.xamp.xcore.xtail.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp7.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xtail.xmp8.msky130_fd_pr__pfet_01v8_lvt[id])
+let top_outputs = abs(@m.xdut.xamp.xcore.xmt1a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt1c.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt1d.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt2a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt2c.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamp.xcore.xmt2d.msky130_fd_pr__pfet_01v8_lvt[id])
+let top_reference = abs(@m.xdut.xamp.xcore.xmt0.msky130_fd_pr__pfet_01v8_lvt[id])
+let stage2 = abs(@m.xdut.xamp.xstage2.xms2.msky130_fd_pr__pfet_01v8_lvt[id])
 let load = (v(out) - v(mid))/1meg
 let bias = total - iref_pin - p_tail - top_outputs - top_reference - stage2
 let total_ua = total*1e6

@@ -1,4 +1,5 @@
-xdut inp inn out en iref vdd 0 lowba
+.include tops.inc
+xdut inp inn out en iref vdd 0 dut
 
 * supply pin, fed by the deck's vsup at vs
 rsup vs vdd 1

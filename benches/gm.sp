@@ -1,7 +1,9 @@
 lowba input transconductance against common mode
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
 .include benches/fixture.inc
@@ -18,7 +20,7 @@ cfb fb acg 1
 vacg acg 0 0
 
 .control
-save v(vs) v(out) v(inp) v(inn) v(xdut.sn) v(xdut.sp)
+save v(vs) v(out) v(inp) v(inn) v(xdut.xamp.sn) v(xdut.xamp.sp)
 op
 let vlo = 0.05
 let vhi = v(vs) - 0.05
@@ -33,7 +35,7 @@ set wr_vecnames
 
 * operating points
 dc vin $vlo $vend $vstep
-wrdata gm_dc.txt v(inp) v(inn) v(xdut.sn) v(xdut.sp) v(out)
+wrdata gm_dc.txt v(inp) v(inn) v(xdut.xamp.sn) v(xdut.xamp.sp) v(out)
 
 * gain at 10 kHz, one row a point
 set k = 0

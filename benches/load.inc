@@ -1,2 +1,3 @@
-rload out mid 1meg
+.param rl=1meg
+rload out mid {rl}
 cload out mid 10p

@@ -64,6 +64,10 @@ CLOAD_LOADS_PF = (10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 120, 150,
 CLOAD_START = 10
 CLOAD_STOP = 100e6
 CLOAD_MARGIN = 45
+QUIESCENT_STOP = 400e-6
+QUIESCENT_HOLD = 50e-6
+QUIESCENT_CURRENT_BAND = 0.01
+QUIESCENT_VOLTAGE_BAND = 1e-3
 
 # a swept level may sit this far from the one asked for
 LEVEL_SLACK = 1e-4
@@ -343,12 +347,12 @@ def gm_table(folder):
 
 def gm(folder):
     points = read_wrdata(os.path.join(folder, "gm_dc.txt"),
-                         ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], GM_POINTS)
+                         ["v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"], GM_POINTS)
     vcm, transconductance = gm_curve(folder)
     return [
         ("dev_pct", gm_deviation_pct(vcm, transconductance)),
         ("vbs_fwd_mv", forward_body_bias_mv(points["v(inp)"], points["v(inn)"],
-                                            points["v(xdut.sn)"], points["v(xdut.sp)"])),
+                                            points["v(xdut.xamp.sn)"], points["v(xdut.xamp.sp)"])),
     ]
 
 
@@ -386,7 +390,7 @@ def openloop_loops(folder):
 
 
 def openloop(folder):
-    points = read_wrdata(os.path.join(folder, "openloop_dc.txt"), ["v(xdut.o1)"], OPENLOOP_LEVELS)
+    points = read_wrdata(os.path.join(folder, "openloop_dc.txt"), ["v(xdut.xamp.o1)"], OPENLOOP_LEVELS)
     levels, loops = openloop_loops(folder)
     order = np.argsort(points["scale"])
     if len(order) != OPENLOOP_LEVELS or np.max(np.abs(points["scale"][order] - levels)) > 1e-6:
@@ -410,7 +414,7 @@ def openloop(folder):
     figures += [("vcm_level_mv", 1e3 * level) for level in levels]
     figures += [("aol_level_db", value) for value in gains]
     figures += [("ugb_level_khz", value) for value in bandwidths]
-    figures += [("vo1_mv", 1e3 * value) for value in points["v(xdut.o1)"][order]]
+    figures += [("vo1_mv", 1e3 * value) for value in points["v(xdut.xamp.o1)"][order]]
     return figures
 
 
@@ -1002,6 +1006,47 @@ def cload(folder):
     return figures
 
 
+# class-AB quiescent point
+
+def held(time, values, start, band, what):
+    """The last value of a trace, after a check that it stays within band of it from start on."""
+    inside = time >= start
+    drift = float(np.max(np.abs(values[inside] - values[-1])))
+    if drift > band:
+        raise MeasureError(f"quiescent: {what} still moves by {drift:.4g} over the last "
+                           f"{1e6 * (time[-1] - start):.4g} us")
+    return float(values[-1])
+
+
+def quiescent(folder):
+    trace = read_wrdata(os.path.join(folder, "quiescent.txt"),
+                        ["time", "v(vs)", "v(vdd)", "v(out)", "v(vinp)", "v(xdut.xamp.vabp)",
+                         "v(xdut.xamp.vabn)", "id_mpo", "id_mno"])
+    time = trace["time"]
+    require_span(time, 0.0, QUIESCENT_STOP, "quiescent")
+    start = time[-1] - QUIESCENT_HOLD
+
+    supply, inp, out = (float(trace[name][-1]) for name in ("v(vs)", "v(vinp)", "v(out)"))
+    if abs(inp - supply / 2) > MID_BAND or abs(out - inp) > MID_BAND:
+        raise MeasureError(f"quiescent: input at {inp:.4g} V and output at {out:.4g} V, "
+                           f"not at mid-supply of {supply:.4g} V")
+
+    # the pfet's drain current is negative, so both are taken as magnitudes
+    pullup = np.abs(trace["id_mpo"])
+    pulldown = np.abs(trace["id_mno"])
+    source = held(time, pullup, start, QUIESCENT_CURRENT_BAND * pullup[-1], "the output pfet's current")
+    sink = held(time, pulldown, start, QUIESCENT_CURRENT_BAND * pulldown[-1], "the output nfet's current")
+    mean = 0.5 * (source + sink)
+    if mean <= 0:
+        raise MeasureError("quiescent: no current in the output pair")
+    pin = held(time, trace["v(vdd)"], start, QUIESCENT_VOLTAGE_BAND, "VDD")
+    vabp = held(time, trace["v(xdut.xamp.vabp)"], start, QUIESCENT_VOLTAGE_BAND, "VABP")
+    vabn = held(time, trace["v(xdut.xamp.vabn)"], start, QUIESCENT_VOLTAGE_BAND, "VABN")
+    return [("iq_ua", 1e6 * mean), ("iq_mismatch_pct", 100 * abs(source - sink) / mean),
+            ("vabp_mv", 1e3 * vabp), ("vabn_headroom_mv", 1e3 * (pin - vabn)),
+            ("id_mpo_ua", 1e6 * source), ("id_mno_ua", 1e6 * sink)]
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -1020,6 +1065,7 @@ BENCHES = {
     "gain2": gain2,
     "cmrr": cmrr,
     "cload": cload,
+    "quiescent": quiescent,
 }
 
 

@@ -1,7 +1,9 @@
 lowba body bias of every cascode mirror device and the first-stage output window, follower at mid-supply
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
 .include benches/fixture.inc
@@ -15,17 +17,17 @@ vfb out fb 0
 .control
 op
 * forward body bias, source to body for the pfets and body to source for the nfets
-let top_rail_mv = 1e3*(v(vdd) - v(xdut.bpr))
-let top_ref_cascode_mv = 1e3*(v(xdut.bpr) - v(xdut.imp))
-let top_cascode1_mv = 1e3*(v(xdut.xcore.fp1) - v(xdut.imp))
-let top_cascode2_mv = 1e3*(v(xdut.xcore.fp2) - v(xdut.imp))
-let bottom_rail_mv = 1e3*v(xdut.bnr)
-let bottom_cascode1_mv = 1e3*(v(xdut.bnc) - v(xdut.bnr))
-let bottom_cascode2_mv = 1e3*(v(xdut.bnc) - v(xdut.xcore.fn2))
+let top_rail_mv = 1e3*(v(vdd) - v(xdut.xamp.bpr))
+let top_ref_cascode_mv = 1e3*(v(xdut.xamp.bpr) - v(xdut.xamp.imp))
+let top_cascode1_mv = 1e3*(v(xdut.xamp.xcore.fp1) - v(xdut.xamp.imp))
+let top_cascode2_mv = 1e3*(v(xdut.xamp.xcore.fp2) - v(xdut.xamp.imp))
+let bottom_rail_mv = 1e3*v(xdut.xamp.bnr)
+let bottom_cascode1_mv = 1e3*(v(xdut.xamp.bnc) - v(xdut.xamp.bnr))
+let bottom_cascode2_mv = 1e3*(v(xdut.xamp.bnc) - v(xdut.xamp.xcore.fn2))
 * o1 against its window: bottom cascode source below, top cascode source above
-let o1_mv = 1e3*v(xdut.o1)
-let window_floor_mv = 1e3*v(xdut.xcore.fn2)
-let window_ceiling_mv = 1e3*v(xdut.xcore.fp2)
+let o1_mv = 1e3*v(xdut.xamp.o1)
+let window_floor_mv = 1e3*v(xdut.xamp.xcore.fn2)
+let window_ceiling_mv = 1e3*v(xdut.xamp.xcore.fp2)
 echo top_rail_mv = $&top_rail_mv
 echo top_ref_cascode_mv = $&top_ref_cascode_mv
 echo top_cascode1_mv = $&top_cascode1_mv

@@ -1,7 +1,9 @@
 lowba offset, follower at mid-supply
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
 .include benches/fixture.inc

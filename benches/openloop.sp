@@ -1,7 +1,9 @@
 lowba open-loop response, follower load, nine input levels
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
 .include benches/fixture.inc
@@ -17,7 +19,7 @@ cfb fb acs 1
 vacs acs 0 0 ac 1
 
 .control
-save v(vs) v(out) v(inp) v(inn) v(xdut.o1)
+save v(vs) v(out) v(inp) v(inn) v(xdut.xamp.o1)
 op
 let vlo = 0.05
 let vhi = v(vs) - 0.05
@@ -32,7 +34,7 @@ set wr_vecnames
 
 * operating points
 dc vin $vlo $vend $vstep
-wrdata openloop_dc.txt v(inp) v(inn) v(out) v(xdut.o1)
+wrdata openloop_dc.txt v(inp) v(inn) v(out) v(xdut.xamp.o1)
 
 * loop gain at each level
 set k = 0

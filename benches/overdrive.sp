@@ -1,9 +1,12 @@
 lowba input current against a forced differential input, open loop, 0 ohm and 10 kohm sources
 .include circuits/lowba.spice
+.include circuits/lowba_ab.spice
 .include circuits/lowba_core.spice
 .include circuits/lowba_stage2.spice
+.include circuits/lowba_stage2ab.spice
 .include circuits/lowba_bias.spice
 .include circuits/lowba_wells.spice
+.include benches/tops.inc
 
 * side 1 sweeps INP and holds INN, side 0 the reverse. Rail 0 holds the other pin at VSS and
 * sweeps up from it, rail 1 holds it at VDD and sweeps down.
@@ -21,7 +24,7 @@ bpos pos 0 v={side}*v(swept) + (1 - {side})*v(held)
 bneg neg 0 v={side}*v(held) + (1 - {side})*v(swept)
 
 * amplifier on a 0 ohm source
-xdut0 inp0 inn0 out0 en0 iref0 vdd0 0 lowba
+xdut0 inp0 inn0 out0 en0 iref0 vdd0 0 dut
 vpos0 pos inp0 0
 vneg0 neg inn0 0
 rsup0 vs vdd0 1
@@ -35,7 +38,7 @@ rload0 out0 mid 1meg
 cload0 out0 mid 10p
 
 * amplifier on a 10 kohm source, its held pin on the rail through 1 milliohm
-xdut10 inp10 inn10 out10 en10 iref10 vdd10 0 lowba
+xdut10 inp10 inn10 out10 en10 iref10 vdd10 0 dut
 vpos10 pos sp10 0
 vneg10 neg sn10 0
 rpos10 sp10 inp10 {side*rsource + (1 - side)*1m}

@@ -19,6 +19,8 @@ import measure  # noqa: E402
 
 CELLS = ("lowba_core", "lowba_stage2", "lowba_bias", "lowba_wells")
 TOP = ".include circuits/lowba.spice"
+AB_INCLUDES = (".include circuits/lowba_ab.spice", ".include circuits/lowba_stage2ab.spice")
+DUT = os.path.join(ROOT, "benches", "top_lowba.inc")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 MILLER = ("XCC", "XRZ")
 GAIN2_RUN = measure.GAIN2_RESISTANCES.index(1e6)
@@ -79,11 +81,12 @@ def transistor_deck(text, header, netlist, extra=()):
 def model_deck(text, params, vdd, temp, extra=()):
     """The deck on the model. Sparse's default pivoting garbles the openloop deck's ac solution on
     the model (its 1 F and 1e12 H loop parts beside the model's few large entries), so the decks
-    on the model pivot for accuracy."""
+    on the model pivot for accuracy. These decks read no signoff header, so they name the benches'
+    dut themselves."""
     model = os.path.join(HERE, "lowba.spice")
-    return swap_includes(text, cell_includes() + [TOP],
-                         [f".include {model}", f".include {params}", f".param vdd={vdd}", f".temp {temp}",
-                          ".options pivrel=0.1", *extra])
+    return swap_includes(text, cell_includes() + [TOP, *AB_INCLUDES],
+                         [f".include {model}", f".include {DUT}", f".include {params}", f".param vdd={vdd}",
+                          f".temp {temp}", ".options pivrel=0.1", *extra])
 
 
 def split_amplifier(top_text, netlist_text):

@@ -326,20 +326,20 @@ def source_drifts(near, far, near_temp, far_temp):
     span = far_temp - near_temp
     require(abs(span) > 1, "input pins: the far run is at the corner's own temperature")
     return tuple(float(np.mean(np.real(far[name]) - np.real(near[name]))) / span
-                 for name in ("v(xdut.sn)", "v(xdut.sp)"))
+                 for name in ("v(xdut.xamp.sn)", "v(xdut.xamp.sp)"))
 
 
 def fit_input_pins(folder, temp):
     """The sources' laws from the gm run's common mode and the pins run's differential input, and
     the junctions from the pins run alone: the common-mode sweep carries well under 0.1 nA below
     70 C, most of it gmin. The sources' drifts come from the pins run at the far end of the range."""
-    levels = load(folder, "gm_dc.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"], 5)
-    pins = load(folder, "junctions.txt", ["v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+    levels = load(folder, "gm_dc.txt", ["v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"], 5)
+    pins = load(folder, "junctions.txt", ["v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
                 PINS_ROWS)
     inp = np.concatenate([np.real(levels["v(inp)"]), np.real(pins["v(inp)"])])
     inn = np.concatenate([np.real(levels["v(inn)"]), np.real(pins["v(inn)"])])
-    sn = np.concatenate([np.real(levels["v(xdut.sn)"]), np.real(pins["v(xdut.sn)"])])
-    sp = np.concatenate([np.real(levels["v(xdut.sp)"]), np.real(pins["v(xdut.sp)"])])
+    sn = np.concatenate([np.real(levels["v(xdut.xamp.sn)"]), np.real(pins["v(xdut.xamp.sn)"])])
+    sp = np.concatenate([np.real(levels["v(xdut.xamp.sp)"]), np.real(pins["v(xdut.xamp.sp)"])])
     p = dict(zip(("sn0", "sn1", "sn2", "sp0", "sp1", "sp2"), fit_source_levels(inp, inn, sn, sp)))
 
     # each pin in turn, its current the negative of its source's, at the laws' levels
@@ -348,7 +348,7 @@ def fit_input_pins(folder, temp):
     p["isn"], p["isp"], p["nj"], p["njp"] = fit_pin_junctions(
         np.concatenate([inp, inn]), -np.concatenate([np.real(pins["i(vinp)"]), np.real(pins["i(vinn)"])]),
         np.concatenate([sn, sn]), np.concatenate([sp, sp]), thermal_voltage(temp))
-    far = load(os.path.join(folder, "far"), "junctions.txt", ["v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    far = load(os.path.join(folder, "far"), "junctions.txt", ["v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
                PINS_ROWS)
     p["sntc"], p["sptc"] = source_drifts(pins, far, temp, far_end(temp))
     p["tnom"] = float(temp)

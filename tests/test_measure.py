@@ -230,7 +230,7 @@ def write_openloop(folder, loops, levels=LEVELS, operating=None):
         operating = levels
     # the dc sweep is written top down to check that vo1 is put in level order
     write_wrdata(folder / "openloop_dc.txt", [
-        ("v-sweep", operating[::-1]), ("v(xdut.o1)", (0.55 - 0.1 * np.asarray(operating))[::-1])])
+        ("v-sweep", operating[::-1]), ("v(xdut.xamp.o1)", (0.55 - 0.1 * np.asarray(operating))[::-1])])
 
 
 GAINS = [2000.0, 3000.0, 3500.0, 4000.0, 5000.0, 4500.0, 4200.0, 3800.0, 600.0]
@@ -507,8 +507,8 @@ def test_gm_bench(tmp_path, capsys):
         ("frequency", frequency), ("vcm", VCM), ("v(out)", out),
         ("v(inp)", np.ones_like(VCM) + 0j), ("v(inn)", np.full_like(VCM, 1e-5) + 0j)])
     write_wrdata(tmp_path / "gm_dc.txt", [
-        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.sn)", VCM - 0.25),
-        ("v(xdut.sp)", VCM + 0.2), ("v(out)", np.full_like(VCM, 0.6))])
+        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.xamp.sn)", VCM - 0.25),
+        ("v(xdut.xamp.sp)", VCM + 0.2), ("v(out)", np.full_like(VCM, 0.6))])
     code, figures, _ = run_main("gm", tmp_path, capsys)
     assert code == 0
     expected = 100 * abs(gm[0] / np.interp(0.6, VCM, gm) - 1)
@@ -543,8 +543,8 @@ def test_gm_bench_with_short_sweep_fails(tmp_path, capsys):
         ("frequency", np.full(5, 1e4)), ("vcm", VCM[:5]), ("v(out)", np.ones(5) + 1j),
         ("v(inp)", np.ones(5) + 0j), ("v(inn)", np.zeros(5) + 0j)])
     write_wrdata(tmp_path / "gm_dc.txt", [
-        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.sn)", VCM),
-        ("v(xdut.sp)", VCM)])
+        ("v-sweep", VCM), ("v(inp)", VCM), ("v(inn)", VCM), ("v(xdut.xamp.sn)", VCM),
+        ("v(xdut.xamp.sp)", VCM)])
     code, figures, error = run_main("gm", tmp_path, capsys)
     assert code != 0
     assert figures == {}

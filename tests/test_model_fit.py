@@ -102,7 +102,7 @@ def synthetic_folder(folder, p=KNOWN):
     write(folder, "gm_ac.txt", ["frequency", "vcm", "v(out)", "v(inp)", "v(inn)"],
           [f + 0j, vcm, -1j * gm / (2 * math.pi * f * (p["cc"] + p["cgd"])), np.ones_like(vcm) + 0j, np.zeros_like(vcm) + 0j])
     levels = [p[key] for key in ("sn0", "sn1", "sn2", "sp0", "sp1", "sp2")]
-    write(folder, "gm_dc.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)", "v(out)"],
+    write(folder, "gm_dc.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)", "v(out)"],
           [vcm, vcm, vcm, *fit.source_levels(vcm, vcm, *levels), np.full_like(vcm, MID)])
 
     # pins run: one pin swept, the other held at each rail; a pin's current is the negative of its source's
@@ -113,11 +113,11 @@ def synthetic_folder(folder, p=KNOWN):
     sn, sp = fit.source_levels(inp, inn, *levels)
     currents = [fit.pin_current(pin, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], fit.thermal_voltage(TEMP))
                 for pin in (inp, inn)]
-    write(folder, "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(folder, "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
           [np.tile(swept, 4), inp, inn, -currents[0], -currents[1], sn, sp])
     warming = fit.far_end(TEMP) - TEMP
     os.makedirs(os.path.join(folder, "far"), exist_ok=True)
-    write(os.path.join(folder, "far"), "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(os.path.join(folder, "far"), "junctions.txt", ["v-sweep", "v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
           [np.tile(swept, 4), inp, inn, sn + p["sntc"] * warming, sp + p["sptc"] * warming])
 
     # pin capacitance and input noise
@@ -314,7 +314,7 @@ def test_ugb_error_is_absolute():
 
 
 def test_deck_includes_are_swapped_once():
-    deck = "\n".join(["title", ".include circuits/lowba.spice"] + bench.cell_includes()
+    deck = "\n".join(["title", ".include circuits/lowba.spice", *bench.AB_INCLUDES] + bench.cell_includes()
                      + [".include benches/fixture.inc", ".end"])
     text = bench.transistor_deck(deck, "/h.spice", "/n.spice")
     assert text.splitlines()[:3] == ["title", ".include /h.spice", ".include /n.spice"]
@@ -322,8 +322,12 @@ def test_deck_includes_are_swapped_once():
     assert os.path.join(bench.ROOT, "circuits/lowba.spice") in text
     model = bench.model_deck(deck, "/p.spice", 1.1, 70)
     assert "circuits/lowba.spice" not in model and ".temp 70" in model
+    assert "lowba_ab" not in model and "lowba_stage2ab" not in model
+    assert f".include {os.path.join(bench.ROOT, 'benches', 'top_lowba.inc')}" in model.splitlines()
     with pytest.raises(bench.BenchError):
         bench.transistor_deck(deck.replace(".include circuits/lowba_wells.spice\n", ""), "/h", "/n")
+    with pytest.raises(bench.BenchError):
+        bench.model_deck(deck.replace(".include circuits/lowba_ab.spice\n", ""), "/p.spice", 1.1, 70)
 
 
 def test_split_amplifier():

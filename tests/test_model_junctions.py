@@ -39,19 +39,19 @@ def write_pins(folder, p=KNOWN, vdd=VDD, temp=TEMP):
     into_inp = fit.pin_current(inp, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], vt)
     into_inn = fit.pin_current(inn, sn, sp, p["isn"], p["isp"], p["nj"], p["njp"], vt)
     write(os.path.join(folder, "junctions.txt"),
-          ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.sn)", "v(xdut.sp)"],
+          ["v-sweep", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
           [np.concatenate([sweep] * 4), inp, inn, -into_inp, -into_inn, sn, sp])
 
     # the same sweep at the far end of the range, its sources drifted; the fit reads no current there
     warming = fit.far_end(temp) - temp
     os.makedirs(os.path.join(folder, "far"), exist_ok=True)
-    write(os.path.join(folder, "far", "junctions.txt"), ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)"],
+    write(os.path.join(folder, "far", "junctions.txt"), ["v-sweep", "v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)"],
           [np.concatenate([sweep] * 4), inp, inn, sn + p["sntc"] * warming, sp + p["sptc"] * warming])
 
     vcm = np.linspace(0.05, vdd - 0.05, 25)
     sn, sp = fit.source_levels(vcm, vcm, *(p[key] for key in LEVELS))
     write(os.path.join(folder, "gm_dc.txt"),
-          ["v-sweep", "v(inp)", "v(inn)", "v(xdut.sn)", "v(xdut.sp)", "v(out)"],
+          ["v-sweep", "v(inp)", "v(inn)", "v(xdut.xamp.sn)", "v(xdut.xamp.sp)", "v(out)"],
           [vcm, vcm, vcm, sn, sp, np.full_like(vcm, vdd / 2)])
 
 

@@ -58,7 +58,7 @@ def write_noise(folder, celsius=27.0, noise_celsius=None, resistor_scale=None, s
 
     supply, inp, out = operating
     write_wrdata(folder / "noise_op.txt", [
-        ("xdut.xcore.fp2", [1.05]), ("v(vs)", [supply]), ("v(inp)", [inp]), ("v(inn)", [out]),
+        ("xdut.xamp.xcore.fp2", [1.05]), ("v(vs)", [supply]), ("v(inp)", [inp]), ("v(inn)", [out]),
         ("v(out)", [out]), ("v(temp)", [celsius])])
 
 
@@ -189,7 +189,7 @@ def test_noise_bad_file_fails(tmp_path, capsys, name, case, reason):
 def test_noise_without_temperature_fails(tmp_path, capsys):
     write_noise(tmp_path)
     write_wrdata(tmp_path / "noise_op.txt", [
-        ("xdut.xcore.fp2", [1.05]), ("v(vs)", [1.2]), ("v(inp)", [0.6]), ("v(out)", [0.601])])
+        ("xdut.xamp.xcore.fp2", [1.05]), ("v(vs)", [1.2]), ("v(inp)", [0.6]), ("v(out)", [0.601])])
     assert "v(temp)" in failure(tmp_path, capsys)
 
 

@@ -1,0 +1,4 @@
+* the amplifier behind the benches' xdut; each configuration includes one top
+.subckt dut INP INN OUT EN IREF VDD VSS
+xamp INP INN OUT EN IREF VDD VSS lowba
+.ends
