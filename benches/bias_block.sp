@@ -13,7 +13,7 @@ vmiref irefs iref 0
 ven enp 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 ren enp en 10k
 
-xdut iref en vgn vgp vtn vtp vmn vmnc vmp vmpc imp vsrc enb vddb 0 lowba_bias
+xdut iref en 0 vgn vgp vtn vtp vmn vmnc vmp vmpc imp vsrc enb ena vabp vabn vdrn vddb 0 lowba_bias
 
 * probes, supplied apart from the block
 vdp vdp 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt lowba_bias IREF EN VGN VGP VTN VTP VMN VMNC VMP VMPC IMP VSRC ENB VDD VSS
+.subckt lowba_bias IREF EN ABEN VGN VGP VTN VTP VMN VMNC VMP VMPC IMP VSRC ENB ENA VABP VABN VDRN VDD VSS
 
 * reference input
 XRIN IREF VTN VSS sky130_fd_pr__res_high_po w=0.35 l=3.5 $ short link, two ports cannot share a net
@@ -52,6 +52,21 @@ XMOFF4 VMPC ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XMOFF5 VMN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks the XMP3 leakage when disabled
 XMOFF6 VMNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks the XMP4 and XMP5A leakage when disabled
 
+* class-AB gate lines, off while ABEN is low (lowba straps it to VSS)
+XMABIP ABENB ABEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long for leakage
+XMABIN ABENB ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMN7 VABP VTN NS7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA through the VABP stack
+XMSW1 NS7 ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a few mV in series with the unit
+XMPD1 PD1 PD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ loop XMPO + XMPAB = XMPD1 + XMPD2, same type and length
+XMPD2 VABP VABP PD1 PD1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ body on source in its own n-well, so VABP clears 0.1 V cold
+XMP6 VABN VTP PS6 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA through the VABN stack
+XMSW2 PS6 ABENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard-vt so that it leaks nothing into lowba's lines
+XMND1 ND1 ND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ loop XMNO + XMNAB = XMND1 + XMND2, same type and length
+XMND2 VABN VABN ND1 ND1 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ body on source in its own p-well
+XMP7 VDRN VTP PS7 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA for the driver's sink line
+XMSW3 PS7 ABENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMSW2
+XMDRN VDRN VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit diode, the driver's sinks are units of its size
+
 * wire load estimate
 CW1 VTN VSS 10f $ wire estimate: tail gate line to the core, longer than the mirror lines
 CW2 VTP VSS 10f $ wire estimate: tail gate line to the core
@@ -64,4 +79,7 @@ CW8 IMP VSS 5f $ wire estimate: top reference line to the core
 CW9 VGN VSS 5f $ wire estimate: n-pair gate line to the core
 CW10 VGP VSS 5f $ wire estimate: p-pair gate line to the core
 CW11 ENB VSS 5f $ wire estimate: power-down line to the bias switches and the second stage
+CW12 VABP VSS 5f $ wire estimate: class-AB gate line
+CW13 VABN VSS 5f $ wire estimate: class-AB gate line
+CW14 VDRN VSS 5f $ wire estimate: driver sink line
 .ends
