@@ -95,3 +95,14 @@ def test_quiescent_missing_or_garbled_file_fails(tmp_path, capsys):
     assert "cannot read" in failure(tmp_path, capsys)
     shutil.copy(CASES / "garbled.txt", tmp_path / "quiescent.txt")
     assert "not a number" in failure(tmp_path, capsys)
+
+
+def test_quiescent_reads_the_deck_output(tmp_path, capsys):
+    # lowba_ab at tt with 10 kohm: the pair apart by the load's current, 1.07 mV over 10 kohm
+    shutil.copy(CASES / "quiescent_10k_tt.txt", tmp_path / "quiescent.txt")
+    code, figures, _ = run_main(tmp_path, capsys)
+    assert code == 0
+    assert figures["iq_ua"] == pytest.approx(1.623, abs=1e-3)
+    assert figures["id_mpo_ua"] - figures["id_mno_ua"] == pytest.approx(0.1073, abs=1e-3)
+    assert figures["vabp_mv"] == pytest.approx(637.5, abs=0.1)
+    assert figures["vabn_headroom_mv"] == pytest.approx(387.5, abs=0.1)
