@@ -455,3 +455,86 @@ and the cin bench on the first drawing of the core.
        1.57 × (ff); UGB within 4.2 % and phase margin within 1.1° at every level; distortion at tt
        0.5 dB apart at mid-supply and 0.1 dB at the lowest level
      - closed
+
+Review of the release-2 plan
+----------------------------
+
+The class-AB plan as first written had two stages, with the floating control pair in the core's
+cascoded output branch. The plan now has three stages (the core, a class-AB driver, the output pair)
+with nested Miller compensation, built as lowba_ab with its own block lowba_stage2ab. Results in this
+section come from ``signoff run signoff/lowba_ab.toml`` and from ``signoff sim
+signoff/lowba_ab.toml ab_window --corner C`` on the commit that carries this table, with the core
+extracted and every other block a schematic. The window bench drives O1 of lowba_stage2ab from a
+source, with lowba_bias, into 10 kΩ to mid-supply and with its output held 50 mV from either rail.
+
+The AB gate lines in lowba_bias load the release-1 lines VTN and VTP with three more unit gates, off
+in lowba because its ABEN is strapped to VSS. At tt on lowba the printed figures of follower, gm,
+openloop, power, startup, cin and the model bench agree to four or more digits before and after,
+except the settling after EN (27.81 to 27.75 µs), the supply rejection at 100 kHz (21.27 to 21.41 dB)
+and the model's wake error (2.38 to 4.86 %, limit 25 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - A1
+     - No pull-up fits the window of the core's cascoded output: at ff, 70 °C its quiescent VSG is
+       0.16 V, while at sf, 0 °C, 1.1 V a gate at 0.4 V passes 10.7 µA of the 50 µA needed.
+     - serious
+     - a driver stage whose X (pull-up gate) and Y (pull-down gate) have single-device loads
+       (XMDP2 to VDD, four sink units to VSS); XMPO pfet_01v8_lvt 40/0.5 in 5 µm fingers, XMNO
+       nfet_01v8_lvt 10/0.5
+     - ab_window bench at ss and sf (0 °C, 1.1 V) and at ff and fs (70 °C)
+     - with 50 mV across it, XMPO sources 132.6 µA (ss) and 122.6 µA (sf) with its gate within
+       0.2 mV of VSS; XMNO sinks 135.4 and 157.7 µA with its gate 7.3 and 7.1 mV below VDD.
+       Quiescent VSG of XMPO 105 mV (fs) and 152 mV (ff), VGS of XMNO 503 and 436 mV; O1 idles at
+       478 to 561 mV. Into 10 kΩ the output reaches 16 to 25 mV from either rail
+     - closed
+   * - A2
+     - The gate lines leave the supply when cold: VABP = −0.02 V and VABN = 1.12 V at ss, 0 °C.
+     - serious
+     - XMPAB and XMNAB and each stack's second device with body on source in their own wells; the
+       n loop (XMNO, XMNAB, the VABN stack) in nfet_01v8_lvt, because with nfet_01v8 the two
+       output gates need 1.065 V of 1.1 V at ss, 0 °C (notes/failures.md)
+     - vabp, vabn, vabp_10k and vabn_10k rows (quiescent bench, five corners)
+     - VABP at least 145 mV (sf), VDD − VABN at least 195 mV (ss), either load
+     - closed
+   * - A3
+     - A two-stage class AB loses its bandwidth with 10 kΩ: 85 kHz at fs with 1 µA of quiescent
+       current.
+     - serious
+     - three stages with nested Miller compensation: 2.3 pF with 120 kΩ from OUT to O1, 1.35 pF
+       from OUT to Y. The inner capacitor on both gates left 5 to 8 dB of gain margin with 1 MΩ
+       (notes/failures.md)
+     - aol_10k, ugb_10k and follower_10k rows; the locked aol, ugb and follower rows on lowba_ab
+     - with 10 kΩ, UGB 120.8 (fs) to 166.5 kHz, DC gain 67.8 to 84.8 dB, follower error at most
+       5.2 mV; with 1 MΩ, UGB 144.4 to 200.4 kHz (the stretch row's 250 kHz is missed), gain at
+       least 95.0 dB
+     - closed
+   * - A4
+     - Phase margin under 50° at ff with 1 µA of quiescent current in each output device.
+     - serious
+     - 1.6 µA at tt, set by the translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB =
+       XMND1 + XMND2, every device of a loop of one type, length and finger width; rows iq and
+       iq_10k at 0.75 to 1.5 times the tt value, pm_10k at nine levels
+     - iq, iq_10k, pm_10k, pm, power_all and power_10k rows at the five corners
+     - met at tt: 1.635 µA, least phase margin 55.8° with 10 kΩ and 81.7° with 1 MΩ, 6.93 µW.
+       Over the corners the current spans 0.92 µA (sf) to 3.45 µA (fs), so the supply reaches
+       9.63 µW at ff, and the phase margin with 10 kΩ at the lowest level is 48.4° at ff. The
+       stacks' diodes sit at VSD = VSG, 0.07 to 0.11 V when hot, where an L = 0.5 µm device passes
+       half of what it passes at VDD/2 (notes/failures.md)
+     - open (signoff/pending)
+   * - A5
+     - The well-capacitor subtraction goes negative.
+     - serious
+     - as C3: the base-collector part of the bipolars alone is subtracted
+     - ``make wells`` in .ci/run
+     - current, no negative capacitor
+     - closed

@@ -6,7 +6,8 @@ input stage is a pair of complementary body-driven differential pairs: the signa
 transistors' bodies while their gates are held at the rails, so both pairs conduct over the whole
 input range, and the ratio of their tail currents keeps the summed transconductance flat. Body-driven
 cascode current mirrors fold and sum the two pairs' currents, and a Miller-compensated common-source
-stage drives the output. There is no clocked logic: the enable pin is a static CMOS input buffered by
+stage drives the output. Release 2, lowba_ab, replaces that stage with a class-AB output for loads
+down to 10 kΩ (below). There is no clocked logic: the enable pin is a static CMOS input buffered by
 transistors in the bias block, so there is no logic bench, flow or logic fault.
 
 ```
@@ -97,8 +98,9 @@ the same bench. Every agreement figure at every corner is in runs/model_agreemen
 signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
 signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending holds no row of
-release 1; it lists, under keys of the project's own, the parts of the specification and its plan not
-built yet: release 2 and the drawn blocks and macros.
+release 1. It lists the rows of release 2 missed at corners other than tt, and, under keys of the
+project's own, the parts of the specification and its plan not built yet: release 2's model and
+fault, the drawn blocks and the macros.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
@@ -184,12 +186,79 @@ less the base-collector capacitance of the well's own vertical bipolars (12.6 fF
 1 fF, or when a term goes negative and its capacitor is still there. The bipolars carry the
 junctions' dc currents, which the extraction does not give.
 
+## Release 2: lowba_ab, the class-AB amplifier
+
+lowba_ab drives resistive loads down to 10 kΩ, where release 1's class-A output, which sources 3 µA,
+cannot leave mid-supply. It has the same seven pins, the same drawn core, bias block and well model,
+and a new output block, lowba_stage2ab. That block is a class-AB driver and an output pair, so the
+amplifier has three stages with nested Miller compensation. O1 drives an nfet (XMDR) whose current a
+pfet mirror returns into X, the pull-up's gate. Four nfet units sink a fixed 0.4 µA from Y, the
+pull-down's gate. X and Y therefore each have a single device to their rail, and at full drive they reach
+within 35 mV of it at every corner (the window bench below). Between them sits the floating control pair (XMPAB, XMNAB), each device with its
+body on its source in its own well. Its gates are the lines VABP and VABN from two stacks in
+lowba_bias. The translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB = XMND1 + XMND2 set the
+output pair's quiescent current. Each loop's devices share type, length and finger width. The outer
+Miller capacitor (2.3 pF with 120 kΩ) runs from OUT to O1, the inner one (1.35 pF) from OUT to Y. In
+lowba the AB lines are off, because lowba_bias's ABEN is strapped to VSS, and in lowba_ab ABEN is EN.
+
+```
+ IREF ─►┌────────────┐ VGN VGP VTN VTP VMN VMNC VMP VMPC IMP        VABP VABN VDRN, ENB ENA
+ EN ───►│ lowba_bias │─────────────────┬───────────────────────────────────┐
+        └────────────┘ (ABEN = EN)     ▼                                   ▼
+ INP ──►┌──────────────────────────────────────────┐  O1  ┌────────────────────────────────────┐
+ INN ──►│ lowba_core (drawn), as in lowba          │─────►│ lowba_stage2ab                     │──► OUT
+        └──────────────────────────────────────────┘      │  XMDR, pfet mirror ─► X ─► XMPO    │
+              │ SN SP BNR BNC BPR IMP              ◄─────│  XMPAB ∥ XMNAB between X and Y     │
+              ▼                                    Cm1   │  sink units ─► Y ─► XMNO; Cm2 to Y  │
+        lowba_wells                                      └────────────────────────────────────┘
+```
+
+The table gives the rows of signoff/lowba_ab.toml at tt, from `signoff run signoff/lowba_ab.toml` on
+2026-12-24 (core extracted, lowba_stage2ab, lowba_bias and lowba_wells from their schematics). The
+locked rows run with the specification's load (10 pF ∥ 1 MΩ); the 10 kΩ rows with 10 kΩ ∥ 10 pF to
+mid-supply. Every row is met at tt. The verdict is SIGNOFF OPEN. The quiescent current spans 0.92
+(sf) to 3.45 µA (fs) over the corners, because the stacks' diodes sit at a low drain voltage when hot,
+so the power at ff and fs (9.63 and 8.53 µW) and the phase margin with 10 kΩ at ff (48.4° at the
+lowest level) are missed there. Those rows, the class-AB model and its fault stand in signoff/pending.
+
+| Row | Limit | tt | Load |
+|---|---|---|---|
+| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 3.86 mV | 1 MΩ |
+| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 4.03 mV | 10 kΩ |
+| Input Gm deviation from mid-supply | ≤ 25 % | 9.18 % | 1 MΩ |
+| Largest forward body bias of an input device | ≤ 450 mV | 283 mV | 1 MΩ |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 115.3 dB | 1 MΩ |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 84.8 dB | 10 kΩ |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 190.0 kHz | 1 MΩ |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 166.5 kHz | 10 kΩ |
+| Phase margin, nine levels | ≥ 50° | 81.7° | 1 MΩ |
+| Phase margin, nine levels | ≥ 50° | 55.8° | 10 kΩ |
+| Input bias current at 70 °C | ≤ 50 nA | 1.54 nA | 1 MΩ |
+| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 15.5 mV | 1 MΩ |
+| Supply power, reference included | ≤ 8 µW | 6.93 µW | 1 MΩ |
+| Supply power, reference included | ≤ 8 µW | 6.97 µW | 10 kΩ |
+| Settling after power-up and after enable | ≤ 200 µs | 26.4 µs | 1 MΩ |
+| Output pair's quiescent current | 1.226 to 2.452 µA | 1.635 µA | 1 MΩ |
+| Output pair's quiescent current | 1.226 to 2.452 µA | 1.623 µA | 10 kΩ |
+| VABP above VSS | ≥ 100 mV | 638 mV | either |
+| VDD − VABN | ≥ 100 mV | 388 mV | either |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 190.0 kHz, missed | 1 MΩ |
+
+The quiescent-current limits are 0.75 and 1.5 times its tt value with the default load. The window
+bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`) drives O1 of the driver and output
+pair with the bias block from a source. At ss and sf, 0 °C, 1.1 V, the output pair sources at least
+122.6 µA and sinks at least 135.4 µA with 50 mV across it, and into 10 kΩ the output reaches 16 to
+25 mV from either rail at any corner. Disabled, lowba_ab draws 11.5 nA at tt (the startup bench), against 0.14 nA for
+lowba. `make typ VARIANT=ab` and
+`make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0` run it as `make typ` and `make sweep` run lowba.
+
 ## Use
 
 ```
 make typ      # follower error and the Gm-versus-common-mode table at typical
 make test     # pytest: measurement code, the model fit, the tail sizing, the crossings and characterisation records, the plots
 make sweep CORNER=ss VDD=1.1 TEMP=0   # every bench at one corner
+make typ VARIANT=ab   # the same for lowba_ab (sweep too); model, thd and model-agreement refuse it
 make layout   # draw the core, then DRC and LVS
 make extract  # extract the core, then follower, gm and openloop at tt on it
 make signoff  # the sign-off runs of the core and of the whole amplifier

@@ -241,3 +241,37 @@ Fix: each group of agreement figures is measured on its own; a group that cannot
 unprinted with its reason on stderr, so its rows read no value and fail, while the model's own loop
 is still judged. Simulation and fit failures still end the bench with exit 1. The faults check then
 reads model_pm 8.9° at ff (transistors 8.5°) and passes.
+
+## Release 2: the class-AB pair does not fit 1.1 V with a standard-threshold pull-down
+Single-device runs for the window checks put the pull-up pfet_01v8_lvt (40/0.5) at VSG = 0.465 V and
+an nfet_01v8 pull-down (10/0.5) at VGS = 0.600 V for 1.6 µA at ss, 0 °C. The floating control pair
+sits between the two gates, so their sum plus the pair's own drop must stay under the supply:
+1.065 V of 1.1 V leaves the pair nothing. Fix: the pull-down and its loop (XMNAB and the VABN stack)
+in nfet_01v8_lvt, 0.498 V at the same point; the pair then has 137 mV at ss and 144 mV at sf.
+
+## Release 2: the first quiescent current was 2.9 µA at tt
+The translinear loops were sized as width ratios, with the stacks in single fingers of 7 µm (p) and
+2.5 µm (n) against 5 µm fingers in the output devices. The kit's bins differ by finger width, so the
+loops ran 1.8 times high. Fix: every device of the p loop in 5 µm fingers and of the n loop in
+2.5 µm fingers, the ratios set by finger counts (1.635 µA at tt in `signoff run signoff/lowba_ab.toml`).
+
+## Release 2: the inner Miller capacitor on both gates left 5 to 8 dB of gain margin
+In the open-loop runs made while sizing, with 0.4 to 1.3 pF from OUT to each output gate, the loop
+with 1 MΩ had a lightly damped pole pair near 1 MHz: gain margin 5.3 to 8.3 dB at tt whatever the
+outer capacitor. Larger capacitors lowered the phase margin at 10 kΩ, where the output stage's gain is near 1. A capacitor between the two gates
+changed nothing. Fix: the inner capacitor to the pull-down gate alone (1.35 pF), the outer one
+2.3 pF with 120 kΩ of zero resistance. The sizing runs (a deck not kept) then
+gave at least 27 dB of gain margin with 10 kΩ and 22 dB with 1 MΩ at tt. In `signoff run
+signoff/lowba_ab.toml` at tt the loop reaches 166.5 kHz and 55.8° to 86.9° over the nine levels with
+10 kΩ, and 190.0 kHz and 81.7° to 85.8° with 1 MΩ.
+
+## Release 2: the quiescent current spans 0.57 to 2.1 times its tt value over the corners (open)
+At tt the output pair idles at 1.635 µA; at sf 0.924 µA, at ss 1.002 µA, at ff 3.088 µA, at fs
+3.452 µA (the iq row in `signoff run signoff/lowba_ab.toml`), so the supply reaches 9.63 µW at ff.
+Cause: drain-induced barrier lowering at L = 0.5 µm. The stacks' diodes sit at VSD = VSG, which is
+0.07 to 0.11 V at the hot corners and 0.45 to 0.5 V cold, while the output devices sit at VDD/2.
+One 5/0.5 pfet_01v8_lvt passes 1.9 to 2.2 times more current at VSD = 0.55 V than at 0.1 V with the
+same gate (1.4 to 1.5 times at L = 1 µm), and two such diodes stack, so the loops run high when hot.
+Longer devices cannot be used in the p loop: at L = 1 µm the pull-up needs VSG = 0.571 V at sf,
+0 °C, and the VABP line would fall under 0.1 V. Not yet fixed: the stacks need their devices at the
+output's drain voltage.
