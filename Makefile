@@ -67,10 +67,11 @@ typ: $(GDS) $(VENV)/ready
 	signoff sim $(CONFIG) gm --corner tt
 	$(PYTHON) benches/measure.py gm-table $(SIM).gm/spec/gm/tt
 
+# every bench runs; a missed row or a failed run makes the target fail at the end
 sweep: $(GDS)
-	@for bench in $(SWEEP); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
-	done
+	@status=0; for bench in $(SWEEP); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || status=1; \
+	done; exit $$status
 
 signoff: $(GDS)
 	signoff run $(CORE_CONFIG)

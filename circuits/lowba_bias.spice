@@ -54,7 +54,7 @@ XMOFF6 VMNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 
 * class-AB gate lines, off while ABEN is low (lowba straps it to VSS)
 XMABIP ABENB ABEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long for leakage
-XMABIN ABENB ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMABIN ABENB ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter for the p-side switches
 XMN7 VABP VTN NS7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA through the VABP stack
 XMSW1 NS7 ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a few mV in series with the unit
 XMPD1 PD1 PD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ loop XMPO + XMPAB = XMPD1 + XMPD2, same type and length

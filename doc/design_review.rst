@@ -404,7 +404,7 @@ and the cin bench on the first drawing of the core.
        feedback resistance and the feedback capacitor that restores a larger one
      - model_cin and model_gain2 rows at the five corners (the cin bench and the gain2 bench's
        1 MΩ run on both); ``make model-agreement``
-     - pin capacitance within 0.04 %; overshoot 9.4 to 18.0 % on the transistors, the model within
+     - pin capacitance within 0.06 %; overshoot 9.4 to 18.0 % on the transistors, the model within
        0.35 points (ff)
      - closed
    * - M2
@@ -435,7 +435,7 @@ and the cin bench on the first drawing of the core.
        with O1 and IREF held low while disabled, fitted to the held block's enable transient and
        its ripple on the reference line
      - model_wake row at the five corners (the startup bench on both); ``make model-agreement``
-     - after EN 14.3 to 16.3 µs on the transistors, the model within 17.6 % (fs, 2.8 µs early,
+     - after EN 14.2 to 15.9 µs on the transistors, the model within 17.1 % (fs, 2.7 µs early,
        where the transistors' first stage swings the wrong way while the mirror lines come up);
        power-up within 7.5 %
      - closed
@@ -471,7 +471,9 @@ The AB gate lines in lowba_bias load the release-1 lines VTN and VTP with three 
 in lowba because its ABEN is strapped to VSS. At tt on lowba the printed figures of follower, gm,
 openloop, power, startup, cin and the model bench agree to four or more digits before and after,
 except the settling after EN (27.81 to 27.75 µs), the supply rejection at 100 kHz (21.27 to 21.41 dB)
-and the model's wake error (2.38 to 4.86 %, limit 25 %).
+and the model's wake error (2.38 to 4.86 %, limit 25 %). At ff the transistors' wake after EN moved
+from 14.62 to 15.89 µs and the model's error from 7.4 to 14.7 % (``make model-agreement``). Every
+row of signoff/lowba.toml is still met (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1

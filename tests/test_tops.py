@@ -7,7 +7,9 @@ from benchtools import ROOT
 
 CELL_DECKS = sorted(path for path in [*ROOT.glob("benches/*.sp"), *ROOT.glob("model/*.sp")]
                     if ".include circuits/lowba.spice" in path.read_text())
-TOPS = {"signoff/lowba.toml": "lowba", "signoff/lowba_ab.toml": "lowba_ab"}
+TOPS = {"signoff/lowba.toml": "lowba", "signoff/lowba_ab.toml": "lowba_ab", "signoff/lowba_core.toml": "lowba"}
+CONFIGS = sorted(path.relative_to(ROOT).as_posix() for path in ROOT.glob("signoff/*.toml")
+                 if not path.name.endswith(".limits.toml"))
 
 
 def dut_bodies(text):
@@ -40,6 +42,21 @@ def test_each_configuration_names_its_own_top(config, top):
     assert includes == [f"benches/top_{top}.inc"]
     (body,) = dut_bodies((ROOT / includes[0]).read_text())
     assert body.split() == ["xamp", "INP", "INN", "OUT", "EN", "IREF", "VDD", "VSS", top]
+
+
+def reaches_dut(deck):
+    text = (ROOT / deck).read_text()
+    return any(f".include benches/{name}" in text for name in ("fixture.inc", "dut.inc", "tops.inc"))
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_every_configuration_with_an_amplifier_deck_names_a_top(config):
+    # without its own top, tops.inc's dut would put both amplifiers on the same pins
+    with open(ROOT / config, "rb") as handle:
+        settings = tomllib.load(handle)
+    decks = [bench["deck"] for bench in settings.get("bench", []) if "deck" in bench]
+    if any(reaches_dut(deck) for deck in decks):
+        assert config in TOPS
 
 
 def test_signoff_sees_both_tops_from_the_decks():

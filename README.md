@@ -56,10 +56,10 @@ its Gm and input-capacitance rows, the area goal and the layout fault passing).
 | Model phase margin, nine levels (project's row) | ≥ 50° | 57.1° | ff | model |
 | Model UGB against the transistors, worst of nine levels (project's row) | ≤ 15 % | 4.22 % | fs | model and extracted core |
 | Model phase margin against the transistors, worst of nine levels (project's row) | ≤ 3° | 1.13° | sf | model and extracted core |
-| Model input capacitance against the transistors (project's row) | ≤ 10 % | 0.04 % | sf | model and extracted core |
+| Model input capacitance against the transistors (project's row) | ≤ 10 % | 0.06 % | sf | model and extracted core |
 | Model noise at 1 kHz against the transistors (project's row) | ≤ 1.5 dB | 0.056 dB | ss | model and extracted core |
 | Model supply rejection at 1 kHz against the transistors (project's row) | ≤ 3 dB | 0.32 dB | ff | model and extracted core |
-| Model settling after EN against the transistors (project's row) | ≤ 25 % | 17.6 % | fs | model and extracted core |
+| Model settling after EN against the transistors (project's row) | ≤ 25 % | 17.1 % | fs | model and extracted core |
 | Model pin current at 0.9 V differential against the transistors (project's row) | ≤ 2 × | 1.22 × | ff | model and extracted core |
 | Model bias current at 70 °C against the transistors (project's row) | ≤ 2 × | 1.57 × | ff | model and extracted core |
 | Model gain-of-2 overshoot with 1 MΩ against the transistors (project's row) | ≤ 3 points | 0.35 points | ff | model and extracted core |
@@ -77,7 +77,7 @@ those runs. No row of the sign-off reads them.
 | Input-referred noise, 1 kHz | 555 nV/√Hz | 611 nV/√Hz | ff |
 | Input-referred noise, 10 Hz to 100 kHz | 118 µV rms | 136 µV rms | ff |
 | Supply rejection, 1 kHz | 64.9 dB | 64.1 dB | ff |
-| Supply rejection, 100 kHz | 21.3 dB | 17.4 dB | fs |
+| Supply rejection, 100 kHz | 21.4 dB | 17.5 dB | fs |
 | Common-mode rejection, dc, over the input range | 77.0 dB | 58.7 dB | fs |
 | Common-mode rejection, 1 kHz, mid-supply | 76.4 dB | 71.9 dB | fs |
 | Slew rate, rising | 0.216 V/µs | 0.209 V/µs | ss |
@@ -86,7 +86,7 @@ those runs. No row of the sign-off reads them.
 | Largest Rf = Rg for 10 % overshoot at a gain of 2 | 734 kΩ | 620 kΩ | ff |
 
 Each input pin carries 553 to 641 fF at mid-supply (the cin bench, both pins driven together, 10 kHz,
-at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN 1.5 to 1.7 fF apart.
+at the five corners of `signoff run signoff/lowba_core.toml`), INP and INN 1.4 to 1.7 fF apart.
 That figure counts the vertical bipolars' base-emitter capacitance, which repeats the MOS source
 junction, so it is a little high.
 
