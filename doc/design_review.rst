@@ -6,7 +6,7 @@ reason for none) and the test or run that covers it, with that run's result and 
 was reviewed before any circuit was drawn (DR1 to DR11, L1 to L6), the first cut of the whole
 circuit as it landed (R1 to R8), the plan for the drawn core and the model (D1 to D5), and
 release 1 as signed off (C1 to C5, R9, P1 for the power at every corner, and the model's gaps M1 to
-M5).
+M5), and the plan of release 2, the class-AB amplifier (A1 to A5).
 
 Unless a row says otherwise, a result comes from ``signoff run signoff/lowba.toml`` or
 ``signoff sim signoff/lowba.toml BENCH --corner C`` on the circuits of the commit that carries this
