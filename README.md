@@ -245,11 +245,12 @@ lowest level) are missed there. Those rows, the class-AB model and its fault sta
 | Unity-gain bandwidth (stretch) | ≥ 250 kHz | 190.0 kHz, missed | 1 MΩ |
 
 The quiescent-current limits are 0.75 and 1.5 times its tt value with the default load. The window
-bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`) drives O1 of the driver and output
-pair with the bias block from a source. At ss and sf, 0 °C, 1.1 V, the output pair sources at least
-122.6 µA and sinks at least 135.4 µA with 50 mV across it, and into 10 kΩ the output reaches 16 to
-25 mV from either rail at any corner. Disabled, lowba_ab draws 11.5 nA at tt (the startup bench), against 0.14 nA for
-lowba. `make typ VARIANT=ab` and
+bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`, lowba_stage2ab and lowba_bias from
+their schematics) drives O1 of the driver and output pair from a source. At ss and sf, 0 °C, 1.1 V,
+the output pair sources at least 122.6 µA and sinks at least 135.4 µA with 50 mV across it, and into
+10 kΩ the output reaches 16 to 25 mV from either rail at any corner. Disabled, lowba_ab draws 11.5 nA
+at tt, against 0.14 nA for lowba (the startup bench's ioff_na, `signoff sim CONFIG startup --corner tt` on each
+configuration, core extracted). `make typ VARIANT=ab` and
 `make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0` run it as `make typ` and `make sweep` run lowba.
 
 ## Use
