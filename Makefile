@@ -18,7 +18,7 @@ CORNERS := tt ss ff sf fs
 MODEL_RUNS := build/model
 DATASHEET_RUNS := build/datasheet
 CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
-SWEEP := follower gm openloop ibias offset power startup$(if $(VARIANT), quiescent)
+SWEEP := follower gm openloop peaking ring ibias offset power startup$(if $(VARIANT), quiescent)
 
 # the macromodel is lowba's alone
 MODEL_NEEDS := $(if $(VARIANT),no-model,$(GDS) $(VENV)/ready)

@@ -68,6 +68,19 @@ QUIESCENT_STOP = 400e-6
 QUIESCENT_HOLD = 50e-6
 QUIESCENT_CURRENT_BAND = 0.01
 QUIESCENT_VOLTAGE_BAND = 1e-3
+PEAKING_POINTS_PER_DECADE = 40
+PEAKING_START = 0.1
+PEAKING_STOP = 100e6
+PEAKING_GAIN_BAND = 0.5
+RING_LEVELS = 9
+RING_KICK = 0.5e-6
+RING_EDGE = 10e-9
+RING_STOP = 8.5e-6
+RING_STEP = 1e-3
+RING_MAX_STEP = 1.5e-9
+RING_WINDOW = 2e-6
+RING_FLOOR = 10e-6
+RING_RAIL_GAP = 0.05
 
 # a swept level may sit this far from the one asked for
 LEVEL_SLACK = 1e-4
@@ -264,6 +277,33 @@ def phase_margin_deg(frequency, loop):
     return 180 + float(np.degrees(np.min(at_crossings)))
 
 
+def gain_margin_db(frequency, loop):
+    """-20 log10 |loop| where the loop crosses the negative real axis, either way through -180
+    degrees or an odd multiple of it, the least over those crossings.
+
+    Crossings below the unity-gain crossing count too: there the margin is negative, which is the
+    answer for an unstable loop and errs on the safe side for a conditionally stable one.
+    """
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) >= np.pi / 2:
+        raise MeasureError("loop gain is inverted at the lowest frequency")
+
+    # turns is whole where the loop is negative and real, and moves under half a turn a point
+    turns = (phase + np.pi) / (2 * np.pi)
+    below = np.floor(turns)
+    crossed = np.nonzero(below[:-1] != below[1:])[0]
+    edge = np.maximum(below[crossed], below[crossed + 1])
+    share = (edge - turns[crossed]) / (turns[crossed + 1] - turns[crossed])
+    magnitude = np.log10(np.abs(loop))
+    gains = magnitude[crossed] + share * (magnitude[crossed + 1] - magnitude[crossed])
+
+    # a loop that never reaches -180 degrees inside the sweep gets its margin at the sweep's top, a
+    # lower bound only while the magnitude keeps falling past it
+    if len(gains) == 0:
+        return -20 * float(magnitude[-1])
+    return -20 * float(np.max(gains))
+
+
 def gm_deviation_pct(vcm, gm):
     """Largest |Gm / Gm(mid) - 1| over the sweep, mid the centre of the swept range, in percent."""
     order = np.argsort(vcm)
@@ -356,30 +396,40 @@ def gm(folder):
     ]
 
 
-def level_loops(ac, start, stop, what):
-    """Common-mode levels, ascending, with the loop gain's frequency and value at each, from one
-    set of nine sweeps, each from start to stop.
+def level_sweeps(ac, start, stop, per_decade, what, count=OPENLOOP_LEVELS):
+    """Common-mode levels, ascending, with the rows of each level's sweep, from one set of sweeps,
+    each from start to stop with at least per_decade points a decade.
     """
     frequency = np.real(ac["frequency"])
     vcm = np.real(ac["vcm"])
     levels = np.unique(vcm)
-    if len(levels) != OPENLOOP_LEVELS:
-        raise MeasureError(f"{what}: {len(levels)} input levels, {OPENLOOP_LEVELS} needed")
+    if len(levels) != count:
+        raise MeasureError(f"{what}: {len(levels)} input levels, {count} needed")
     steps = np.diff(levels)
     if np.ptp(steps) > 1e-3 * np.mean(steps):
         raise MeasureError(f"{what}: input levels are not evenly spaced")
 
-    loops = []
+    rows = []
     for level in levels:
         mine = vcm == level
         f = frequency[mine]
         decades = np.log10(f[-1] / f[0]) if f[0] > 0 else 0
-        if f[0] > start * 1.001 or f[-1] < stop * 0.999 or len(f) < OPENLOOP_POINTS_PER_DECADE * decades:
+        if f[0] > start * 1.001 or f[-1] < stop * 0.999 or len(f) < per_decade * decades:
             raise MeasureError(f"{what}: sweep at {level:.4g} V is short ({len(f)} points)")
         if np.any(np.diff(f) <= 0):
             raise MeasureError(f"{what}: sweep at {level:.4g} V is out of order")
-        loops.append((f, gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine])))
-    return levels, loops
+        rows.append(mine)
+    return levels, rows
+
+
+def level_loops(ac, start, stop, what):
+    """Common-mode levels, ascending, with the loop gain's frequency and value at each, from one
+    set of nine sweeps, each from start to stop.
+    """
+    levels, rows = level_sweeps(ac, start, stop, OPENLOOP_POINTS_PER_DECADE, what)
+    frequency = np.real(ac["frequency"])
+    return levels, [(frequency[mine], gain(ac["v(out)"][mine], ac["v(inp)"][mine], ac["v(inn)"][mine]))
+                    for mine in rows]
 
 
 def openloop_loops(folder):
@@ -399,11 +449,13 @@ def openloop(folder):
     gains = []
     bandwidths = []
     margins = []
+    gain_margins = []
     for level, (f, loop) in zip(levels, loops):
         try:
             gains.append(dc_gain_db(f, loop))
             bandwidths.append(1e-3 * unity_gain_frequency(f, loop))
             margins.append(phase_margin_deg(f, loop))
+            gain_margins.append(gain_margin_db(f, loop))
         except MeasureError as error:
             raise MeasureError(f"openloop at {level:.4g} V: {error}") from None
 
@@ -411,6 +463,7 @@ def openloop(folder):
     middle = OPENLOOP_LEVELS // 2
     figures = [("aol_db", gains[middle]), ("ugb_khz", bandwidths[middle])]
     figures += [("pm_deg", margin) for margin in margins]
+    figures += [("gm_db", margin) for margin in gain_margins]
     figures += [("vcm_level_mv", 1e3 * level) for level in levels]
     figures += [("aol_level_db", value) for value in gains]
     figures += [("ugb_level_khz", value) for value in bandwidths]
@@ -1047,6 +1100,150 @@ def quiescent(folder):
             ("id_mpo_ua", 1e6 * source), ("id_mno_ua", 1e6 * sink)]
 
 
+# closed-loop stability
+
+def peaking_db(frequency, response):
+    """Largest |response| over the sweep against its value at the lowest frequency, in dB."""
+    magnitude = np.abs(response)
+    low = magnitude[np.argmin(frequency)]
+    if low <= 0:
+        raise MeasureError("no response at the lowest frequency")
+    return 20 * float(np.log10(np.max(magnitude) / low))
+
+
+def rise_db(frequency, response):
+    """Largest rise of |response| over its least value at any lower frequency, in dB.
+
+    A resonance sits where the response has already fallen, so it can stay under the low-frequency
+    value and out of peaking_db while it still rises well above its surroundings.
+    """
+    magnitude = np.abs(response[np.argsort(frequency)])
+    if np.min(magnitude) <= 0:
+        raise MeasureError("response falls to zero")
+    return 20 * float(np.log10(np.max(magnitude / np.minimum.accumulate(magnitude))))
+
+
+def peaking(folder):
+    ac = read_wrdata(os.path.join(folder, "peaking_ac.txt"),
+                     ["frequency", "vcm", "v(out)", "v(vinp)"], OPENLOOP_LEVELS * 2)
+    levels, rows = level_sweeps(ac, PEAKING_START, PEAKING_STOP, PEAKING_POINTS_PER_DECADE, "peaking")
+    frequency = np.real(ac["frequency"])
+
+    peaks = []
+    rises = []
+    for level, mine in zip(levels, rows):
+        source = ac["v(vinp)"][mine]
+        if np.any(np.abs(source) == 0):
+            raise MeasureError(f"peaking at {level:.4g} V: no input signal")
+        response = ac["v(out)"][mine] / source
+        f = frequency[mine]
+        low = abs(response[0])
+        if abs(low - 1) > PEAKING_GAIN_BAND:
+            raise MeasureError(f"peaking at {level:.4g} V: follower gain {low:.4g} at {f[0]:.4g} Hz")
+        peaks.append(peaking_db(f, response))
+        rises.append(rise_db(f, response))
+
+    figures = [("peak_db", value) for value in peaks]
+    figures += [("rise_db", value) for value in rises]
+    figures += [("vcm_level_mv", 1e3 * level) for level in levels]
+    return figures
+
+
+def half_cycle_peaks(time, deviation):
+    """The extreme of deviation on each whole stretch between its changes of sign.
+
+    The stretch before the first change and the one still open at the end are left out.
+    """
+    positive = deviation >= 0
+    changes = np.nonzero(positive[:-1] != positive[1:])[0] + 1
+    return np.array([deviation[start + np.argmax(np.abs(deviation[start:stop]))]
+                     for start, stop in zip(changes[:-1], changes[1:])])
+
+
+def ring_ratio(peaks, floor):
+    """Mean ratio of successive swings of a ringing trace, above 1 for a growing oscillation and
+    below 1 for a decaying one.
+
+    A swing is half the distance between two successive half-cycle peaks, which leaves out a slow
+    offset under the ringing. The ratio is the geometric mean from the first to the last swing of
+    the first run of swings at or above floor, and a run of fewer than two gives 0.
+    """
+    swings = 0.5 * np.abs(np.diff(peaks))
+    large = swings >= floor
+    if not np.any(large):
+        return 0.0
+    first = int(np.argmax(large))
+    rest = large[first:]
+    run = len(rest) if np.all(rest) else int(np.argmin(rest))
+    if run < 2:
+        return 0.0
+    return float((swings[first + run - 1] / swings[first]) ** (1 / (run - 1)))
+
+
+def ring_response(time, out, source, level):
+    """Peak-to-peak of out over the late window, and the ring ratio of its deviation from its mean
+    there, of a follower at level kicked by RING_STEP at RING_KICK.
+    """
+    require_span(time, 0.0, RING_STOP, "ring")
+    longest = float(np.max(np.diff(time)))
+    if longest > RING_MAX_STEP * 1.001:
+        raise MeasureError(f"ring: time steps up to {1e9 * longest:.4g} ns, "
+                           f"at most {1e9 * RING_MAX_STEP:.4g} ns allowed")
+    before = np.interp(RING_KICK, time, source)
+    if abs(before - level) > LEVEL_SLACK:
+        raise MeasureError(f"ring: input at {before:.4g} V before the kick, level {level:.4g} V")
+    kick = np.interp(RING_KICK + RING_EDGE, time, source) - before
+    if abs(kick / RING_STEP - 1) > 0.1:
+        raise MeasureError(f"ring: input moves {1e3 * kick:.4g} mV at the kick, "
+                           f"{1e3 * RING_STEP:.4g} mV expected")
+
+    if abs(out[0] - level) > MID_BAND:
+        raise MeasureError(f"ring: output at {out[0]:.4g} V at the operating point, level {level:.4g} V")
+
+    start = RING_STOP - RING_WINDOW
+    late = time >= start
+    final = window_mean(time, out, start, RING_STOP)
+    swing = float(np.ptp(out[late]))
+
+    # a quiet output must have followed the kick, so a stuck follower cannot pass as a stable one
+    moved = final - np.interp(RING_KICK, time, out)
+    if swing < RING_STEP and abs(moved / RING_STEP - 1) > 0.5:
+        raise MeasureError(f"ring: output moves {1e3 * moved:.4g} mV for the {1e3 * RING_STEP:.4g} mV kick")
+
+    after = time >= RING_KICK
+    peaks = half_cycle_peaks(time[after], out[after] - final)
+    return swing, ring_ratio(peaks, RING_FLOOR)
+
+
+def ring(folder):
+    runs = []
+    for index in range(RING_LEVELS):
+        name = f"ring_{index}.txt"
+        trace = read_wrdata(os.path.join(folder, name), ["time", "vcm", "v(vs)", "v(out)", "v(vinp)"])
+        level = float(trace["vcm"][0])
+        if np.ptp(trace["vcm"]) > 0:
+            raise MeasureError(f"{name}: level changes during the run")
+        try:
+            runs.append((level, float(trace["v(vs)"][0]),
+                         ring_response(trace["time"], trace["v(out)"], trace["v(vinp)"], level)))
+        except MeasureError as error:
+            raise MeasureError(f"{name} at {level:.4g} V: {error}") from None
+
+    # levels rise from 50 mV to 50 mV under VDD in even steps
+    levels = np.array([run[0] for run in runs])
+    supply = runs[0][1]
+    wanted = np.linspace(RING_RAIL_GAP, supply - RING_RAIL_GAP, RING_LEVELS)
+    if np.max(np.abs(levels - wanted)) > LEVEL_SLACK:
+        listed = ", ".join(f"{level:.4g}" for level in levels)
+        raise MeasureError(f"ring: levels {listed} V, not {RING_LEVELS} even steps from "
+                           f"{RING_RAIL_GAP:.4g} V to {supply - RING_RAIL_GAP:.4g} V")
+
+    figures = [("ring_pp_mv", 1e3 * run[2][0]) for run in runs]
+    figures += [("ring_ratio", run[2][1]) for run in runs]
+    figures += [("vcm_level_mv", 1e3 * level) for level in levels]
+    return figures
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -1066,6 +1263,8 @@ BENCHES = {
     "cmrr": cmrr,
     "cload": cload,
     "quiescent": quiescent,
+    "peaking": peaking,
+    "ring": ring,
 }
 
 

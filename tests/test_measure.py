@@ -204,6 +204,89 @@ def test_loop_without_crossing_fails():
         measure.unity_gain_frequency(FREQUENCY, loop)
 
 
+def three_pole(frequency, gain, pole1, pole2, pole3):
+    return two_pole(frequency, gain, pole1, pole2) / (1 + 1j * frequency / pole3)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # -180 degrees at sqrt(3) p, where |A| = A / 8: 20 log10(8 / 2.5) = 10.10 dB
+    loop = three_pole(FREQUENCY, 2.5, 1e6, 1e6, 1e6)
+    assert measure.gain_margin_db(FREQUENCY, loop) == pytest.approx(10.10, abs=0.05)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative():
+    # 20 log10(8 / 20) = -7.96 dB, at 1.73 MHz, below the 2.52 MHz unity-gain crossing
+    loop = three_pole(FREQUENCY, 20.0, 1e6, 1e6, 1e6)
+    assert measure.unity_gain_frequency(FREQUENCY, loop) == pytest.approx(2.52e6, rel=0.01)
+    assert measure.gain_margin_db(FREQUENCY, loop) == pytest.approx(-7.96, abs=0.05)
+
+
+@pytest.mark.parametrize("pole2", [500e3, 2e6])
+def test_gain_margin_of_a_dominant_pole_loop(pole2):
+    loop = three_pole(FREQUENCY, 5000.0, 40.0, pole2, pole2)
+    crossing = scipy.optimize.brentq(
+        lambda f: np.arctan(f / 40.0) + 2 * np.arctan(f / pole2) - np.pi, pole2 / 10, pole2 * 10)
+    expected = -20 * np.log10(np.abs(three_pole(crossing, 5000.0, 40.0, pole2, pole2)))
+    assert measure.gain_margin_db(FREQUENCY, loop) == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_values():
+    # the dominant pole's 90 degrees leave 45 to each of the pair, at f = p, where
+    # |A| = 5000 * 40 / p / 2: 13.98 dB at 500 kHz, 26.02 dB at 2 MHz
+    for pole2, margin in ((500e3, 13.98), (2e6, 26.02)):
+        crossing = scipy.optimize.brentq(
+            lambda f: np.arctan(f / 40.0) + 2 * np.arctan(f / pole2) - np.pi, pole2 / 10, pole2 * 10)
+        assert crossing == pytest.approx(pole2, rel=1e-4)
+        assert -20 * np.log10(np.abs(three_pole(crossing, 5000.0, 40.0, pole2, pole2))) == pytest.approx(
+            margin, abs=0.01)
+
+
+def test_gain_margin_without_a_crossing_is_read_at_the_top():
+    # two poles never reach -180 degrees: 5000 / (2.5e6 * 100) at 100 MHz, 93.98 dB
+    loop = two_pole(FREQUENCY, 5000.0, 40.0, 1e6)
+    assert measure.gain_margin_db(FREQUENCY, loop) == pytest.approx(93.98, abs=0.01)
+
+
+def dipped_loop(bump, low_dip=0.0):
+    """100 kHz crossing and a -20 dB a decade slope, with phase dips from -85 to -205 degrees at 1
+    and 10 MHz (and low_dip degrees at 1 kHz), and a magnitude bump of bump dB at 10 MHz."""
+    x = np.log10(FREQUENCY)
+    magnitude = 100 - 20 * x + bump * np.exp(-((x - 7) / 0.3) ** 2)
+    phase = (-85 - 120 * np.exp(-((x - 6) / 0.2) ** 2) - 120 * np.exp(-((x - 7) / 0.2) ** 2)
+             - low_dip * np.exp(-((x - 3) / 0.2) ** 2))
+    return 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+# each dip crosses -180 degrees 0.2 sqrt(ln(120/95)) = 0.0967 decades either side of its centre
+DIP = 0.2 * np.sqrt(np.log(120 / 95))
+
+
+def test_gain_margin_at_the_first_dip():
+    # the falling edge of the 1 MHz dip: 20 (6 - 0.0967) - 100 = 18.07 dB
+    assert 20 * (6 - DIP) - 100 == pytest.approx(18.07, abs=0.01)
+    assert measure.gain_margin_db(FREQUENCY, dipped_loop(0)) == pytest.approx(18.07, abs=0.1)
+
+
+def test_gain_margin_at_the_second_dip():
+    # a 30 dB bump at 10 MHz leaves 11.03 dB there, under the 18.07 dB of the first dip
+    expected = 20 * (7 - DIP) - 100 - 30 * np.exp(-(DIP / 0.3) ** 2)
+    assert expected == pytest.approx(11.03, abs=0.01)
+    assert measure.gain_margin_db(FREQUENCY, dipped_loop(30)) == pytest.approx(11.03, abs=0.1)
+
+
+def test_gain_margin_counts_a_crossing_below_unity_gain():
+    # a dip at 1 kHz crosses -180 degrees 0.0967 decades early, where the gain is 41.93 dB
+    loop = dipped_loop(0, low_dip=120)
+    expected = 20 * (3 - DIP) - 100
+    assert expected == pytest.approx(-41.93, abs=0.01)
+    assert measure.gain_margin_db(FREQUENCY, loop) == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_of_an_inverted_loop_fails():
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        measure.gain_margin_db(FREQUENCY, -three_pole(FREQUENCY, 2.5, 1e6, 1e6, 1e6))
+
+
 def test_gain_from_node_voltages():
     out = np.array([-100 + 0j, 2j])
     inp = np.array([0j, 1 + 0j])
@@ -254,6 +337,19 @@ def test_openloop_bench(tmp_path, capsys, order):
     assert figures["aol_level_db"] == pytest.approx(20 * np.log10(gains), abs=0.01)
     assert figures["ugb_level_khz"] == pytest.approx([crossing / 1e3 for crossing, _ in answers], rel=0.01)
     assert figures["vo1_mv"] == pytest.approx(1e3 * (0.55 - 0.1 * LEVELS))
+    tops = [-20 * np.log10(abs(two_pole(FREQUENCY[-1], a, 40.0, p))) for a, p in zip(gains, poles)]
+    assert figures["gm_db"] == pytest.approx(tops, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_openloop_gain_margin_at_each_level(tmp_path, capsys, order):
+    # three equal poles of gain A: 20 log10(8 / A), 10.10 dB at 2.5 and -1.94 dB at 10
+    gains = np.array([1.5, 2.0, 2.5, 3.0, 10.0, 4.0, 2.2, 1.8, 1.6])[::order]
+    write_openloop(tmp_path, [three_pole(FREQUENCY, a, 1e6, 1e6, 1e6) for a in gains])
+    code, figures, _ = run_main("openloop", tmp_path, capsys)
+    assert code == 0
+    assert figures["gm_db"] == pytest.approx(20 * np.log10(8 / gains), abs=0.1)
+    assert min(figures["gm_db"]) == pytest.approx(-1.94, abs=0.1)
 
 
 def test_openloop_worst_margin_between_mid_and_top(tmp_path, capsys):
