@@ -9,6 +9,7 @@ OFFSET_STOP = 200e-6
 POWER_WINDOW = (200e-6, 300e-6)
 STARTUP_EVENTS = (0.0, 400e-6, 500e-6, 900e-6)
 STARTUP_OFF_WINDOW = (450e-6, 500e-6)
+STARTUP_DISABLE_SPAN = 50e-6
 SETTLE_BAND = 0.030
 GM_POINTS = 25
 OPENLOOP_LEVELS = 9
@@ -68,6 +69,10 @@ QUIESCENT_STOP = 400e-6
 QUIESCENT_HOLD = 50e-6
 QUIESCENT_CURRENT_BAND = 0.01
 QUIESCENT_VOLTAGE_BAND = 1e-3
+SATURATION_STOP = 200e-6
+SATURATION_HOLD = 50e-6
+SATURATION_CURRENT_BAND = 0.02
+SATURATION_SWING = 0.5
 
 # a swept level may sit this far from the one asked for
 LEVEL_SLACK = 1e-4
@@ -437,19 +442,40 @@ def power(folder):
     return [("p_uw", 1e6 * supply * drawn), ("iref_na", 1e9 * reference)]
 
 
+def off_excursion(time, out, mid, start, stop):
+    """How far out leaves, over [start, stop], the span between its own value and mid-supply at start.
+
+    A floating output only drifts from where it was left toward mid-supply through its load.
+    """
+    require_span(time, start, stop, "disable")
+    inside = (time >= start) & (time <= stop)
+    left = float(np.interp(start, time, out))
+    middle = float(np.interp(start, time, mid))
+    above = float(np.max(out[inside])) - max(left, middle)
+    below = min(left, middle) - float(np.min(out[inside]))
+    return max(above, below, 0.0)
+
+
 def startup(folder):
     power_up, disable, enable, end = STARTUP_EVENTS
     settles = []
     leakages = []
+    excursions = []
+    supplies = []
     for side in ("low", "high"):
         trace = read_wrdata(os.path.join(folder, f"startup_{side}.txt"),
-                            ["time", "v(out)", "v(vinp)", "i(vsup)", "i(vsref)"])
+                            ["time", "v(out)", "v(vinp)", "v(mid)", "i(vsup)", "i(vsref)"])
         time = trace["time"]
         error = trace["v(out)"] - trace["v(vinp)"]
+        drawn = -trace["i(vsup)"] - trace["i(vsref)"]
         settles.append(settle_time(time, error, SETTLE_BAND, power_up, disable))
         settles.append(settle_time(time, error, SETTLE_BAND, enable, end))
-        leakages.append(window_mean(time, -trace["i(vsup)"] - trace["i(vsref)"], *STARTUP_OFF_WINDOW))
-    return [("settle_us", 1e6 * max(settles)), ("ioff_na", 1e9 * max(leakages))]
+        leakages.append(window_mean(time, drawn, *STARTUP_OFF_WINDOW))
+        after = disable + STARTUP_DISABLE_SPAN
+        excursions.append(off_excursion(time, trace["v(out)"], trace["v(mid)"], disable, after))
+        supplies.append(window_mean(time, drawn, disable, after))
+    return [("settle_us", 1e6 * max(settles)), ("ioff_na", 1e9 * max(leakages)),
+            ("off_excursion_mv", 1e3 * max(excursions)), ("off_supply_ua", 1e6 * max(supplies))]
 
 
 def step(folder):
@@ -1047,6 +1073,43 @@ def quiescent(folder):
             ("id_mpo_ua", 1e6 * source), ("id_mno_ua", 1e6 * sink)]
 
 
+# supply in saturation
+
+def saturated_supply(time, out, mid, supply, load, direction, what):
+    """Mean current from VDD less the current out sources into its load, over the last
+    SATURATION_HOLD, with out past half the swing to the rail on the side of direction (+1 high, -1 low).
+    """
+    require_span(time, 0.0, SATURATION_STOP, what)
+    swing = direction * (out[-1] - mid[-1])
+    if swing < SATURATION_SWING * mid[-1]:
+        raise MeasureError(f"{what}: output at {out[-1]:.4g} V with mid-supply at {mid[-1]:.4g} V, not saturated "
+                           f"{'high' if direction > 0 else 'low'}")
+    consumed = -supply - np.maximum(load, 0.0)
+
+    # halves of the window compared by their means, which pass the simulator's step-to-step ripple
+    stop = time[-1]
+    start = stop - SATURATION_HOLD
+    middle = stop - SATURATION_HOLD / 2
+    first = window_mean(time, consumed, start, middle)
+    second = window_mean(time, consumed, middle, stop)
+    mean = 0.5 * (first + second)
+    if abs(second - first) > SATURATION_CURRENT_BAND * abs(mean):
+        raise MeasureError(f"{what}: supply current moves from {1e6 * first:.4g} to {1e6 * second:.4g} uA "
+                           f"over the last {1e6 * SATURATION_HOLD:.4g} us")
+    return mean
+
+
+def saturation(folder):
+    figures = []
+    for side, direction in (("low", -1), ("high", 1)):
+        trace = read_wrdata(os.path.join(folder, f"saturation_{side}.txt"),
+                            ["time", "v(out)", "v(mid)", "i(vsup)", "@rload[i]"])
+        current = saturated_supply(trace["time"], trace["v(out)"], trace["v(mid)"], trace["i(vsup)"],
+                                   trace["@rload[i]"], direction, f"saturation_{side}.txt")
+        figures.append((f"isat_{side}_ua", 1e6 * current))
+    return figures
+
+
 BENCHES = {
     "follower": follower,
     "gm": gm,
@@ -1066,6 +1129,7 @@ BENCHES = {
     "cmrr": cmrr,
     "cload": cload,
     "quiescent": quiescent,
+    "saturation": saturation,
 }
 
 

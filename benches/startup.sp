@@ -18,14 +18,14 @@ vin vinp 0 {0.25 + side*(vdd-0.5)}
 vfb out fb 0
 
 .control
-save v(out) v(vinp) i(vsup) i(vsref)
+save v(out) v(vinp) v(mid) i(vsup) i(vsref)
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 900u 0 1u
-wrdata startup_low.txt v(out) v(vinp) i(vsup) i(vsref)
+wrdata startup_low.txt v(out) v(vinp) v(mid) i(vsup) i(vsref)
 alterparam side=1
 reset
 tran 0.1u 900u 0 1u
-wrdata startup_high.txt v(out) v(vinp) i(vsup) i(vsref)
+wrdata startup_high.txt v(out) v(vinp) v(mid) i(vsup) i(vsref)
 .endc
 .end

@@ -66,6 +66,8 @@ XMND2 VABN VABN ND1 ND1 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.72
 XMP7 VDRN VTP PS7 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA for the driver's sink line
 XMSW3 PS7 ABENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMSW2
 XMDRN VDRN VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit diode, the driver's sinks are units of its size
+XMCLAMPP VABP ABEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VABP to VDD while disabled, so XMPAB is off and the line cannot float above VDD; standard-vt to keep its leakage off the line
+XMCLAMPN VABN ABENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VABN to VSS while disabled, or XMNAB pulls X low and the pull-up drives OUT; standard-vt as XMCLAMPP
 
 * wire load estimate
 CW1 VTN VSS 10f $ wire estimate: tail gate line to the core, longer than the mirror lines

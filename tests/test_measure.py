@@ -116,17 +116,18 @@ def test_startup_bench(tmp_path, capsys):
         reference = np.full_like(time, 1.0e-7)
         write_wrdata(tmp_path / f"startup_{side}.txt", [
             ("time", time), ("v(out)", out), ("v(vinp)", np.full_like(time, level)),
-            ("i(vsup)", supply), ("i(vsref)", reference)])
+            ("v(mid)", np.full_like(time, 0.6)), ("i(vsup)", supply), ("i(vsref)", reference)])
     code, figures, _ = run_main("startup", tmp_path, capsys)
     assert code == 0
     assert figures["settle_us"] == pytest.approx([120.0], abs=0.2)
     assert figures["ioff_na"] == pytest.approx([110.0], rel=1e-6)
+    assert figures["off_excursion_mv"] == pytest.approx([0.0], abs=1e-9)
 
 
 def test_startup_bench_needs_both_sides(tmp_path, capsys):
     time = np.linspace(0, 900e-6, 901)
     write_wrdata(tmp_path / "startup_low.txt", [
-        ("time", time), ("v(out)", time * 0), ("v(vinp)", time * 0),
+        ("time", time), ("v(out)", time * 0), ("v(vinp)", time * 0), ("v(mid)", time * 0),
         ("i(vsup)", time * 0), ("i(vsref)", time * 0)])
     code, figures, error = run_main("startup", tmp_path, capsys)
     assert code != 0

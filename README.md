@@ -248,9 +248,10 @@ The quiescent-current limits are 0.75 and 1.5 times its tt value with the defaul
 bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`, lowba_stage2ab and lowba_bias from
 their schematics) drives O1 of the driver and output pair from a source. At ss and sf, 0 °C, 1.1 V,
 the output pair sources at least 122.6 µA and sinks at least 135.4 µA with 50 mV across it, and into
-10 kΩ the output reaches 16 to 25 mV from either rail at any corner. Disabled, lowba_ab draws 11.5 nA
-at tt, against 0.14 nA for lowba (the startup bench's ioff_na, `signoff sim CONFIG startup --corner tt` on each
-configuration, core extracted). `make typ VARIANT=ab` and
+10 kΩ the output reaches 16 to 25 mV from either rail at any corner. Disabled, lowba_ab draws 2.2 nA
+at tt and 274 nA at ff, against 0.14 and 7.9 nA for lowba (the startup bench's ioff_na, `signoff sim CONFIG
+startup --corner C` on each configuration, core extracted). Hot, nearly all of it is the subthreshold
+current of XMPO into the load and of XMPAB from X to Y, both lvt pfets with their gates at VDD. `make typ VARIANT=ab` and
 `make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0` run it as `make typ` and `make sweep` run lowba.
 
 ## Use

@@ -275,3 +275,20 @@ same gate (1.4 to 1.5 times at L = 1 µm), and two such diodes stack, so the loo
 Longer devices cannot be used in the p loop: at L = 1 µm the pull-up needs VSG = 0.571 V at sf,
 0 °C, and the VABP line would fall under 0.1 V. Not yet fixed: the stacks need their devices at the
 output's drain voltage.
+
+## Release 2: disabling drove OUT to VDD
+When EN fell, the AB lines kept their values: VABN held about 0.5 V, XMNAB pulled X to 0.12 V
+against XMPDX, and XMPO drove OUT to VDD. At ss, 0 °C, 1.1 V with the input at 0.25 V, OUT sat at
+1.1 V for about 10 µs, 0.55 V past mid-supply, and with 10 kΩ the supply drew 22.7 µA on average
+over the 50 µs after the edge. VABP then floated above VDD. Fix: XMCLAMPP and XMCLAMPN in
+lowba_bias take VABP to VDD and VABN to VSS while ABEN is low. With them, both lines reach their rails
+within 20 ns of EN, the mean supply after disable is at most 0.96 µA (fs, 10 kΩ, the output pair's
+leakage), and the disabled current at tt falls from 11.5 nA to 2.2 nA. Two causes of excursion remain
+(open): pulling O1 and Y to VSS carries about 80 mV onto OUT through the Miller capacitors, and at ff
+and fs the pull-up's leakage with its gate at VDD, 0.17 and 0.4 µA, holds OUT 0.15 and 0.39 V above
+mid-supply through 1 MΩ.
+
+## Release 2: the driver has no current limit in saturation (open)
+With the output saturated low (open loop, INP 0.3 V, INN 0.6 V) O1 rises and XMDR drives its mirror
+diode with nothing in series. The saturation bench reads 31.5 µA from the supply at tt, 48.4 µA at
+ff, against 5.7 µA at rest, with either load. Saturated high, it reads 3.2 to 3.4 µA.
