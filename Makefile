@@ -19,15 +19,20 @@ MODEL_RUNS := build/model
 DATASHEET_RUNS := build/datasheet
 CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
 SWEEP := follower gm openloop ibias offset power startup$(if $(VARIANT), quiescent)
+CROSSINGS := $(if $(VARIANT),_$(VARIANT))
+MISMATCH_RUNS := build/mismatch
 
 # the macromodel is lowba's alone
 MODEL_NEEDS := $(if $(VARIANT),no-model,$(GDS) $(VENV)/ready)
+
+# the supply over mismatch is lowba_ab's alone
+MISMATCH_NEEDS := $(if $(VARIANT),$(GDS) $(VENV)/ready,no-mismatch)
 
 # the model bench and the plots run the project's python by name
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: venv typ sweep test tails tails-check signoff review layout extract wells picture crossings \
-	model model-agreement thd datasheet no-model
+	mismatch model model-agreement thd datasheet no-model no-mismatch
 
 # python environment, built once
 venv: $(VENV)/ready
@@ -90,7 +95,16 @@ review: $(GDS)
 
 # crossings of the ranges, outside CI
 crossings: $(GDS) $(VENV)/ready
-	$(PYTHON) tools/crossings.py tools/crossings.toml --record runs/crossings.md
+	$(PYTHON) tools/crossings.py tools/crossings$(CROSSINGS).toml --record runs/crossings$(CROSSINGS).md
+
+# supply over the offset bench's 50 seeds at tt; the statistics print even when a row misses
+mismatch: $(MISMATCH_NEEDS)
+	@status=0; signoff sim $(CONFIG) quiescent --corner tt --samples 50 --out $(MISMATCH_RUNS) || status=1; \
+	$(PYTHON) tools/mismatch.py $(MISMATCH_RUNS) quiescent isup_ua p_uw --corner tt --samples 50 || exit 1; \
+	exit $$status
+
+no-mismatch:
+	$(error VARIANT=$(VARIANT): lowba has no quiescent bench, so the supply over mismatch is run on VARIANT=ab)
 
 # tests and generated files
 test: $(VENV)/ready

@@ -1020,7 +1020,7 @@ def held(time, values, start, band, what):
 
 def quiescent(folder):
     trace = read_wrdata(os.path.join(folder, "quiescent.txt"),
-                        ["time", "v(vs)", "v(vdd)", "v(out)", "v(vinp)", "v(xdut.xamp.vabp)",
+                        ["time", "v(vs)", "i(vsup)", "v(vdd)", "v(out)", "v(vinp)", "v(xdut.xamp.vabp)",
                          "v(xdut.xamp.vabn)", "id_mpo", "id_mno"])
     time = trace["time"]
     require_span(time, 0.0, QUIESCENT_STOP, "quiescent")
@@ -1042,9 +1042,16 @@ def quiescent(folder):
     pin = held(time, trace["v(vdd)"], start, QUIESCENT_VOLTAGE_BAND, "VDD")
     vabp = held(time, trace["v(xdut.xamp.vabp)"], start, QUIESCENT_VOLTAGE_BAND, "VABP")
     vabn = held(time, trace["v(xdut.xamp.vabn)"], start, QUIESCENT_VOLTAGE_BAND, "VABN")
+
+    # supply as the power bench takes it, over the held window
+    supply = window_mean(time, trace["v(vs)"], start, time[-1])
+    drawn = window_mean(time, -trace["i(vsup)"], start, time[-1])
+    if drawn <= 0:
+        raise MeasureError("quiescent: no current drawn from the supply")
     return [("iq_ua", 1e6 * mean), ("iq_mismatch_pct", 100 * abs(source - sink) / mean),
             ("vabp_mv", 1e3 * vabp), ("vabn_headroom_mv", 1e3 * (pin - vabn)),
-            ("id_mpo_ua", 1e6 * source), ("id_mno_ua", 1e6 * sink)]
+            ("id_mpo_ua", 1e6 * source), ("id_mno_ua", 1e6 * sink),
+            ("p_uw", 1e6 * supply * drawn), ("isup_ua", 1e6 * drawn)]
 
 
 BENCHES = {

@@ -17,12 +17,12 @@ vin vinp 0 pwl(0 0 10u {vdd/2})
 vfb out fb 0
 
 .control
-save v(vs) v(vdd) v(out) v(vinp) v(xdut.xamp.vabp) v(xdut.xamp.vabn) @m.xdut.xamp.xstage2ab.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xamp.xstage2ab.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vs) i(vsup) v(vdd) v(out) v(vinp) v(xdut.xamp.vabp) v(xdut.xamp.vabn) @m.xdut.xamp.xstage2ab.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xamp.xstage2ab.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.2u 400u 0 1u
 let id_mpo = @m.xdut.xamp.xstage2ab.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_mno = @m.xdut.xamp.xstage2ab.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata quiescent.txt v(vs) v(vdd) v(out) v(vinp) v(xdut.xamp.vabp) v(xdut.xamp.vabn) id_mpo id_mno
+wrdata quiescent.txt v(vs) i(vsup) v(vdd) v(out) v(vinp) v(xdut.xamp.vabp) v(xdut.xamp.vabn) id_mpo id_mno
 .endc
 .end

@@ -10,18 +10,41 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# shortest bench of each block, in run order
-BENCHES = (
-    ("bias_block", "lowba_bias"),
-    ("gm", "lowba_core"),
-    ("openloop", "lowba_stage2"),
-    ("follower", "lowba"),
-    ("startup", "lowba"),
-)
-
 WELLS = ("lowba_wells has no bench of its own. It is in every amplifier deck, and gm and openloop read it: "
          "its bipolars hang on the pair sources from which vbs_fwd is taken, and its well capacitance sets the "
          "bottom mirror's pole in the phase margin.")
+
+AB_UNJUDGED = ("lowba_bias and lowba_wells have no bench of their own in this configuration. quiescent reads the "
+               "class-AB lines of lowba_bias (VABP, VABN and the output pair's current they set), and power draws "
+               "every branch of it. lowba_wells is in every amplifier deck, and gm and openloop read it as in "
+               "lowba's crossings.")
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    target: str
+    runs: str
+    benches: tuple
+    unjudged: str
+
+
+# shortest bench of each block, in run order, by the sign-off configuration that the crossings include
+PLANS = {
+    "signoff/lowba.toml": Plan("make crossings", "corners", (
+        ("bias_block", "lowba_bias"),
+        ("gm", "lowba_core"),
+        ("openloop", "lowba_stage2"),
+        ("follower", "lowba"),
+        ("startup", "lowba"),
+    ), WELLS),
+    "signoff/lowba_ab.toml": Plan("make crossings VARIANT=ab", "corners_ab", (
+        ("gm", "lowba_core"),
+        ("quiescent", "lowba_stage2ab"),
+        ("openloop", "lowba_stage2ab"),
+        ("follower", "lowba_ab"),
+        ("power", "lowba_ab"),
+    ), AB_UNJUDGED),
+}
 
 ROW_LINE = re.compile(
     r"row (?P<name>[\w.+-]+), (?P<status>met|missed|measured|not measured)(?: on the schematic)?: (?P<text>.*)")
@@ -94,6 +117,16 @@ def load_config(path, root=ROOT):
         every_corner += others
         rows += more
     return corners, every_corner, rows
+
+
+def plan_of(path):
+    """The plan of the one sign-off configuration that a crossings configuration includes."""
+    includes = tomllib.loads(Path(path).read_text()).get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    known = [include for include in includes if include in PLANS]
+    if len(known) != 1:
+        raise CrossingError(f"{path} must include exactly one of {', '.join(PLANS)}")
+    return PLANS[known[0]]
 
 
 def expected_rows(rows, bench):
@@ -182,9 +215,10 @@ def worst(pairs, limit):
 
 # running
 
-def simulate(config, corner, bench):
-    folder = ROOT / "build" / "signoff" / f"corners-{corner.name}-{bench}"
-    command = ["signoff", "sim", str(config), bench, "--corner", corner.name,
+def simulate(config, corner, bench, plan):
+    folder = ROOT / "build" / "signoff" / f"{plan.runs}-{corner.name}-{bench}"
+    # rows over mismatch samples are the typical corner's, so none is run here
+    command = ["signoff", "sim", str(config), bench, "--corner", corner.name, "--samples", "0",
                "--out", str(folder.relative_to(ROOT)), "-j", "1"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
@@ -212,18 +246,18 @@ def judge(run, rows, output, code, folder):
     run.netlists = netlists_of(folder, schematic)
 
 
-def cross(config):
+def cross(config, plan):
     corners, _, rows = load_config(config)
     if not corners:
         raise CrossingError(f"{config} defines no [[corner]] of its own")
     runs = []
     netlists = {}
     for corner in corners:
-        for bench, block in BENCHES:
+        for bench, block in plan.benches:
             run = Run(corner, bench, block)
             print(f"crossings: {bench} at {corner.name}", file=sys.stderr)
             try:
-                output, code, folder = simulate(config, corner, bench)
+                output, code, folder = simulate(config, corner, bench, plan)
                 judge(run, rows, output, code, folder)
                 for cell, netlist in run.netlists.items():
                     if netlists.setdefault(cell, netlist) != netlist:
@@ -236,9 +270,9 @@ def cross(config):
 
 # record
 
-def judged_by():
+def judged_by(plan):
     benches = {}
-    for bench, block in BENCHES:
+    for bench, block in plan.benches:
         benches.setdefault(block, []).append(bench)
     return ", ".join(f"{block} by {' and '.join(names)}" for block, names in benches.items())
 
@@ -251,7 +285,7 @@ def verdict(result, stretch):
     return ("met" if result.met else "missed") + " (stretch)" * (result.name in stretch)
 
 
-def record(config, path, runs, netlists, rows):
+def record(config, path, runs, netlists, rows, plan):
     corners, every_corner, _ = load_config(config)
     locked = {corner.conditions(): corner.name for corner in every_corner if corner not in corners}
     figures = {row["name"]: row["figure"] for row in rows}
@@ -261,9 +295,9 @@ def record(config, path, runs, netlists, rows):
         sources.setdefault(source, []).append(f"{cell} {digest}")
     simulated = "; ".join(f"from the {source}, {', '.join(cells)}" for source, cells in sorted(sources.items()))
     lines = [
-        f"Generated by tools/crossings.py (`make crossings`, which runs "
+        f"Generated by tools/crossings.py (`{plan.target}`, which runs "
         f"`tools/crossings.py {config} --record {path}`); each bench is run once at each corner "
-        f"with `signoff sim {config} BENCH --corner CORNER --out build/signoff/corners-CORNER-BENCH`.",
+        f"with `signoff sim {config} BENCH --corner CORNER --samples 0 --out build/signoff/{plan.runs}-CORNER-BENCH`.",
         "",
         "# Crossings",
         "",
@@ -272,8 +306,8 @@ def record(config, path, runs, netlists, rows):
         f"listed here: {simulated or 'none'}. A run that simulated any other netlist is an error below. "
         "Each value is the worst that its run printed, judged by signoff sim against its row's limit.",
         "",
-        f"Each block is judged by its shortest bench: {judged_by()}. "
-        f"{WELLS}",
+        f"Each block is judged by its shortest bench: {judged_by(plan)}. "
+        f"{plan.unjudged}",
         "",
     ]
     for corner in corners:
@@ -325,12 +359,13 @@ def main(argv):
     parser.add_argument("--record", required=True, help="markdown record to write")
     args = parser.parse_args(argv)
     try:
-        runs, netlists, rows = cross(args.config)
+        plan = plan_of(args.config)
+        runs, netlists, rows = cross(args.config, plan)
     except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.record).write_text(record(args.config, args.record, runs, netlists, rows))
+    Path(args.record).write_text(record(args.config, args.record, runs, netlists, rows, plan))
     bad = failed(runs, rows)
     for run in bad:
         print(f"crossings: {run.bench} at {run.corner.name}: "

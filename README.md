@@ -265,6 +265,8 @@ make extract  # extract the core, then follower, gm and openloop at tt on it
 make signoff  # the sign-off runs of the core and of the whole amplifier
 make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps
 make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
+make crossings VARIANT=ab  # lowba_ab's shortest benches at its crossings, written to runs/crossings_ab.md
+make mismatch VARIANT=ab   # supply current and power of lowba_ab over the offset bench's 50 seeds at tt
 make model CORNER=ss  # fit the Verilog-A model at a corner (tt by default) and compile it
 make model-agreement  # the model bench at every corner, written to runs/model_agreement.md
 make thd      # distortion against common mode on the model, written to runs/thd.csv and runs/thd.md
