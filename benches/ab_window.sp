@@ -16,12 +16,12 @@ xbias iref en en vgn vgp vtn vtp vmn vmnc vmp vmpc imp vsrc enb ena vabp vabn vd
 
 * one stage into 10 kohm to mid-supply, two with their output held 50 mV from a rail
 vo1 o1 0 0.5
-xload o1 out vabp vabn vdrn enb ena vdd 0 lowba_stage2ab
+xload o1 out vabp vabn vdrn vtp enb ena vdd 0 lowba_stage2ab
 bmid mid 0 v=v(vs)/2
 rload out mid 10k
-xsource o1 outhi vabp vabn vdrn enb ena vdd 0 lowba_stage2ab
+xsource o1 outhi vabp vabn vdrn vtp enb ena vdd 0 lowba_stage2ab
 vhi outhi 0 {vdd-0.05}
-xsink o1 outlo vabp vabn vdrn enb ena vdd 0 lowba_stage2ab
+xsink o1 outlo vabp vabn vdrn vtp enb ena vdd 0 lowba_stage2ab
 vlo outlo 0 0.05
 
 .control

@@ -496,7 +496,8 @@ def power(folder):
 
 
 def off_excursion(time, out, mid, start, stop):
-    """How far out leaves, over [start, stop], the span between its own value and mid-supply at start.
+    """How far out rises above, and falls below, the span between its own value and mid-supply at
+    start, over [start, stop], as (rise, fall).
 
     A floating output only drifts from where it was left toward mid-supply through its load.
     """
@@ -504,16 +505,17 @@ def off_excursion(time, out, mid, start, stop):
     inside = (time >= start) & (time <= stop)
     left = float(np.interp(start, time, out))
     middle = float(np.interp(start, time, mid))
-    above = float(np.max(out[inside])) - max(left, middle)
-    below = min(left, middle) - float(np.min(out[inside]))
-    return max(above, below, 0.0)
+    rise = float(np.max(out[inside])) - max(left, middle)
+    fall = min(left, middle) - float(np.min(out[inside]))
+    return max(rise, 0.0), max(fall, 0.0)
 
 
 def startup(folder):
     power_up, disable, enable, end = STARTUP_EVENTS
     settles = []
     leakages = []
-    excursions = []
+    rises = []
+    falls = []
     supplies = []
     for side in ("low", "high"):
         trace = read_wrdata(os.path.join(folder, f"startup_{side}.txt"),
@@ -525,10 +527,13 @@ def startup(folder):
         settles.append(settle_time(time, error, SETTLE_BAND, enable, end))
         leakages.append(window_mean(time, drawn, *STARTUP_OFF_WINDOW))
         after = disable + STARTUP_DISABLE_SPAN
-        excursions.append(off_excursion(time, trace["v(out)"], trace["v(mid)"], disable, after))
+        rise, fall = off_excursion(time, trace["v(out)"], trace["v(mid)"], disable, after)
+        rises.append(rise)
+        falls.append(fall)
         supplies.append(window_mean(time, drawn, disable, after))
     return [("settle_us", 1e6 * max(settles)), ("ioff_na", 1e9 * max(leakages)),
-            ("off_excursion_mv", 1e3 * max(excursions)), ("off_supply_ua", 1e6 * max(supplies))]
+            ("off_rise_mv", 1e3 * max(rises)), ("off_fall_mv", 1e3 * max(falls)),
+            ("off_supply_ua", 1e6 * max(supplies))]
 
 
 def step(folder):

@@ -57,17 +57,18 @@ XMABIP ABENB ABEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps
 XMABIN ABENB ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter for the p-side switches
 XMN7 VABP VTN NS7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA through the VABP stack
 XMSW1 NS7 ABEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a few mV in series with the unit
-XMPD1 PD1 PD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ loop XMPO + XMPAB = XMPD1 + XMPD2, same type and length
-XMPD2 VABP VABP PD1 PD1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ body on source in its own n-well, so VABP clears 0.1 V cold
+XMPD1 PD1 PD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ loop XMPO + XMPAB = XMPD1 + XMPD2: type, length and 5 um fingers of XMPO; width sets 1.3 uA at tt
+XMPD2 VABP VABP PD1 VABP sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=10 as=8.7 ad=7.25 ps=63.48 pd=52.9 $ body on its gate in its own n-well, as XMPAB, so the pair's body bias cancels in the loop
 XMP6 VABN VTP PS6 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA through the VABN stack
 XMSW2 PS6 ABENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard-vt so that it leaks nothing into lowba's lines
-XMND1 ND1 ND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ loop XMNO + XMNAB = XMND1 + XMND2, same type and length
-XMND2 VABN VABN ND1 ND1 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ body on source in its own p-well
+XMND1 ND1 ND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=2 as=1.45 ad=0.725 ps=11.16 pd=5.58 $ loop XMNO + XMNAB = XMND1 + XMND2 + XRABN: type, length and 2.5 um fingers of XMNO
+XRABN NR1 ND1 VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ about 40 mV at 0.1 uA, worth more against the thermal voltage cold than hot: lifts the quiescent current cold and trims it hot
+XMND2 VABN VABN NR1 VABN sky130_fd_pr__nfet_01v8_lvt w=57.5 l=2 nf=23 as=8.7 ad=8.7 ps=66.96 pd=66.96 $ body on its gate in its own p-well, as XMNAB
 XMP7 VDRN VTP PS7 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA for the driver's sink line
 XMSW3 PS7 ABENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMSW2
 XMDRN VDRN VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit diode, the driver's sinks are units of its size
-XMCLAMPP VABP ABEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VABP to VDD while disabled, so XMPAB is off and the line cannot float above VDD; standard-vt to keep its leakage off the line
-XMCLAMPN VABN ABENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VABN to VSS while disabled, or XMNAB pulls X low and the pull-up drives OUT; standard-vt as XMCLAMPP
+XMCLAMPP VABP ABEN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.16 ps=14 pd=9.16 $ VABP to VDD while disabled, fast: the rising line turns XMPAB and the pull-up off first; standard-vt to keep its leakage off the line
+XMCLAMPN VABN ABENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ VABN to VSS while disabled, slow: XMNAB's well sits on VABN, and a fast fall threw X down through it and turned the pull-up on
 
 * wire load estimate
 CW1 VTN VSS 10f $ wire estimate: tail gate line to the core, longer than the mirror lines
@@ -81,7 +82,8 @@ CW8 IMP VSS 5f $ wire estimate: top reference line to the core
 CW9 VGN VSS 5f $ wire estimate: n-pair gate line to the core
 CW10 VGP VSS 5f $ wire estimate: p-pair gate line to the core
 CW11 ENB VSS 5f $ wire estimate: power-down line to the bias switches and the second stage
-CW12 VABP VSS 5f $ wire estimate: class-AB gate line
+CW12 VABP VSS 45f $ wire and n-well estimate: class-AB gate line and XMPD2's well, about 190 um2 and 70 um of edge
 CW13 VABN VSS 5f $ wire estimate: class-AB gate line
+CW15 VABN VDD 120f $ p-well estimate: XMND2's isolated well, about 270 um2 and 130 um of edge to the deep n-well
 CW14 VDRN VSS 5f $ wire estimate: driver sink line
 .ends

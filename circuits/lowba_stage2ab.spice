@@ -1,36 +1,43 @@
-.subckt lowba_stage2ab O1 OUT VABP VABN VDRN ENB ENA VDD VSS
+.subckt lowba_stage2ab O1 OUT VABP VABN VDRN VTP ENB ENA VDD VSS
 
 * driver
 XMDR DP O1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ density of release 1's XMS1, so O1 keeps its window at 0.4 uA
-XMDP1 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode, long for the output resistance at X
-XMDP2 X DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ returns the driver current into X; a single device, because X idles 105 mV under VDD at fs
+XMDU1 SP1 VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=24 as=7.54 ad=6.96 ps=59.54 pd=54.96 $ 24 VTP units, 2.4 uA: limits the driver when the output saturates low; a few mV at 0.4 uA, and XMDR keeps its gm
+XMDP1 DP DP SP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode; 4/2 keeps the DP pole above 10 MHz, a longer one cost 50 deg of margin
+XMDU2 SP2 VTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=24 as=7.54 ad=6.96 ps=59.54 pd=54.96 $ the same limit on the output side, so the mirror ratio stays one
+XMDP2 X DP SP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ returns the driver current into X; a single device, because X idles 0.15 V under VDD at fs
 XMDS1 Y VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit of the VDRN line, 0.1 uA
 XMDS2 Y VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four units, 0.4 uA through the control pair
 XMDS3 Y VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ units, not one wide device, so the ratio to XMDRN is a count
 XMDS4 Y VDRN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fourth unit
 
 * floating class-AB control
-XMPAB Y VABP X X sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=3 as=2.9 ad=2.9 ps=21.2 pd=21.2 $ body on source in its own n-well; 5 um fingers as XMPO, wide so VABP stays 0.1 V up at sf cold
-XMNAB X VABN Y Y sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=6 as=2.9 ad=2.17 ps=22.3 pd=16.7 $ body on source in its own p-well; type, length and 2.5 um fingers of XMNO
+XMPAB Y VABP X VABP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=48 as=36.25 ad=34.8 ps=264.5 pd=253.9 $ body on its gate line: forward-biased by its VSG cold, 0.1 V more room on VABP at sf; l=2 halves its drain-voltage sensitivity
+XMNAB X VABN Y VABN sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=48 as=18.12 ad=17.4 ps=139.5 pd=133.9 $ body on its gate line in its own p-well, as XMPAB; 2.5 um fingers of XMNO
 
 * output pair
-XMPO OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 as=7.25 ad=5.8 ps=52.9 pd=42.3 $ 96 uA at 50 mV with its gate at 0.1 V at sf cold; l=0.5 keeps its VSG under 0.52 V at 1.6 uA
-XMNO OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 as=2.17 ad=1.45 ps=16.7 pd=11.2 $ lvt: 120 uA at 50 mV at ss cold, and its VGS plus XMPO's VSG leaves the control pair 0.14 V at 1.1 V
+XMPO OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 as=10.15 ad=8.7 ps=74.06 pd=63.48 $ l=1: a third of the drain-voltage pull of l=0.5 against the stack diodes; 60/1 leaves XMDP2 0.15 V at fs
+XMNO OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=8 as=3.625 ad=2.9 ps=27.9 pd=22.32 $ lvt: its VGS plus XMPO's VSG leaves the control pair 0.14 V at 1.1 V cold
 
 * nested miller compensation
-XCM1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ outer loop, about 2.3 pF, sets the unity gain with the core's Gm
-XRZ1 CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ about 120 kohm, zero of the outer loop: 57 deg at the low end with 10 kohm
-XCMY OUT Y sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ inner loop, about 1.35 pF to the pull-down gate alone: fed to the pull-up gate too it left 8 dB of gain margin with 1 Mohm
+XCM1A CZ OUT sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ outer loop, two units of about 1.3 pF: 107 kHz with 10 kohm at fs, and the margin at the range ends
+XCM1B CZ OUT sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ second unit, the kit's cell stops at 30 um
+XRZ1 CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ about 110 kohm, zero of the outer loop; more cost gain margin with 1 Mohm
+XCMY Y OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ inner loop through the pull-down gate, about 0.88 pF, bottom plate on OUT; less cost gain margin with 1 Mohm cold, more cost phase margin at the range ends with 10 kohm
+XCXY X Y sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ carries the inner loop to the pull-up gate above the control pair's pole; 0.5 pF cost gain margin with 1 Mohm, none left 4 dB with 10 kohm
 
 * power down
-XMPD O1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds O1 low so the driver is off
-XMPDX X ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-up gate to VDD when disabled; standard-vt to keep its leakage off X
-XMPDY Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-down gate to VSS when disabled
+* O1 floats while disabled: the driver has no supply once VTP is off, and pulling O1 low threw OUT
+* 0.1 V down through XCM1A and XCM1B
+XMPDX X ENA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pull-up gate to VDD when disabled, fast enough to hold XMPO off while the lines clamp; standard-vt to keep its leakage off X
+XMPDY Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pull-down gate to VSS when disabled; weak, so VABN is clamped before Y falls and XMNAB cannot drag X down
 
 * wire and well load estimate
 CW1 OUT VSS 40f $ wire estimate: output strap to the pin and the plates of two capacitors
-CW2 CZ VSS 10f $ wire estimate: strap between XCM1 and XRZ1
-CW3 X VSS 25f $ wire and n-well estimate: XMPAB's well sits on X
-CW4 Y VSS 20f $ wire and p-well estimate: XMNAB's isolated well sits on Y
+CW2 CZ VSS 10f $ wire estimate: strap between XCM1A, XCM1B and XRZ1
+CW3 X VSS 20f $ wire estimate: pull-up gate strap and the plate of XCXY
+CW4 Y VSS 20f $ wire estimate: pull-down gate strap
 CW5 DP VSS 5f $ wire estimate: mirror gate line
+CW6 VABP VSS 170f $ n-well estimate: XMPAB's well in two rows of 24 fingers, about 840 um2 and 155 um of edge
+CW7 VABN VDD 250f $ p-well estimate: XMNAB's isolated well in two rows, about 515 um2 and 145 um of edge to the deep n-well
 .ends

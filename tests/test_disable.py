@@ -39,32 +39,33 @@ def run_main(folder, capsys):
 
 # excursion
 
-@pytest.mark.parametrize("level, plateau, expected", [
-    (0.25, 0.21, 0.040),   # low side pushed toward VSS
-    (0.25, 0.62, 0.020),   # low side thrown past mid-supply
-    (0.95, 0.98, 0.030),   # high side pushed toward VDD
-    (0.95, 0.55, 0.050),   # high side thrown past mid-supply
-    (0.25, 0.40, 0.0),     # inside the span
-    (0.95, 0.70, 0.0),
+@pytest.mark.parametrize("level, plateau, rise, fall", [
+    (0.25, 0.21, 0.0, 0.040),   # low side pushed toward VSS
+    (0.25, 0.62, 0.020, 0.0),   # low side thrown past mid-supply
+    (0.95, 0.98, 0.030, 0.0),   # high side pushed toward VDD
+    (0.95, 0.55, 0.0, 0.050),   # high side thrown past mid-supply
+    (0.25, 0.40, 0.0, 0.0),     # inside the span
+    (0.95, 0.70, 0.0, 0.0),
 ])
-def test_excursion_outside_the_span(level, plateau, expected):
+def test_excursion_outside_the_span(level, plateau, rise, fall):
     time, out = disable_trace(level, plateau)
     mid = np.full_like(time, MID)
-    assert measure.off_excursion(time, out, mid, 400e-6, 450e-6) == pytest.approx(expected, abs=1e-9)
+    assert measure.off_excursion(time, out, mid, 400e-6, 450e-6) == pytest.approx((rise, fall), abs=1e-9)
 
 
 def test_excursion_of_a_drift_past_mid_supply():
     # an output that settles 0.165 V above mid-supply, as a leaking pull-up into 1 Mohm leaves it
     time, out = disable_trace(0.25, final=MID + 0.165)
-    excursion = measure.off_excursion(time, out, np.full_like(time, MID), 400e-6, 450e-6)
-    assert excursion == pytest.approx(0.165 - 0.415 * np.exp(-5), abs=1e-3)
+    rise, fall = measure.off_excursion(time, out, np.full_like(time, MID), 400e-6, 450e-6)
+    assert rise == pytest.approx(0.165 - 0.415 * np.exp(-5), abs=1e-3)
+    assert fall == 0.0
 
 
 def test_excursion_reads_the_window_only():
     time, out = disable_trace(0.25)
     out[(time > 455e-6) & (time < 460e-6)] = 1.2
     out[(time > 395e-6) & (time < 399e-6)] = 0.0
-    assert measure.off_excursion(time, out, np.full_like(time, MID), 400e-6, 450e-6) == pytest.approx(0.0)
+    assert measure.off_excursion(time, out, np.full_like(time, MID), 400e-6, 450e-6) == pytest.approx((0.0, 0.0))
 
 
 def test_excursion_of_a_short_trace_fails():
@@ -81,7 +82,8 @@ def test_disable_figures(tmp_path, capsys):
     write_startup(tmp_path, "high", 0.95)
     code, figures, _ = run_main(tmp_path, capsys)
     assert code == 0
-    assert figures["off_excursion_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["off_rise_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["off_fall_mv"] == pytest.approx(40.0, abs=1e-6)
     # 2 uA for 4.95 us and 10 nA throughout, over 50 us
     assert figures["off_supply_ua"] == pytest.approx(0.208, abs=1e-6)
     assert figures["ioff_na"] == pytest.approx(10.0, rel=1e-6)
@@ -95,7 +97,8 @@ def test_disable_takes_the_worse_side_of_each(tmp_path, capsys, first, second):
     write_startup(tmp_path, second, levels[second], pulse=8e-6)
     code, figures, _ = run_main(tmp_path, capsys)
     assert code == 0
-    assert figures["off_excursion_mv"] == pytest.approx({"low": 50.0, "high": 70.0}[first], abs=1e-6)
+    assert figures["off_fall_mv"] == pytest.approx({"low": 50.0, "high": 0.0}[first], abs=1e-6)
+    assert figures["off_rise_mv"] == pytest.approx({"low": 0.0, "high": 70.0}[first], abs=1e-6)
     assert figures["off_supply_ua"] == pytest.approx(0.802, abs=1e-6)
 
 

@@ -121,7 +121,8 @@ def test_startup_bench(tmp_path, capsys):
     assert code == 0
     assert figures["settle_us"] == pytest.approx([120.0], abs=0.2)
     assert figures["ioff_na"] == pytest.approx([110.0], rel=1e-6)
-    assert figures["off_excursion_mv"] == pytest.approx([0.0], abs=1e-9)
+    assert figures["off_rise_mv"] == pytest.approx([0.0], abs=1e-9)
+    assert figures["off_fall_mv"] == pytest.approx([0.0], abs=1e-9)
 
 
 def test_startup_bench_needs_both_sides(tmp_path, capsys):
