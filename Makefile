@@ -18,7 +18,7 @@ CORNERS := tt ss ff sf fs
 MODEL_RUNS := build/model
 DATASHEET_RUNS := build/datasheet
 CHARACTERISATION := cin noise psrr cmrr slew gain2 cload
-SWEEP := follower gm openloop peaking ring ibias offset power startup$(if $(VARIANT), quiescent)
+SWEEP := follower gm openloop peaking ring ibias offset power startup$(if $(VARIANT), quiescent saturation ab_window)
 CROSSINGS := $(if $(VARIANT),_$(VARIANT))
 MISMATCH_RUNS := build/mismatch
 
@@ -91,6 +91,8 @@ review: $(GDS)
 		signoff sim $(CONFIG) mirrors --corner $$corner || exit 1; \
 		signoff sim $(CONFIG) bias_block --corner $$corner || exit 1; \
 		signoff sim $(CONFIG) step --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) peaking --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) ring --corner $$corner || exit 1; \
 	done
 
 # crossings of the ranges, outside CI

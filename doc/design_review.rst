@@ -6,7 +6,8 @@ reason for none) and the test or run that covers it, with that run's result and 
 was reviewed before any circuit was drawn (DR1 to DR11, L1 to L6), the first cut of the whole
 circuit as it landed (R1 to R8), the plan for the drawn core and the model (D1 to D5), and
 release 1 as signed off (C1 to C5, R9, P1 for the power at every corner, and the model's gaps M1 to
-M5), and the plan of release 2, the class-AB amplifier (A1 to A5).
+M5), the plan of release 2, the class-AB amplifier (A1 to A5), and release 2's first cut
+(B1 to B6).
 
 Unless a row says otherwise, a result comes from ``signoff run signoff/lowba.toml`` or
 ``signoff sim signoff/lowba.toml BENCH --corner C`` on the circuits of the commit that carries this
@@ -492,48 +493,45 @@ row of signoff/lowba.toml is still met (SIGNOFF PASS).
        0.16 V, while at sf, 0 °C, 1.1 V a gate at 0.4 V passes 10.7 µA of the 50 µA needed.
      - serious
      - a driver stage whose X (pull-up gate) and Y (pull-down gate) have single-device loads
-       (XMDP2 to VDD, four sink units to VSS); XMPO pfet_01v8_lvt 40/0.5 in 5 µm fingers, XMNO
-       nfet_01v8_lvt 10/0.5
-     - ab_window bench at ss and sf (0 °C, 1.1 V) and at ff and fs (70 °C)
-     - with 50 mV across it, XMPO sources 132.6 µA (ss) and 122.6 µA (sf) with its gate within
-       0.2 mV of VSS; XMNO sinks 135.4 and 157.7 µA with its gate 7.3 and 7.1 mV below VDD.
-       Quiescent VSG of XMPO 105 mV (fs) and 152 mV (ff), VGS of XMNO 503 and 436 mV; O1 idles at
-       478 to 561 mV. Into 10 kΩ the output reaches 16 to 25 mV from either rail
+       (XMDP2 to VDD, four sink units to VSS); XMPO pfet_01v8_lvt 60/1 in 5 µm fingers, XMNO
+       nfet_01v8_lvt 20/1 (both at L = 1 µm since B2)
+     - drive_source, drive_sink, swing_low_10k and swing_high_10k rows (ab_window bench, five
+       corners)
+     - with 50 mV across it, XMPO sources at least 90.6 µA (sf) and XMNO sinks at least 115.0 µA
+       (fs); into 10 kΩ the output reaches 14.9 to 22.3 mV from VSS and 19.7 to 28.1 mV from VDD
      - closed
    * - A2
      - The gate lines leave the supply when cold: VABP = −0.02 V and VABN = 1.12 V at ss, 0 °C.
      - serious
-     - XMPAB and XMNAB and each stack's second device with body on source in their own wells; the
-       n loop (XMNO, XMNAB, the VABN stack) in nfet_01v8_lvt, because with nfet_01v8 the two
-       output gates need 1.065 V of 1.1 V at ss, 0 °C (notes/failures.md)
+     - the n loop (XMNO, XMNAB, the VABN stack) in nfet_01v8_lvt, because with nfet_01v8 the two
+       output gates need 1.065 V of 1.1 V at ss, 0 °C (notes/failures.md); XMPAB, XMNAB and each
+       stack's second device with their bodies on their own gate lines (B2), forward-biased by
+       their VSG cold
      - vabp, vabn, vabp_10k and vabn_10k rows (quiescent bench, five corners)
-     - VABP at least 145 mV (sf), VDD − VABN at least 195 mV (ss), either load
+     - VABP at least 210 mV (sf), VDD − VABN at least 367 mV (ss), either load
      - closed
    * - A3
      - A two-stage class AB loses its bandwidth with 10 kΩ: 85 kHz at fs with 1 µA of quiescent
        current.
      - serious
-     - three stages with nested Miller compensation: 2.3 pF with 120 kΩ from OUT to O1, 1.35 pF
-       from OUT to Y. The inner capacitor on both gates left 5 to 8 dB of gain margin with 1 MΩ
-       (notes/failures.md)
+     - three stages with nested Miller compensation: 2.6 pF with 110 kΩ from OUT to O1, 0.88 pF
+       from OUT to Y and 0.15 pF from X to Y (B1)
      - aol_10k, ugb_10k and follower_10k rows; the locked aol, ugb and follower rows on lowba_ab
-     - with 10 kΩ, UGB 120.8 (fs) to 166.5 kHz, DC gain 67.8 to 84.8 dB, follower error at most
-       5.2 mV; with 1 MΩ, UGB 144.4 to 200.4 kHz (the stretch row's 250 kHz is missed), gain at
-       least 95.0 dB
+     - with 10 kΩ, UGB 104.8 (fs) to 145.3 kHz, DC gain 64.2 to 86.5 dB, follower error at most
+       5.8 mV; with 1 MΩ, UGB 136.7 to 183.7 kHz (the stretch row's 250 kHz is missed), gain at
+       least 98.0 dB
      - closed
    * - A4
      - Phase margin under 50° at ff with 1 µA of quiescent current in each output device.
      - serious
-     - 1.6 µA at tt, set by the translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB =
-       XMND1 + XMND2, every device of a loop of one type, length and finger width; rows iq and
-       iq_10k at 0.75 to 1.5 times the tt value, pm_10k at nine levels
+     - 1.300 µA at tt, set by the translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB =
+       XMND1 + XMND2 + XRABN, every device pair of a loop of one type, length and finger width;
+       rows iq and iq_10k at 0.75 to 1.5 times the tt value, pm_10k at nine levels
      - iq, iq_10k, pm_10k, pm, power_all and power_10k rows at the five corners
-     - met at tt: 1.635 µA, least phase margin 55.8° with 10 kΩ and 81.7° with 1 MΩ, 6.93 µW.
-       Over the corners the current spans 0.92 µA (sf) to 3.45 µA (fs), so the supply reaches
-       9.63 µW at ff, and the phase margin with 10 kΩ at the lowest level is 48.4° at ff. The
-       stacks' diodes sit at VSD = VSG, 0.07 to 0.11 V when hot, where an L = 0.5 µm device passes
-       half of what it passes at VDD/2 (notes/failures.md)
-     - open (signoff/pending)
+     - 1.094 (sf) to 1.667 µA (fs) with 1 MΩ, 0.84 to 1.28 times the tt value; least phase margin
+       51.2° with 10 kΩ (tt, VDD − 0.05 V) and 79.9° with 1 MΩ; supply at most 7.59 µW (ff,
+       10 kΩ). The first cut's 0.57 to 2.1 times is B2
+     - closed
    * - A5
      - The well-capacitor subtraction goes negative.
      - serious
@@ -541,3 +539,102 @@ row of signoff/lowba.toml is still met (SIGNOFF PASS).
      - ``make wells`` in .ci/run
      - current, no negative capacitor
      - closed
+
+Review of release 2's first cut
+-------------------------------
+
+Release 2's first cut was run at the five corners with both loads and read by hand (B1 to B6).
+Results in this section come from ``signoff run signoff/lowba_ab.toml`` on the commit that carries
+this table, with the core extracted and every other block a schematic, unless a row names another
+run. The fixes changed lowba_bias, which lowba shares: in lowba, whose ABEN is strapped to VSS, the
+new clamps hold VABP at VDD and VABN at VSS and the AB stacks stay off. Every row of
+signoff/lowba.toml is still met (SIGNOFF PASS) and its sign-off figures agree with the previous
+record to the printed digits except the model's input-capacitance agreement at sf (0.06 to 0.04 %,
+the transistors' pin capacitance 581.2 to 581.3 fF). runs/model_agreement.md, runs/characterisation.md
+and the datasheet keep the records of their runs on 2026-12-24, before these changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 20 20 23 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+     - Status
+   * - B1
+     - With 10 kΩ the follower held at 0.74 to 1.01 V rings at 6.4 MHz, up to 217 mV peak to peak at
+       tt after a 1 mV kick (the ring bench on the first cut, tt, ff and fs).
+     - serious
+     - the signal reached the pull-up's gate X only through XMPAB, whose pole sat inside the inner
+       loop; 0.15 pF from X to Y (XCXY) carries the inner loop to X, the control pair's wells moved
+       off X and Y onto the gate lines, and XMPAB carries about half the control current. Miller capacitance to X as well was tried again and lowered the gain
+       margin with 1 MΩ under 9 dB (notes/failures.md)
+     - ring, ring_10k, peaking, peaking_10k, gain_margin, gain_margin_10k rows at nine levels and
+       five corners
+     - ring at most 0.0042 mV with 1 MΩ and 0.12 mV with 10 kΩ; peaking at most 1.72 dB (tt,
+       10 kΩ); gain margin at least 10.5 dB (sf, 1 MΩ) and 11.2 dB (tt, 10 kΩ)
+     - closed
+   * - B2
+     - The quiescent current runs 0.57 to 2.1 times its tt value: the stacks' diodes sit at VSD =
+       VSG, 0.07 to 0.11 V hot, where an L = 0.5 µm device passes half its current at VDD/2.
+     - serious
+     - three recorded attempts (notes/failures.md). Two stacked lvt pfet diodes cannot hold the p
+       loop: at fs hot one of them falls under 4 kT/q and leaves saturation. Built: the output
+       devices and the stacks' first diodes at L = 1 µm, the control pair and the stacks' second
+       devices at L = 2 µm with their bodies on their gate lines, a 400 µm res_high_po (about 40 mV)
+       in the n stack, whose constant drop counts more against kT/q cold than hot
+     - iq and iq_10k rows (quiescent bench, five corners); ``make crossings VARIANT=ab``
+     - 0.84 (sf) to 1.28 (fs) times 1.300 µA with 1 MΩ, 0.84 to 1.27 with 10 kΩ; the crossings in
+       runs/crossings_ab.md
+     - closed
+   * - B3
+     - The iq rows allow more than the power rows: at ff the supply reached 9.63 µW.
+     - serious
+     - a lower quiescent point (1.300 µA at tt, from 1.635); the loops' spread (B2); every added
+       branch counted. VSRC stays on in lowba_ab: with it the supply holds 8 µW and switching it
+       would add a series device to release 1's stage-2 line
+     - power_all, power_10k and power_mismatch rows; ``make mismatch VARIANT=ab``
+     - at most 7.53 µW with 1 MΩ and 7.59 µW with 10 kΩ (ff, 1.3 V); over the 50 offset seeds at tt
+       the supply current is 5.477 µA mean, 0.247 µA σ, 4.977 to 6.101 µA, and the power at mean +
+       3σ is 7.46 µW
+     - closed
+   * - B4
+     - Disabling drives OUT to VDD: at ss with the input at 0.25 V OUT sits at 1.1 V for about
+       10 µs, and with 10 kΩ the supply draws 22.7 µA on average over the 50 µs after the edge.
+     - serious
+     - XMCLAMPP (wide) and XMCLAMPN (weak) take VABP to VDD and VABN to VSS while ABEN is low, in
+       that order, with XMPDY weak and XMPDX 4/0.5, so the pull-up is off before Y falls; O1 is no
+       longer pulled to VSS, which threw OUT 0.1 V down through the outer Miller capacitor
+     - off_rise, off_rise_10k, off_supply, off_supply_10k rows (startup bench, both input sides);
+       the off-state probe (a scratch deck with EN low, not kept) at tt, ff and fs
+     - OUT rises at most 1.1 mV above its span with 10 kΩ and 23.2 mV with 1 MΩ at ff, but
+       98.3 mV at fs with 1 MΩ, where the pull-up's leakage (103.6 nA) holds OUT above mid-supply;
+       the supply over the 50 µs at most 0.36 µA. Disabled current 0.83 nA at tt, 89 nA at ff and
+       306 nA at fs (startup bench's ioff_na), at ff 29.7 nA through XMPO into the load and 50.0 nA
+       through XMPAB from X to Y; OUT falls at most 34.9 mV below its span (off_fall_mv, tt, 10 kΩ)
+     - open at fs with 1 MΩ (signoff/pending), three attempts in notes/failures.md
+   * - B5
+     - With the output saturated low the driver has no current limit: 31.5 µA from the supply at
+       tt, five times the quiescent supply.
+     - serious
+     - 24 VTP units in the source of each device of the driver's mirror, 2.4 µA; a limit in XMDR's
+       source cost 5° of margin (notes/failures.md)
+     - isat_low, isat_high and their 10 kΩ rows (saturation bench, five corners)
+     - at most 5.99 µA saturated low and 3.42 µA saturated high (ff), either load
+     - closed
+   * - B6
+     - The planned checks cannot see a small stability margin: the phase margin row reads 72 to 87°
+       at the levels that ring, and a ring row of 1 mV passes any mode that does not grow.
+     - serious
+     - the gain margin of the openloop bench's loop at nine levels (every −180° crossing), the
+       closed-loop follower's peaking at nine levels, and the ring bench (1 mV kick, steps under
+       1.5 ns, trapezoidal integration) printing the peak-to-peak 6 µs after the kick and the ratio
+       of successive swings, each with either load
+     - on the first cut at tt with 10 kΩ the ring bench reads 99.8 to 217 mV at 0.74 to 1.01 V with
+       a ratio of 1.02 to 1.04, while the gain margin and peaking read about 60 and 0 dB at those
+       levels; at fs the gain margin reads 5.5 dB and the peaking 5.93 dB
+     - closed
+

@@ -30,7 +30,7 @@ The reference manual, with pins, operating conditions, electrical characteristic
 
 The rows below come from `signoff run signoff/lowba.toml` at the five corners of the
 specification's limits (tt 1.2 V 27 °C; ss 1.1 V 0 °C; ff 1.3 V 70 °C; sf 1.1 V 0 °C; fs 1.1 V 70 °C),
-run from a plain shell after `make venv` on 2026-12-24. In that run lowba_core is the netlist extracted
+run from a plain shell after `make venv` on 2026-12-25 on this commit. In that run lowba_core is the netlist extracted
 from its redrawn layout (capacitance only), and lowba_stage2, lowba_bias and lowba_wells are their
 schematics; the model rows come from the model bench in the same run, which fits model/lowba.va to
 block runs of that netlist at each corner. Its verdict is SIGNOFF PASS, as is that of
@@ -56,7 +56,7 @@ its Gm and input-capacitance rows, the area goal and the layout fault passing).
 | Model phase margin, nine levels (project's row) | ≥ 50° | 57.1° | ff | model |
 | Model UGB against the transistors, worst of nine levels (project's row) | ≤ 15 % | 4.22 % | fs | model and extracted core |
 | Model phase margin against the transistors, worst of nine levels (project's row) | ≤ 3° | 1.13° | sf | model and extracted core |
-| Model input capacitance against the transistors (project's row) | ≤ 10 % | 0.06 % | sf | model and extracted core |
+| Model input capacitance against the transistors (project's row) | ≤ 10 % | 0.04 % | sf | model and extracted core |
 | Model noise at 1 kHz against the transistors (project's row) | ≤ 1.5 dB | 0.056 dB | ss | model and extracted core |
 | Model supply rejection at 1 kHz against the transistors (project's row) | ≤ 3 dB | 0.32 dB | ff | model and extracted core |
 | Model settling after EN against the transistors (project's row) | ≤ 25 % | 17.1 % | fs | model and extracted core |
@@ -193,16 +193,16 @@ cannot leave mid-supply. It has the same seven pins, the same drawn core, bias b
 and a new output block, lowba_stage2ab. That block is a class-AB driver and an output pair, so the
 amplifier has three stages with nested Miller compensation. O1 drives an nfet (XMDR) whose current a
 pfet mirror returns into X, the pull-up's gate. Four nfet units sink a fixed 0.4 µA from Y, the
-pull-down's gate. X and Y therefore each have a single device to their rail, and at full drive they reach
-within 35 mV of it at every corner (the window bench below). Between them sits the floating control pair (XMPAB, XMNAB), each device with its
-body on its source in its own well. Its gates are the lines VABP and VABN from two stacks in
-lowba_bias. The translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB = XMND1 + XMND2 set the
-output pair's quiescent current. Each loop's devices share type, length and finger width. The outer
-Miller capacitor (2.3 pF with 120 kΩ) runs from OUT to O1, the inner one (1.35 pF) from OUT to Y. In
-lowba the AB lines are off, because lowba_bias's ABEN is strapped to VSS, and in lowba_ab ABEN is EN.
+pull-down's gate. X and Y therefore each have a single device to their rail. Between them sits the
+floating control pair (XMPAB, XMNAB), whose gates are the lines VABP and VABN from two stacks in
+lowba_bias. The translinear loops XMPO + XMPAB = XMPD1 + XMPD2 and XMNO + XMNAB = XMND1 + XMND2 +
+XRABN set the output pair's quiescent current, 1.300 µA at tt. The outer Miller capacitor (2.6 pF
+with 110 kΩ) runs from OUT to O1, the inner one (0.88 pF) from OUT to Y, and 0.15 pF from X to Y
+carries the inner loop to the pull-up's gate. In lowba the AB lines are off, because lowba_bias's
+ABEN is strapped to VSS, and in lowba_ab ABEN is EN.
 
 ```
- IREF ─►┌────────────┐ VGN VGP VTN VTP VMN VMNC VMP VMPC IMP        VABP VABN VDRN, ENB ENA
+ IREF ─►┌────────────┐ VGN VGP VTN VTP VMN VMNC VMP VMPC IMP        VABP VABN VDRN VTP, ENB ENA
  EN ───►│ lowba_bias │─────────────────┬───────────────────────────────────┐
         └────────────┘ (ABEN = EN)     ▼                                   ▼
  INP ──►┌──────────────────────────────────────────┐  O1  ┌────────────────────────────────────┐
@@ -213,46 +213,78 @@ lowba the AB lines are off, because lowba_bias's ABEN is strapped to VSS, and in
         lowba_wells                                      └────────────────────────────────────┘
 ```
 
-The table gives the rows of signoff/lowba_ab.toml at tt, from `signoff run signoff/lowba_ab.toml` on
-2026-12-24 (core extracted, lowba_stage2ab, lowba_bias and lowba_wells from their schematics). The
-locked rows run with the specification's load (10 pF ∥ 1 MΩ); the 10 kΩ rows with 10 kΩ ∥ 10 pF to
-mid-supply. Every row is met at tt. The verdict is SIGNOFF OPEN. The quiescent current spans 0.92
-(sf) to 3.45 µA (fs) over the corners, because the stacks' diodes sit at a low drain voltage when hot,
-so the power at ff and fs (9.63 and 8.53 µW) and the phase margin with 10 kΩ at ff (48.4° at the
-lowest level) are missed there. Those rows, the class-AB model and its fault stand in signoff/pending.
+The loops hold the quiescent current within 0.84 to 1.28 times its tt value over the corners
+because the devices that see unlike drain voltages are long. The output devices and each stack's
+first diode are at L = 1 µm, and the control pair and each stack's second device at L = 2 µm. Those
+four devices have their bodies on their own gate lines, so they are forward-biased by their VSG when
+cold, where the supply window is tight, and not at all when hot. The n stack's 400 µm res_high_po
+drops about 40 mV, which counts for more against kT/q cold than hot. The driver's mirror has 24 VTP
+units in each device's source, which hold the driver to 2.4 µA when the output saturates. While
+disabled, VABP is clamped to VDD before VABN is clamped to VSS, so the pull-up stays off, and O1 is
+left to float.
 
-| Row | Limit | tt | Load |
-|---|---|---|---|
-| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 3.86 mV | 1 MΩ |
-| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 4.03 mV | 10 kΩ |
-| Input Gm deviation from mid-supply | ≤ 25 % | 9.18 % | 1 MΩ |
-| Largest forward body bias of an input device | ≤ 450 mV | 283 mV | 1 MΩ |
-| Open-loop DC gain at mid-supply | ≥ 60 dB | 115.3 dB | 1 MΩ |
-| Open-loop DC gain at mid-supply | ≥ 60 dB | 84.8 dB | 10 kΩ |
-| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 190.0 kHz | 1 MΩ |
-| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 166.5 kHz | 10 kΩ |
-| Phase margin, nine levels | ≥ 50° | 81.7° | 1 MΩ |
-| Phase margin, nine levels | ≥ 50° | 55.8° | 10 kΩ |
-| Input bias current at 70 °C | ≤ 50 nA | 1.54 nA | 1 MΩ |
-| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 15.5 mV | 1 MΩ |
-| Supply power, reference included | ≤ 8 µW | 6.93 µW | 1 MΩ |
-| Supply power, reference included | ≤ 8 µW | 6.97 µW | 10 kΩ |
-| Settling after power-up and after enable | ≤ 200 µs | 26.4 µs | 1 MΩ |
-| Output pair's quiescent current | 1.226 to 2.452 µA | 1.635 µA | 1 MΩ |
-| Output pair's quiescent current | 1.226 to 2.452 µA | 1.623 µA | 10 kΩ |
-| VABP above VSS | ≥ 100 mV | 638 mV | either |
-| VDD − VABN | ≥ 100 mV | 388 mV | either |
-| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 190.0 kHz, missed | 1 MΩ |
+The table gives the worst value over the five corners of every row of signoff/lowba_ab.toml, from
+`signoff run signoff/lowba_ab.toml` on 2026-12-25 on this commit, with lowba_core extracted and
+lowba_stage2ab, lowba_bias and lowba_wells from their schematics. The locked rows run with the
+specification's load (10 pF ∥ 1 MΩ), the 10 kΩ rows with 10 kΩ ∥ 10 pF to mid-supply, and the
+levels are the nine from 0.05 V to VDD − 0.05 V. The verdict is SIGNOFF OPEN. The output's rise after
+disable with 1 MΩ is missed at fs, where the pull-up's leakage holds OUT 98 mV above mid-supply
+(notes/failures.md), and the class-AB model is not built yet. Both stand in signoff/pending.
 
-The quiescent-current limits are 0.75 and 1.5 times its tt value with the default load. The window
-bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`, lowba_stage2ab and lowba_bias from
-their schematics) drives O1 of the driver and output pair from a source. At ss and sf, 0 °C, 1.1 V,
-the output pair sources at least 122.6 µA and sinks at least 135.4 µA with 50 mV across it, and into
-10 kΩ the output reaches 16 to 25 mV from either rail at any corner. Disabled, lowba_ab draws 2.2 nA
-at tt and 274 nA at ff, against 0.14 and 7.9 nA for lowba (the startup bench's ioff_na, `signoff sim CONFIG
-startup --corner C` on each configuration, core extracted). Hot, nearly all of it is the subthreshold
-current of XMPO into the load and of XMPAB from X to Y, both lvt pfets with their gates at VDD. `make typ VARIANT=ab` and
-`make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0` run it as `make typ` and `make sweep` run lowba.
+| Row | Limit | Worst | Where | Load |
+|---|---|---|---|---|
+| Follower error, 1 kHz full-range sweep, typical | ≤ 30 mV | 4.22 mV | tt | 1 MΩ |
+| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 4.98 mV | fs | 1 MΩ |
+| Follower error, 1 kHz full-range sweep | ≤ 30 mV | 5.83 mV | fs | 10 kΩ |
+| Input Gm deviation from mid-supply | ≤ 25 % | 13.7 % | fs | 1 MΩ |
+| Largest forward body bias of an input device | ≤ 450 mV | 420 mV | sf | 1 MΩ |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 98.0 dB | fs | 1 MΩ |
+| Open-loop DC gain at mid-supply | ≥ 60 dB | 64.2 dB | fs | 10 kΩ |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 136.7 kHz | fs | 1 MΩ |
+| Unity-gain bandwidth at mid-supply | ≥ 100 kHz | 104.8 kHz | fs | 10 kΩ |
+| Phase margin, nine levels | ≥ 50° | 79.9° | ff | 1 MΩ |
+| Phase margin, nine levels | ≥ 50° | 51.2° | tt | 10 kΩ |
+| Gain margin, nine levels | ≥ 10 dB | 10.5 dB | sf | 1 MΩ |
+| Gain margin, nine levels | ≥ 10 dB | 11.2 dB | tt | 10 kΩ |
+| Closed-loop peaking of the follower, nine levels | ≤ 3 dB | 0.00 dB | any | 1 MΩ |
+| Closed-loop peaking of the follower, nine levels | ≤ 3 dB | 1.72 dB | tt | 10 kΩ |
+| Peak-to-peak 6 µs after a 1 mV kick, nine levels | ≤ 1 mV | 0.004 mV | fs | 1 MΩ |
+| Peak-to-peak 6 µs after a 1 mV kick, nine levels | ≤ 1 mV | 0.120 mV | tt | 10 kΩ |
+| Input bias current at 70 °C | ≤ 50 nA | 2.74 nA | fs | 1 MΩ |
+| Untrimmed offset, \|mean\| + 3σ of 50 samples | ≤ 25 mV | 15.8 mV | tt | 1 MΩ |
+| Supply power, reference included | ≤ 8 µW | 6.51 µW | tt | 1 MΩ |
+| Supply power at every corner | ≤ 8 µW | 7.53 µW | ff | 1 MΩ |
+| Supply power at every corner | ≤ 8 µW | 7.59 µW | ff | 10 kΩ |
+| Supply power at mean + 3σ of 50 samples, tt | ≤ 8 µW | 7.46 µW | tt | 1 MΩ |
+| Settling after power-up and after enable | ≤ 200 µs | 35.3 µs | ss | 1 MΩ |
+| Output pair's quiescent current | 0.975 to 1.950 µA | 1.094 to 1.667 µA | sf, fs | 1 MΩ |
+| Output pair's quiescent current | 0.975 to 1.950 µA | 1.096 to 1.652 µA | sf, fs | 10 kΩ |
+| VABP above VSS | ≥ 100 mV | 210 mV | sf | either |
+| VDD − VABN | ≥ 100 mV | 367 mV | ss | either |
+| Output pair sourcing, 50 mV across the pull-up | ≥ 50 µA | 90.6 µA | sf | window bench |
+| Output pair sinking, 50 mV across the pull-down | ≥ 50 µA | 115.0 µA | fs | window bench |
+| Lowest output into 10 kΩ, above VSS | ≤ 50 mV | 22.3 mV | fs | window bench |
+| Highest output into 10 kΩ, below VDD | ≤ 50 mV | 28.1 mV | sf | window bench |
+| OUT's rise beyond its span in the 50 µs after disable | ≤ 30 mV | 98.3 mV, missed | fs | 1 MΩ |
+| OUT's rise beyond its span in the 50 µs after disable | ≤ 30 mV | 1.10 mV | fs | 10 kΩ |
+| Mean supply current in the 50 µs after disable | ≤ 2 µA | 0.36 µA | fs | either |
+| Supply current, output saturated low | ≤ 12 µA | 5.99 µA | ff | either |
+| Supply current less what OUT sources, output saturated high | ≤ 12 µA | 3.42 µA | ff | either |
+| Unity-gain bandwidth (stretch) | ≥ 250 kHz | 136.7 kHz, missed | fs | 1 MΩ |
+
+The quiescent-current limits are 0.75 and 1.5 times its tt value with the default load, 1.300 µA.
+The window bench (`signoff sim signoff/lowba_ab.toml ab_window --corner C`) drives O1 of the driver
+and output pair from a source, with the bias block, into 10 kΩ to mid-supply and with the output held
+50 mV from either rail. Over the offset bench's 50 fixed seeds at tt (`make mismatch VARIANT=ab`) the
+supply current is 5.477 µA on average, with σ 0.247 µA, least 4.977 µA and largest 6.101 µA.
+Disabled, lowba_ab draws 0.83 nA at tt, 89 nA at ff and 306 nA at fs, against 0.14 and 7.9 nA for
+lowba at tt and ff (the startup bench's ioff_na, `signoff sim CONFIG startup --corner C` on each
+configuration). Hot, nearly all of it is the subthreshold current of XMPO into the load and of XMPAB
+from X to Y, both lvt pfets with their gates at VDD. Release 1, lowba, prints the same gain-margin,
+peaking and ring figures with its own load under names that no row reads (`make review`); they are
+in doc/design_review.rst. `make typ VARIANT=ab` and `make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0`
+run lowba_ab as `make typ` and `make sweep` run lowba, and `make crossings VARIANT=ab` writes its
+crossings to runs/crossings_ab.md.
 
 ## Use
 
@@ -264,7 +296,7 @@ make typ VARIANT=ab   # the same for lowba_ab (sweep too); model, thd and model-
 make layout   # draw the core, then DRC and LVS
 make extract  # extract the core, then follower, gm and openloop at tt on it
 make signoff  # the sign-off runs of the core and of the whole amplifier
-make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps
+make review   # design-review runs: branch currents, mirror body biases, bias lines, follower steps, peaking and ring
 make crossings  # each block's shortest bench at the crossings, written to runs/crossings.md
 make crossings VARIANT=ab  # lowba_ab's shortest benches at its crossings, written to runs/crossings_ab.md
 make mismatch VARIANT=ab   # supply current and power of lowba_ab over the offset bench's 50 seeds at tt

@@ -265,7 +265,7 @@ gave at least 27 dB of gain margin with 10 kΩ and 22 dB with 1 MΩ at tt. In `s
 signoff/lowba_ab.toml` at tt the loop reaches 166.5 kHz and 55.8° to 86.9° over the nine levels with
 10 kΩ, and 190.0 kHz and 81.7° to 85.8° with 1 MΩ.
 
-## Release 2: the quiescent current spans 0.57 to 2.1 times its tt value over the corners (open)
+## Release 2: the quiescent current spans 0.57 to 2.1 times its tt value over the corners
 At tt the output pair idles at 1.635 µA; at sf 0.924 µA, at ss 1.002 µA, at ff 3.088 µA, at fs
 3.452 µA (the iq row in `signoff run signoff/lowba_ab.toml`), so the supply reaches 9.63 µW at ff.
 Cause: drain-induced barrier lowering at L = 0.5 µm. The stacks' diodes sit at VSD = VSG, which is
@@ -273,8 +273,7 @@ Cause: drain-induced barrier lowering at L = 0.5 µm. The stacks' diodes sit at 
 One 5/0.5 pfet_01v8_lvt passes 1.9 to 2.2 times more current at VSD = 0.55 V than at 0.1 V with the
 same gate (1.4 to 1.5 times at L = 1 µm), and two such diodes stack, so the loops run high when hot.
 Longer devices cannot be used in the p loop: at L = 1 µm the pull-up needs VSG = 0.571 V at sf,
-0 °C, and the VABP line would fall under 0.1 V. Not yet fixed: the stacks need their devices at the
-output's drain voltage.
+0 °C, and the VABP line would fall under 0.1 V. Fixed by the three attempts in the next note.
 
 ## Release 2: disabling drove OUT to VDD
 When EN fell, the AB lines kept their values: VABN held about 0.5 V, XMNAB pulled X to 0.12 V
@@ -284,11 +283,93 @@ over the 50 µs after the edge. VABP then floated above VDD. Fix: XMCLAMPP and X
 lowba_bias take VABP to VDD and VABN to VSS while ABEN is low. With them, both lines reach their rails
 within 20 ns of EN, the mean supply after disable is at most 0.96 µA (fs, 10 kΩ, the output pair's
 leakage), and the disabled current at tt falls from 11.5 nA to 2.2 nA. Two causes of excursion remain
-(open): pulling O1 and Y to VSS carries about 80 mV onto OUT through the Miller capacitors, and at ff
+: pulling O1 and Y to VSS carries about 80 mV onto OUT through the Miller capacitors, and at ff
 and fs the pull-up's leakage with its gate at VDD, 0.17 and 0.4 µA, holds OUT 0.15 and 0.39 V above
-mid-supply through 1 MΩ.
+mid-supply through 1 MΩ. Both are taken up in the notes below.
 
-## Release 2: the driver has no current limit in saturation (open)
+## Release 2: the driver has no current limit in saturation
 With the output saturated low (open loop, INP 0.3 V, INN 0.6 V) O1 rises and XMDR drives its mirror
 diode with nothing in series. The saturation bench reads 31.5 µA from the supply at tt, 48.4 µA at
 ff, against 5.7 µA at rest, with either load. Saturated high, it reads 3.2 to 3.4 µA.
+Fixed as the note on the driver's limit below records.
+
+## Release 2: two stacked lvt diodes cannot follow the p loop from sf cold to fs hot
+The quiescent bench with node probes (a scratch deck, not kept) showed why the p loop runs high when
+hot even at L = 1 µm: at fs, 70 °C, the stack's second diode XMPD2 sat at VSG = VSD = 31 mV, about one
+thermal voltage, and XMPAB at VSG = 0. A diode in weak inversion needs about 4 kT/q across it to
+saturate; at one kT/q it passes two thirds of its current at that gate voltage, so the stack sets
+VABP too low and the loop runs high. From sf, 0 °C, 1.1 V to fs, 70 °C each lvt pfet's VSG at these
+densities falls by about 0.40 V. The window needs XMPO's and XMPAB's VSG to sum under 1.0 V at sf
+cold, so the stack's two diodes share under 0.2 V at fs hot and one of them always falls under
+4 kT/q. No sizing of two lvt pfet diodes holds both ends. Fix: the loops were changed so that the
+devices whose drain voltages differ most are long, the p loop's share of the quiescent current is
+set by widths, and the control pair's bodies carry forward bias cold (next note).
+
+## Release 2: the quiescent current over the corners, three attempts
+Each attempt is the quiescent bench at the five corners, schematic blocks, core extracted, current
+normalised to its own tt value (limits 0.75 to 1.5).
+- Attempt 1: every loop device at L = 1 µm (XMPO 80/1, XMNO 20/1), the driver at 0.2 µA. 0.67 (sf)
+  to 1.34 (ff), VABP 64 mV at sf. Hot improved, cold did not.
+- Attempt 2: the control pair and each stack's second device at L = 4 µm, a 400 µm res_high_po
+  (about 40 mV) in each stack. 0.876 (sf) to 1.476 (fs), VABP 106 mV at sf. The resistor's voltage
+  counts more against kT/q cold than hot, which lifts the cold corners, but res_high_po is 17 %
+  higher at fs than at ff, which is hot and slow-resistor at once.
+- Attempt 3, built: XMPAB and XMNAB (L = 2 µm) and XMPD2, XMND2 with their bodies on their own gate
+  lines, so they are forward-biased by their VSG cold (about 0.1 V more room on VABP at sf) and not
+  at all hot; the resistor in the n stack only; the driver at 0.4 µA; the p loop's share set so that
+  XMPAB carries about half the control current. 0.841 (sf) to 1.296 (fs) at 1.300 µA at tt, and
+  VABP at least 210 mV (`signoff run signoff/lowba_ab.toml`).
+
+## Release 2: the inner loop through the pull-up gate (B1)
+With the Miller capacitor on Y alone, the signal reaches X through XMPAB, whose transconductance at
+its share of 0.1 to 0.2 µA and X's capacitance put a pole near 0.7 to 1 MHz, inside the inner loop.
+When XMPO carries the 10 kΩ load's current it dominates the output stage, and that pole made the
+first cut ring at 6.4 MHz. The openloop runs made while sizing (`signoff sim
+signoff/lowba_ab.toml openloop` at every corner with both loads) then showed the trade that remains:
+- a capacitor from X to Y (XCXY) carries the inner loop past XMPAB: without it the gain margin with
+  10 kΩ was 4.4 dB; at 0.5 pF the gain margin with 1 MΩ fell to 10.2 dB; 0.15 pF gave 14 dB both ways;
+- a Miller capacitor from OUT to X as well (0.15 to 0.5 pF) raised the 10 kΩ gain margin and took the
+  1 MΩ one under 9 dB, as the first cut's note found;
+- the inner capacitor on Y: smaller raises the phase margin at the range ends with 10 kΩ (the output
+  device in triode) and lowers the gain margin with 1 MΩ cold.
+The wells of XMPAB and XMNAB moved off X and Y onto the gate lines, which took 170 and 250 fF off the
+two gates; the decoupling that their wells give VABP and VABN cost 1 dB of gain margin with 1 MΩ,
+which a 0.88 pF inner capacitor (from 0.72 pF) took back. In `signoff run signoff/lowba_ab.toml`
+the least margins are 51.2° with 10 kΩ, 10.5 dB with 1 MΩ (sf) and 11.2 dB with 10 kΩ, and the ring
+bench reads at most 0.12 mV.
+
+## Release 2: a source limit on the driver cost 5° of margin
+Sixteen VDRN units in XMDR's source held the driver to 1.6 µA, but at 0.4 µA they sat in triode
+with a conductance only about four times XMDR's transconductance, which lost a fifth of the
+driver's gm: the least phase margin with 10 kΩ fell from 52.5 to 47.1° and the bandwidth at fs to
+101.4 kHz. Fix: the limit moved into the mirror, 24 VTP units in each of XMDP1's and XMDP2's sources
+(2.4 µA), where it leaves XMDR's gm alone and the mirror's ratio at one. The saturation bench reads
+5.5 to 6.0 µA from the supply with the output saturated low, against 31.5 µA on the first cut.
+
+## Release 2: a wide pull-up squeezed the driver's mirror at fs
+A 120/1 pull-up gave 50° at the range ends with 10 kΩ but the DC gain with 10 kΩ at fs fell to
+55.7 dB: XMPO then idles at VSG = 0.11 V at fs, so XMDP2 has about 4 kT/q across it and leaks
+conductance into X. 60/1 keeps XMDP2 at 0.15 V and the gain at 64.2 dB.
+
+## Release 2: disabling threw the pull-up on for a few hundred ns
+With the clamps at their first sizes, at sf with the input at VDD − 0.25 V, OUT rose 0.2 V toward VDD
+right after EN fell (10 kΩ, `signoff sim signoff/lowba_ab.toml startup --corner sf --at rl=10k`).
+XMNAB's p-well now sits on VABN, and the clamp took VABN to VSS in 15 ns, which threw X down 0.2 V
+through the well's junction and gate capacitance, so XMPO turned on until XMPDX restored X. Fix:
+XMCLAMPP wide, so VABP rises first and turns XMPAB off; XMCLAMPN and XMPDY weak and long, so VABN
+and Y fall after X is held; XMPDX 4/0.5. Pulling O1 to VSS (XMPD) also threw OUT 80 to 100 mV down
+through XCM1A and XCM1B. In lowba_ab the driver's mirror has no supply once VTP is off, so XMPD was
+removed and O1 floats while disabled.
+
+## Release 2: the disabled pull-up leaks into 1 MΩ at fs (open)
+Disabled, XMPO has its gate at VDD and leaks about 0.1 µA at fs, 70 °C (the off-state probe at fs:
+103.6 nA through XMPO, 170.3 nA through XMPAB from X to Y), so OUT settles that far above
+mid-supply through 1 MΩ. The off_rise row (30 mV) is met with 10 kΩ everywhere and with 1 MΩ at
+tt, ss, ff (23.2 mV) and sf. Three attempts:
+- the first cut's 40/0.5 pull-up: 389 mV at fs;
+- 60/1, built: 98.3 mV;
+- 20/1 (a run of the startup and window benches, not kept): 31.5 mV, still over the limit, while
+  the pull-up then sources only 30.4 µA with 50 mV across it at sf cold, under the 50 µA that 10 kΩ
+  needs.
+The leakage goes as the pull-up's W/L at its threshold, and 10 kΩ needs W/L of about 60 at sf cold,
+so the row stays open with 98.3 mV at fs.
