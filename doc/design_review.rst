@@ -575,8 +575,11 @@ and the datasheet keep the records of their runs on 2026-12-24, before these cha
      - ring, ring_10k, peaking, peaking_10k, gain_margin, gain_margin_10k rows at nine levels and
        five corners
      - ring at most 0.0042 mV with 1 MΩ and 0.12 mV with 10 kΩ; peaking at most 1.72 dB (tt,
-       10 kΩ); gain margin at least 10.5 dB (sf, 1 MΩ) and 11.2 dB (tt, 10 kΩ)
-     - closed
+       10 kΩ); gain margin at least 10.5 dB (sf, 1 MΩ) and 11.2 dB (tt, 10 kΩ). At the crossings
+       (``make crossings VARIANT=ab``, runs/crossings_ab.md) three cases miss: the phase margin with
+       10 kΩ at VDD − 0.05 V is 47.1° at ff, 1.1 V, 70 °C and 46.4° at sf, 1.3 V, 70 °C with low
+       passives, and the gain margin with 1 MΩ is 8.3 dB at ss, 1.1 V, 0 °C with low passives
+     - closed at the corners; the three crossings are listed, not mended
    * - B2
      - The quiescent current runs 0.57 to 2.1 times its tt value: the stacks' diodes sit at VSD =
        VSG, 0.07 to 0.11 V hot, where an L = 0.5 µm device passes half its current at VDD/2.
@@ -587,8 +590,9 @@ and the datasheet keep the records of their runs on 2026-12-24, before these cha
        devices at L = 2 µm with their bodies on their gate lines, a 400 µm res_high_po (about 40 mV)
        in the n stack, whose constant drop counts more against kT/q cold than hot
      - iq and iq_10k rows (quiescent bench, five corners); ``make crossings VARIANT=ab``
-     - 0.84 (sf) to 1.28 (fs) times 1.300 µA with 1 MΩ, 0.84 to 1.27 with 10 kΩ; the crossings in
-       runs/crossings_ab.md
+     - 0.84 (sf) to 1.28 (fs) times 1.300 µA with 1 MΩ, 0.84 to 1.27 with 10 kΩ; at the crossings
+       0.988 µA at least (ss, 1.1 V, 0 °C, low passives, 10 kΩ) and the power at most 7.86 µW
+       (fs, 1.3 V, 70 °C), both met (runs/crossings_ab.md)
      - closed
    * - B3
      - The iq rows allow more than the power rows: at ff the supply reached 9.63 µW.
@@ -635,6 +639,8 @@ and the datasheet keep the records of their runs on 2026-12-24, before these cha
        of successive swings, each with either load
      - on the first cut at tt with 10 kΩ the ring bench reads 99.8 to 217 mV at 0.74 to 1.01 V with
        a ratio of 1.02 to 1.04, while the gain margin and peaking read about 60 and 0 dB at those
-       levels; at fs the gain margin reads 5.5 dB and the peaking 5.93 dB
+       levels; at fs the gain margin reads 5.5 dB and the peaking 5.93 dB. Release 1 with its own
+       load (``make review``, ``signoff sim signoff/lowba.toml BENCH --corner C``, no row): gain
+       margin 28.3 (sf) to 40.9 dB, peaking at most 1.06 dB (ff), ring at most 0.0071 mV (fs)
      - closed
 

@@ -283,8 +283,11 @@ configuration). Hot, nearly all of it is the subthreshold current of XMPO into t
 from X to Y, both lvt pfets with their gates at VDD. Release 1, lowba, prints the same gain-margin,
 peaking and ring figures with its own load under names that no row reads (`make review`); they are
 in doc/design_review.rst. `make typ VARIANT=ab` and `make sweep VARIANT=ab CORNER=ss VDD=1.1 TEMP=0`
-run lowba_ab as `make typ` and `make sweep` run lowba, and `make crossings VARIANT=ab` writes its
-crossings to runs/crossings_ab.md.
+run lowba_ab as `make typ` and `make sweep` run lowba. `make crossings VARIANT=ab` runs its shortest
+benches at eight crossings of the ranges into runs/crossings_ab.md (2026-12-25, this commit). Every
+row holds there but three: with 10 kΩ at VDD − 0.05 V the phase margin is 47.1° (ff, 1.1 V, 70 °C) and
+46.4° (sf, 1.3 V, 70 °C, low passives), and with 1 MΩ the gain margin is 8.3 dB (ss, 1.1 V, 0 °C, low
+passives). They are listed in doc/design_review.rst and not yet mended.
 
 ## Use
 
