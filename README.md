@@ -97,10 +97,12 @@ the same bench. Every agreement figure at every corner is in runs/model_agreemen
 `make model-agreement`, and in the datasheet's Model section. Three planted faults are caught in
 signoff/lowba.toml (the crossed p-pair bodies in the layout, the reference switch driven by EN, and
 the Miller capacitor drawn 11 × 11 µm, caught on the model's phase margin) and one in
-signoff/lowba_core.toml (the crossed bodies again, caught by LVS). signoff/pending holds no row of
-release 1. It lists the rows of release 2 missed at corners other than tt, and, under keys of the
-project's own, the parts of the specification and its plan not built yet: release 2's model and
-fault, the drawn blocks and the macros.
+signoff/lowba_core.toml (the crossed bodies again, caught by LVS), and one in signoff/lowba_ab.toml
+(the control pair's wells tapped to the rails, caught on the quiescent current with 10 kΩ at every
+corner). signoff/pending holds no row of release 1. It lists release 2's row missed after three
+attempts (the output's rise after disable at fs with 1 MΩ), its three missed crossings, and, under
+keys of the project's own, the parts of the specification and its plan not built yet: release 2's
+model, the drawn blocks and the macros.
 
 The shortest bench of each block was also run once, outside CI, at the crossings of the ranges (slow
 and cold, fast and hot at 1.1 V, sf hot and fs cold at 1.1 V, and ff and ss with the passives of the
