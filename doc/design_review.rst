@@ -138,8 +138,9 @@ Plan review
        against 77 s before the model bench; 3 min 49 s on the redrawn core with ``make wells``
        (commit bc28437), 4 min 52 s on commit 26c1fc9 and 4 min 30 s on commit fbce7c6, with the
        characterisation benches' tests, and 9 min 16 s on commit a630508, where the model bench runs
-       eight benches on both the transistors and the model at each corner, and 15 min 34 s on
-       commit 6a30254 with signoff/lowba_ab.toml; exit 0 each time
+       eight benches on both the transistors and the model at each corner, 15 min 34 s on
+       commit 6a30254 with signoff/lowba_ab.toml, and 12 min 45 s on commit 76425c1 with release
+       2's ring, peaking, saturation and window rows and its fault; exit 0 each time
      - closed on 8 cores; not timed on 2
    * - L4
      - Sidewall junctions count as much as area; 27 to 70 °C is a factor of about 27.
